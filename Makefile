@@ -1,0 +1,30 @@
+# vumaj library
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELL ?=
+
+.PHONY: all test layout accept clean
+
+all: $(VENV)/installed
+	$(PY) -m vumaj.build all
+
+test: all
+	$(PY) -m vumaj.stages
+
+layout: $(VENV)/installed
+	@test -n "$(CELL)" || { echo "make layout needs CELL=NAME"; exit 2; }
+	$(PY) -m vumaj.build layout --cell $(CELL)
+
+accept: $(VENV)/installed
+	$(PY) -m vumaj.build accept
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""vumaj standard cells for IHP SG13G2."""
