@@ -6,9 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-from vumaj import cells, layout, schematic
+from vumaj import cells, layout, lef, schematic, verilog
 from vumaj import template as row_template
 from vumaj.layout import kdb
+
+ERRORS = (cells.CellError, kdb.LayoutError, row_template.TemplateError, lef.LefError, verilog.VerilogError)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -52,10 +54,15 @@ def build_cells(chosen):
 
 
 def build_views(chosen):
-    from vumaj import lef, verilog
     with Stage("views", 2, "files"):
         print(f"  {lef.write(chosen, BUILD / 'gds', BUILD / 'views' / 'vumaj.lef').relative_to(ROOT)}")
         print(f"  {verilog.write(chosen, BUILD / 'views' / 'vumaj.v').relative_to(ROOT)}")
+
+
+def shown(path):
+    """A path relative to the repository where it lies inside it."""
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def accepted_pairs(chosen):
@@ -70,13 +77,13 @@ def accepted_pairs(chosen):
 
 def accept(chosen):
     pairs = accepted_pairs(chosen)
-    missing = [str(built.relative_to(ROOT)) for built, _ in pairs if not built.is_file()]
+    missing = [str(shown(built)) for built, _ in pairs if not built.is_file()]
     if missing:
         raise cells.CellError(f"not built yet, run make first: {', '.join(missing)}")
     for built, committed in pairs:
         committed.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(built, committed)
-        print(f"  {built.relative_to(ROOT)} -> {committed.relative_to(ROOT)}")
+        print(f"  {shown(built)} -> {shown(committed)}")
 
 
 def main(argv=None):
@@ -94,15 +101,9 @@ def main(argv=None):
         build_cells(chosen)
         if args.step == "all":
             build_views(chosen)
-    except (cells.CellError, kdb.LayoutError, row_template.TemplateError) as error:
+    except ERRORS as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
-    except Exception as error:
-        # Writers raise their own error classes; each names the file at fault
-        if type(error).__name__.endswith("Error") and type(error).__module__.startswith("vumaj"):
-            print(f"build: {error}", file=sys.stderr)
-            return 1
-        raise
     return 0
 
 

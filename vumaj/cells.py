@@ -1,6 +1,7 @@
 # Cell families and their sizes
 
 import importlib.util
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -95,7 +96,7 @@ def read_sizes(path, family):
         if symbol not in sizes:
             raise CellError(f"{path}: size symbol {symbol} is missing")
         value = sizes[symbol]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise CellError(f"{path}: size symbol {symbol} = {value!r} is not a positive number")
     unknown = sorted(set(sizes) - set(family.SYMBOLS))
     if unknown:

@@ -10,6 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT_DIR = ROOT / "build" / "cells"
 
 
+def shown(path):
+    """A path relative to the repository where it lies inside it."""
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def text(cell):
     """The SPICE subcircuit of one cell, from its family topology and its sizes."""
     family = cell.family
@@ -17,7 +23,7 @@ def text(cell):
     nets = {port for port in family.PORTS}
     lines = [
         f"* {cell.name} schematic, written by vumaj/schematic.py from "
-        f"{family.SOURCE.relative_to(ROOT)} and {cell.sizes_file.relative_to(ROOT)}",
+        f"{shown(family.SOURCE)} and {shown(cell.sizes_file)}",
         f".subckt {cell.name} {' '.join(family.PORTS)}",
     ]
     names = set()

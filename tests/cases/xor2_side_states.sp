@@ -1,7 +1,8 @@
 * XOR2_X1 A-to-Y delay in each state of B, typ_1p20V_25C
-* Run from the repository root after make: ngspice -b tests/cases/xor2_side_states.sp
+* Run after make and signoff extract, from build/probe with the kit's .spiceinit copied there:
+*   cd build/probe && PDK=ihp-sg13g2 ngspice -b ../../tests/cases/xor2_side_states.sp
 .lib cornerMOSlv.lib mos_tt
-.include build/extracted/XOR2_X1.spice
+.include ../extracted/XOR2_X1.spice
 .include sg13g2_stdcell.spice
 .option temp=25
 .param vdd=1.2 tr={96.6p/0.6}

@@ -18,6 +18,7 @@ def draw(cell, sizes=None, out_dir=GDS_DIR, name=None, template_path=BUILT_TEMPL
     path = Path(out_dir) / f"{name}.gds"
     backend = cell.family.BACKEND
     if backend == "kdb":
+        kdb.check_template(template, template_path)
         canvas = kdb.Canvas(template, name, cell.family.SITES)
         cell.family.layout(canvas, sizes)
         return canvas.write(path)

@@ -28,6 +28,36 @@ class LayoutError(Exception):
     pass
 
 
+# Template figures that the canvas reads
+TEMPLATE_FIGURES = [
+    ("site", "width"), ("site", "height"), ("rails", "VSS", "width"),
+    ("tracks", "Metal2", "x_pitch"),
+    ("NWell", "side_lower"), ("NWell", "side_upper"), ("NWell", "kit_overhang", "left", "least"),
+    ("pSD", "tap_strip", "lower"), ("pSD", "tap_strip", "upper"),
+    ("pSD", "tap_strip", "overhang", "left", "least"),
+    ("pSD", "pmos_implant", "lower"), ("pSD", "pmos_implant", "upper"),
+    ("pSD", "pmos_implant", "overhang", "left", "least"),
+    ("well_ties", "VSS", "lower"), ("well_ties", "VSS", "upper"),
+    ("well_ties", "VDD", "lower"), ("well_ties", "VDD", "upper"),
+] + [("kit_side_clearance", layer, "distance") for layer in ("Activ", "GatPoly", "Metal1", "Cont")]
+TEMPLATE_LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD", "NWell", "prBoundary"]
+
+
+def check_template(template, path):
+    """Stop on a template that lacks a figure or a layer that the canvas needs."""
+    for keys in TEMPLATE_FIGURES:
+        value = template
+        for key in keys:
+            value = value.get(key) if isinstance(value, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LayoutError(f"{path}: template figure {'.'.join(keys)} is missing or not a number")
+    layers = template.get("layers")
+    for layer in TEMPLATE_LAYERS:
+        pair = layers.get(layer) if isinstance(layers, dict) else None
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(number, int) for number in pair)):
+            raise LayoutError(f"{path}: template layer {layer} is missing or not a layer/datatype pair")
+
+
 def snap(value):
     return int(round(value / GRID)) * GRID
 
@@ -184,6 +214,10 @@ class Canvas:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_suffix(".tmp.gds")
-        self.layout.write(str(temporary))
+
+        # Write no time stamps, so the same cell gives the same bytes
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(temporary), options)
         temporary.replace(path)
         return path

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work began, for ordinary operation, for limits and errors, and for budgets. The table keeps each finding with its severity, the change that answers it and the test or run that covers it. Where that test is not built yet, the finding has a row ``plan:review:N`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reading the lowest NWell edge over all kit cells stops the build, because 14 cells move NWell inside the cell (dlhq_1 down to 1.595 um, lgcp_1 up to 1.89 um) while every cell side agrees at 1.75 um. Taking pSD from lowest to highest y would cover the NMOS.
+     - high
+     - NWell is read in a 10 nm strip at each cell side and the inner edges are listed as exceptions. pSD is measured as two shapes, the tap strip and the PMOS implant, on named reference cells.
+     - ``tests/test_template.py`` (notched NWell passes, two reference cells that disagree on rail width fail with both values, missing or unreadable GDS fails with its path)
+   * - 2
+     - Writers that write to the committed paths make a rebuilt pair compare a file with itself, so a stale view could ship.
+     - high
+     - Every writer writes under ``build/``, ``make accept`` copies, and signoff reads ``build/``.
+     - signoff ``rebuilt`` in every CI run (template, schematic, LEF, Verilog today)
+   * - 3
+     - One ngspice process per table point costs 46 min on two cores for characterisation alone.
+     - high
+     - One process per arc, side state and corner loops over the 49 points with a step of a thousandth of the window. The fast corner moves to the next release.
+     - not built: the looped-against-single-point test comes with the characteriser (``plan:review:3``)
+   * - 4
+     - A wrong worst-state pick cannot fail signoff ``arcs`` when ``when`` arcs stand beside the default arc.
+     - high
+     - The Liberty carries default arcs alone at the slowest state, and ``worst()`` in the Liberty writer works on per-state JSON.
+     - not built: the worst_state fault and the tests of ``worst()`` (``plan:review:4``)
+   * - 5
+     - C2R_X1 has RESET_B only as a clear arc, so releasing RESET_B with A and B high, which raises Q, has no arc.
+     - high
+     - The RESET_B arc is positive unate with both edges.
+     - not built: C2R_X1 and its release case (``plan:review:5``)
+   * - 6
+     - The sizing fault test compares a record with itself and cannot see a loop that scores the schematic delay.
+     - high
+     - A two-candidate case whose ranks by schematic and extracted delay are reversed, every arc re-simulated within 0.1 %, and the choice recomputed.
+     - not built: the sizing test (``plan:review:6``)
+   * - 7
+     - The C2R fault built with ``make`` re-characterises and crashes, so no catch is counted.
+     - medium
+     - The fault build is ``make layout CELL=C2R_X1``, which rewrites only that schematic and GDS. The target exists.
+     - not built: the c2r_swap fault (``plan:review:7``)
+   * - 8
+     - Fault builds that re-characterise add up to 46 min to a sign-off run.
+     - high
+     - No fault build runs ngspice.
+     - not built: no fault entry exists yet (``plan:review:8``)
+   * - 9
+     - The kit DRC on every sizing candidate costs 10 to 20 min a cell.
+     - medium
+     - DRC runs only on members of the front. A single run measured 18 to 27 s here (``reports/backends.md``), more than the 12 s that the plan assumed.
+     - not built: the sizing loop (``plan:review:9``)
+   * - 10
+     - The study runs ten flows through GDS, 20 to 50 min against a 12 min share.
+     - medium
+     - CI runs adder16 in both variants and ring16 with C2R_X1 and one tile C-element, stopping at SPEF.
+     - not built: the study (``plan:review:10``)
+   * - 11
+     - The CI budget summed to 57 of 60 min with no headroom and no counts.
+     - medium
+     - The budget is given in counts times unit costs with 20 % free.
+     - ``make test`` prints each stage with its count and time
+   * - 12
+     - Cells on 0.48 um sites under Metal2 tracks at 0.42 um can leave a short pin with no track over it.
+     - medium
+     - The template reads the flow's tracks, and the canvas refuses a signal pin shorter than 0.42 um plus the 0.29 um Via1 landing along the row or lower than 0.21 um.
+     - ``tests/test_layout.py`` for the pin rule; the routed block is not built (``plan:review:12``)
+   * - 13
+     - The platform's FILL_CELLS holds decap cells, which break rule M1.b.
+     - medium
+     - FILL_CELLS names the kit's fill cells alone.
+     - not built: the showcase block (``plan:review:13``)
+
+Second review
+-------------
+
+Three more cases were found by reading the plan. Each concerns a part that is not built yet, so each rule below is part of that part's description and the case stands in ``signoff/pending`` until the part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Case
+     - Rule for the part
+     - State
+   * - 1
+     - A Liberty file that holds only the slowest side state makes minimum-delay checks pass on races that fail. The case holds for XOR2_X1: into four sg13g2_inv_1 inputs at 96.6 ps input slew, A to Y rising takes 171.7 ps with B low and 140.8 ps with B high, and A to Y falling 144.6 ps with B low and 118.7 ps with B high (``signoff extract signoff/vumaj.toml XOR2_X1``, then the deck ``tests/cases/xor2_side_states.sp`` in ngspice as its first lines say, typ_1p20V_25C).
+     - From the same per-state JSON, the Liberty writer also writes an early Liberty file per corner with the fastest state at each point, read through OpenSTA's ``read_liberty -min``. The present file stays the one for maximum delay and sign-off.
+     - Liberty writer not built (``plan:review2:1``)
+   * - 2
+     - Sizing and the kit comparison drive each input with an ideal ramp and count only the cell's own supply charge, so input capacitance costs nothing and the loop favours wide input devices.
+     - Sizing and comparison drive each input through a fixed kit inverter, measure delay from that inverter's input, include its supply energy, and report input capacitance beside the other figures.
+     - Sizing loop and comparison not built (``plan:review2:2``)
+   * - 3
+     - FA_X1 scored on its slowest arc ignores the carry delay that sets the speed of a ripple adder.
+     - FA_X1 is scored on a ripple path (CI to CO loaded by its own CI pin, times a stated stage count, plus the slowest end arcs), and CI to CO is reported on its own in the kit comparison.
+     - FA_X1 not built (``plan:review2:3``)

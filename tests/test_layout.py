@@ -1,0 +1,260 @@
+"""klayout.db back end and XOR2 recipe tests."""
+
+import time
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vumaj import cells, layout
+from vumaj import template as row_template
+from vumaj.layout import kdb
+from vumaj.layout.kdb import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "template" / "sg13g2.json"
+SIZES = ROOT / "cells" / "xor2" / "XOR2_X1.toml"
+
+# Row figures from the plan, in nm
+HEIGHT = 3780
+SITE = 480
+RAIL = 440
+PIN_LENGTH = 710
+PIN_HEIGHT = 210
+GATE_LENGTH = 130
+
+# Band limits of the XOR2 recipe on the committed template, in um
+WN_LARGEST = 0.73
+WP_LARGEST = 1.01
+STEP = 0.005
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+
+@pytest.fixture(scope="module")
+def template():
+    return row_template.load(TEMPLATE)
+
+
+@pytest.fixture(scope="module")
+def xor2():
+    return cells.cell("XOR2_X1")
+
+
+@pytest.fixture(scope="module")
+def drawn(xor2, tmp_path_factory):
+    path = layout.draw(xor2, out_dir=tmp_path_factory.mktemp("xor2"), template_path=TEMPLATE)
+    result = db.Layout()
+    result.read(str(path))
+    assert result.dbu == pytest.approx(0.001)
+    top = result.cell("XOR2_X1")
+    assert top is not None, f"{path}: no top cell XOR2_X1"
+    return result, top
+
+
+def region(drawn_layout, key):
+    result, top = drawn_layout
+    index = result.find_layer(*LAYERS[key])
+    assert index is not None, f"drawn XOR2_X1 has no {key} layer {LAYERS[key]}"
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def labels(drawn_layout):
+    result, top = drawn_layout
+    index = result.find_layer(*LAYERS["Metal1.text"])
+    assert index is not None, "drawn XOR2_X1 has no Metal1.text layer"
+    found = {}
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            found.setdefault(shape.text_string, []).append(db.Point(shape.text.x, shape.text.y))
+    return found
+
+
+def draw_sizes(xor2, tmp_path, **sizes):
+    return layout.draw(xor2, {**xor2.sizes, **sizes}, out_dir=tmp_path, template_path=TEMPLATE)
+
+
+# Pin rule
+
+def test_pin_at_limit(template):
+    print("\nlayout: pin of 0.71 x 0.21 um")
+    canvas = kdb.Canvas(template, "PINCASE", 2)
+    canvas.pin("A", 0, 0, PIN_LENGTH, PIN_HEIGHT)
+    assert canvas.pins["A"] == [(0, 0, PIN_LENGTH, PIN_HEIGHT)]
+    for key in ("Metal1", "Metal1.pin"):
+        boxes = [shape.box for shape in canvas.cell.shapes(canvas.layers[key]).each()]
+        assert boxes == [db.Box(0, 0, PIN_LENGTH, PIN_HEIGHT)], f"{key}: {boxes}"
+
+
+@pytest.mark.parametrize("length, height", [
+    (PIN_LENGTH - 5, PIN_HEIGHT),
+    (PIN_LENGTH, PIN_HEIGHT - 5),
+    (420, PIN_HEIGHT),
+    (PIN_HEIGHT, PIN_LENGTH),
+])
+def test_pin_too_small(template, length, height):
+    print(f"\nlayout: pin of {length} x {height} nm")
+    canvas = kdb.Canvas(template, "PINCASE", 2)
+    with pytest.raises(LayoutError) as caught:
+        canvas.pin("A", 100, 100, 100 + length, 100 + height)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "PINCASE" in message and "pin A" in message
+    assert "A" not in canvas.pins
+    assert canvas.cell.shapes(canvas.layers["Metal1"]).is_empty()
+
+
+# Device bands
+
+def largest_accepted(xor2, tmp_path, symbol):
+    """Step the size up from the committed value until the recipe refuses it."""
+    value = xor2.sizes[symbol]
+    while True:
+        following = round(value + STEP, 3)
+        try:
+            draw_sizes(xor2, tmp_path, **{symbol: following})
+        except LayoutError:
+            return value
+        value = following
+        assert value < 5, f"{symbol}: no limit found below 5 um"
+
+
+@pytest.mark.parametrize("symbol, largest", [("wn", WN_LARGEST), ("wp", WP_LARGEST)])
+def test_largest_size_found(xor2, tmp_path, symbol, largest):
+    print(f"\nlayout: largest {symbol} the XOR2 recipe accepts")
+    found = largest_accepted(xor2, tmp_path, symbol)
+    print(f"  {symbol} = {found} um")
+    assert found == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("symbol, largest, band", [("wn", WN_LARGEST, "NMOS"), ("wp", WP_LARGEST, "PMOS")])
+def test_band_limit(xor2, tmp_path, symbol, largest, band):
+    print(f"\nlayout: {symbol} at {largest} um and one step past it")
+    path = draw_sizes(xor2, tmp_path / "inside", **{symbol: largest})
+    assert path.is_file()
+
+    # Check the other size at its own limit as well
+    other = {"wn": "wp", "wp": "wn"}[symbol]
+    other_largest = {"wn": WN_LARGEST, "wp": WP_LARGEST}[other]
+    assert draw_sizes(xor2, tmp_path / "both", **{symbol: largest, other: other_largest}).is_file()
+
+    outside = tmp_path / "outside"
+    with pytest.raises(LayoutError) as caught:
+        draw_sizes(xor2, outside, **{symbol: round(largest + STEP, 3)})
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "XOR2_X1" in message and f"{band} band" in message and symbol in message
+    assert not outside.exists()
+
+
+@pytest.mark.parametrize("symbol", ["wn", "wp"])
+def test_least_size(xor2, tmp_path, symbol):
+    print(f"\nlayout: {symbol} at the width of one contact and one step under it")
+    assert draw_sizes(xor2, tmp_path, **{symbol: 0.30}).is_file()
+    with pytest.raises(LayoutError) as caught:
+        draw_sizes(xor2, tmp_path, **{symbol: 0.295})
+    print(f"  refused: {caught.value}")
+    assert "XOR2_X1" in str(caught.value)
+
+
+# Drawn XOR2_X1
+
+def test_boundary(drawn):
+    print("\nlayout: XOR2_X1 prBoundary")
+    boundary = region(drawn, "prBoundary").merged()
+    assert boundary.count() == 1 and boundary[0].is_box()
+    box = boundary.bbox()
+    print(f"  {box}")
+    assert box == db.Box(0, 0, 3840, HEIGHT)
+    assert box.width() % SITE == 0
+    assert box.width() // SITE == cells.cell("XOR2_X1").family.SITES
+
+
+def test_labels(drawn):
+    print("\nlayout: XOR2_X1 labels on Metal1 text")
+    found = labels(drawn)
+    print(f"  {sorted(found)}")
+    assert sorted(found) == sorted(["A", "B", "Y", "VDD", "VSS"])
+    assert all(len(points) == 1 for points in found.values())
+
+
+def pin_box(drawn_layout, port):
+    """The Metal1 pin rectangle under a port label."""
+    point = labels(drawn_layout)[port][0]
+    pins = region(drawn_layout, "Metal1.pin").merged()
+    hits = [polygon for polygon in pins.each() if polygon.inside(point)]
+    assert len(hits) == 1, f"label {port} lies on {len(hits)} pin shapes"
+    assert hits[0].is_box(), f"pin {port} is not a rectangle"
+    return hits[0].bbox()
+
+
+@pytest.mark.parametrize("port", ["A", "B", "Y"])
+def test_signal_pin_length(drawn, port):
+    print(f"\nlayout: signal pin {port}")
+    box = pin_box(drawn, port)
+    print(f"  {box}, {box.width()} x {box.height()} nm")
+    assert box.width() >= PIN_LENGTH
+    assert box.height() >= PIN_HEIGHT
+    assert (db.Region(box) - region(drawn, "Metal1")).is_empty(), f"pin {port} is not covered by Metal1"
+
+
+@pytest.mark.parametrize("port, centre", [("VSS", 0), ("VDD", HEIGHT)])
+def test_rail(drawn, port, centre):
+    print(f"\nlayout: rail {port}")
+    box = pin_box(drawn, port)
+    print(f"  {box}")
+    assert box.height() == RAIL
+    assert box.bottom + box.top == 2 * centre
+    assert (box.left, box.right) == (0, 3840)
+    assert (db.Region(box) - region(drawn, "Metal1")).is_empty()
+
+
+def test_gate_areas(drawn, xor2):
+    print("\nlayout: gate areas against the size file")
+    with SIZES.open("rb") as stream:
+        sizes = tomllib.load(stream)["sizes"]
+    devices = xor2.devices()
+    widths = {"n": round(sizes["wn"] * 1000), "p": round(sizes["wp"] * 1000)}
+    expected = {kind: sorted(widths[kind] for device in devices if device.kind == kind) for kind in "np"}
+    for device in devices:
+        assert round(device.width * 1000) == widths[device.kind], f"{device.name}: width {device.width} um"
+
+    # Split the gates by NWell, PMOS inside and NMOS outside
+    gates = (region(drawn, "GatPoly") & region(drawn, "Activ")).merged()
+    nwell = region(drawn, "NWell")
+    found = {"n": [], "p": []}
+    for polygon in gates.each():
+        assert polygon.is_box(), f"gate at {polygon.bbox()} is not a rectangle"
+        box = polygon.bbox()
+        assert box.width() == GATE_LENGTH, f"gate at {box} is {box.width()} nm long"
+        assert polygon.area() == GATE_LENGTH * box.height()
+        kind = "p" if (db.Region(box) - nwell).is_empty() else "n"
+        if kind == "n":
+            assert (db.Region(box) & nwell).is_empty(), f"gate at {box} straddles the NWell edge"
+        found[kind].append(box.height())
+    for kind in "np":
+        areas = [GATE_LENGTH * width for width in sorted(found[kind])]
+        print(f"  {kind}MOS gate areas {areas} nm2")
+        assert sorted(found[kind]) == expected[kind]
+        assert areas == [GATE_LENGTH * width for width in expected[kind]]
+
+
+def test_deterministic(xor2, tmp_path):
+    print("\nlayout: two draws a second apart")
+    first = layout.draw(xor2, out_dir=tmp_path / "first", template_path=TEMPLATE)
+
+    # Wait for the clock to pass a whole second, so a written time stamp would differ
+    second_mark = int(time.time())
+    while int(time.time()) == second_mark:
+        time.sleep(0.02)
+    second = layout.draw(xor2, out_dir=tmp_path / "second", template_path=TEMPLATE)
+    assert first.read_bytes() == second.read_bytes(), f"{first} and {second} differ"

@@ -1,0 +1,226 @@
+"""Schematic writer tests."""
+
+import importlib.util
+import itertools
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from vumaj import cells, schematic
+from vumaj.cells import CellError
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "cells" / "xor2" / "XOR2_X1.toml"
+MODELS = {"sg13_lv_nmos": ("n", "VSS"), "sg13_lv_pmos": ("p", "VDD")}
+
+# Load the case writer from its source file
+spec = importlib.util.spec_from_file_location("build_cases", Path(__file__).parent / "cases" / "build_cases.py")
+cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cases)
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.]+)u", text)
+    assert match, f"'{text}' is not a length in um"
+    return float(match.group(1))
+
+
+def parse(text, source):
+    """Ports and devices of the one subcircuit in a SPICE text."""
+    ports = None
+    devices = []
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{source} line {number}: {line}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            assert ports is None, f"{where}: second subcircuit"
+            ports = words[2:]
+        elif words[0] == ".ends":
+            assert ports is not None, f"{where}: .ends before .subckt"
+        elif words[0].startswith("X"):
+            name, drain, gate, source_net, bulk, model = words[:6]
+            parameters = dict(word.split("=", 1) for word in words[6:])
+            assert model in MODELS, f"{where}: model {model} is not a kit low-voltage MOSFET"
+            devices.append({"name": name, "kind": MODELS[model][0], "model": model, "drain": drain,
+                            "gate": gate, "source": source_net, "bulk": bulk, **parameters})
+        else:
+            raise AssertionError(f"{where}: not understood")
+    assert ports is not None, f"{source}: no .subckt"
+    return ports, devices
+
+
+# Switch-level evaluation
+
+def settle(devices, inputs):
+    """Net values after every conducting device has joined its nets; None where undriven."""
+    values = {"VDD": 1, "VSS": 0, **inputs}
+    nets = {net for device in devices for net in (device["drain"], device["gate"], device["source"])}
+    while True:
+        parent = {net: net for net in nets | set(values)}
+
+        def root(net):
+            while parent[net] != net:
+                net = parent[net]
+            return net
+
+        # Join drain and source of every device whose gate turns it on
+        for device in devices:
+            gate = values.get(device["gate"])
+            if gate is not None and gate == (1 if device["kind"] == "n" else 0):
+                parent[root(device["drain"])] = root(device["source"])
+
+        # Find the supply each group reaches, and refuse a short
+        reached = {}
+        for net, value in values.items():
+            if net in ("VDD", "VSS") or net in inputs:
+                reached.setdefault(root(net), set()).add((net, value))
+        settled = dict(values)
+        for net in nets:
+            drivers = reached.get(root(net), set())
+            levels = {value for _, value in drivers}
+            assert len(levels) <= 1, f"inputs {inputs}: net {net} is driven to both levels by {sorted(drivers)}"
+            if levels and net not in values:
+                settled[net] = levels.pop()
+        if settled == values:
+            return values
+        values = settled
+
+
+def evaluate(expression, inputs):
+    """A Boolean expression with ! & ^ | and parentheses, in that order of binding."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&^|()]|\S", expression)
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        assert position < len(tokens), f"'{expression}': ends too early"
+        token = tokens[position]
+        assert expected is None or token == expected, f"'{expression}': expected {expected}, found {token}"
+        position += 1
+        return token
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def unary():
+        token = take()
+        if token == "!":
+            return 1 - unary()
+        if token == "(":
+            value = binary(0)
+            take(")")
+            return value
+        assert token in inputs, f"'{expression}': unknown name {token}"
+        return inputs[token]
+
+    operators = ["|", "^", "&"]
+
+    def binary(level):
+        if level == len(operators):
+            return unary()
+        value = binary(level + 1)
+        while peek() == operators[level]:
+            take()
+            right = binary(level + 1)
+            value = {"|": value | right, "^": value ^ right, "&": value & right}[operators[level]]
+        return value
+
+    result = binary(0)
+    assert position == len(tokens), f"'{expression}': unexpected {tokens[position]}"
+    return result
+
+
+# XOR2_X1
+
+@pytest.fixture(scope="module")
+def xor2():
+    return cells.cell("XOR2_X1")
+
+
+@pytest.fixture(scope="module")
+def written(xor2, tmp_path_factory):
+    path = schematic.write(xor2, tmp_path_factory.mktemp("schematic"))
+    return parse(path.read_text(), path)
+
+
+def test_ports(written):
+    print("\nschematic: XOR2_X1 ports")
+    ports, _ = written
+    print(f"  {' '.join(ports)}")
+    assert ports == ["A", "B", "Y", "VDD", "VSS"]
+
+
+def test_devices(written):
+    print("\nschematic: XOR2_X1 devices")
+    _, devices = written
+    with SIZES.open("rb") as stream:
+        sizes = tomllib.load(stream)["sizes"]
+    widths = {"n": sizes["wn"], "p": sizes["wp"]}
+    assert len(devices) == 10
+    assert len({device["name"] for device in devices}) == 10
+    for device in devices:
+        kind, bulk = MODELS[device["model"]]
+        assert device["bulk"] == bulk, f"{device['name']}: bulk {device['bulk']}"
+        assert microns(device["l"]) == pytest.approx(0.13), f"{device['name']}: l={device['l']}"
+        assert microns(device["w"]) == pytest.approx(widths[kind]), f"{device['name']}: w={device['w']}"
+        assert device["ng"] == "1" and device["m"] == "1"
+    counts = {kind: sum(device["kind"] == kind for device in devices) for kind in "np"}
+    print(f"  {counts['n']} NMOS at {widths['n']} um, {counts['p']} PMOS at {widths['p']} um")
+    assert counts == {"n": 5, "p": 5}
+
+
+def test_function(written, xor2):
+    print("\nschematic: XOR2_X1 switch-level function")
+    _, devices = written
+    inputs = list(xor2.family.INPUTS)
+    for output, expression in xor2.family.FUNCTIONS.items():
+        for vector in itertools.product((0, 1), repeat=len(inputs)):
+            state = dict(zip(inputs, vector))
+            values = settle(devices, state)
+            expected = evaluate(expression, state)
+            print(f"  {state} -> {output} = {values.get(output)}, expected {expected}")
+            assert values.get(output) is not None, f"inputs {state}: {output} is driven by neither supply"
+            assert values[output] == expected
+
+
+def test_evaluation_catches_faults():
+    print("\nschematic: switch-level evaluation on an undriven and a shorted output")
+    inverter = [
+        {"name": "XMN", "kind": "n", "drain": "Y", "gate": "A", "source": "VSS"},
+        {"name": "XMP", "kind": "p", "drain": "Y", "gate": "A", "source": "VDD"},
+    ]
+    assert settle(inverter, {"A": 0})["Y"] == 1
+    assert settle(inverter, {"A": 1})["Y"] == 0
+
+    # Take the pull-up off, then make it an NMOS
+    assert settle(inverter[:1], {"A": 0}).get("Y") is None
+    shorted = [inverter[0], {**inverter[1], "kind": "n"}]
+    with pytest.raises(AssertionError, match="both levels"):
+        settle(shorted, {"A": 1})
+    assert evaluate("!(A & B) ^ C | A", {"A": 0, "B": 1, "C": 1}) == 0
+
+
+# Family faults
+
+@pytest.mark.parametrize("case, edits, words", [
+    ("unused_port",
+     [('PORTS = ["A", "B", "Y", "VDD", "VSS"]', 'PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]'),
+      ('INPUTS = ["A", "B"]', 'INPUTS = ["A", "B", "C"]')],
+     "port C reaches no device"),
+    ("repeated_device", [('Device("MN2", ', 'Device("MN1", ')], "device MN1 appears twice"),
+])
+def test_family_fault(tmp_path, case, edits, words):
+    print(f"\nschematic: family case {case}")
+    tree = cases.write_family(tmp_path, edits=edits)
+    cell = cells.cell("XOR2_X1", cells_dir=tree)
+    out_dir = tmp_path / "out"
+    with pytest.raises(CellError) as caught:
+        schematic.write(cell, out_dir)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert str(tree / "xor2" / "xor2.py") in message and words in message
+    assert not (out_dir / "XOR2_X1.spice").exists()

@@ -79,4 +79,21 @@ Most of a run is the fixed cost of starting KLayout twice and loading the decks,
 
 ## klayout.db back end
 
-Not yet run.
+The klayout.db back end (`vumaj/layout/kdb.py`) draws the cell from the family's own recipe on the same measured template: rails centred on the boundary edges, the well ties and implants of the kit's cells, and transistor columns between them. XOR2_X1 is a NOR2 into an AOI21 in five gate columns (B A B A, then the NOR output), with the NMOS in one strip and the PMOS broken once before the last column. The two B gates are joined by a poly loop under the NMOS and the two A gates by one over the PMOS, so both input pins and the output lie along the row on Metal1 (A 0.84 um, B 1.215 um, Y 1.34 um long, each 0.21 um high). At wn = 0.64 um and wp = 1.00 um the cell is 8 sites wide, as wide as sg13g2_xor2_1.
+
+You draw the cell and run the kit DRC on it with:
+
+```
+make all && .venv/bin/python -m vumaj.drc build/gds/XOR2_X1.gds
+```
+
+| Rule | Deck | Count |
+|---|---|---|
+| every rule of both decks | main and extra | 0 |
+| Total | | 0 (DRC CLEAN, 27.0 s) |
+
+The first drawing had one M1.b error, where the contact drop to the NOR-output gate reached 0.155 um from the output track. The drop now starts at the contact, and the cell has been clean since. signoff's `drc` and `abutment` checks agree (`signoff run signoff/vumaj.toml`).
+
+## Choice
+
+XOR2 uses the klayout.db back end, because flexcell's XOR2 does not pass the kit's DRC at this height without a template change, and its pins do not meet the row template's pin rule. The flexcell back end stays in the repository so that the record above can be made again.
