@@ -46,6 +46,7 @@ def layout(canvas, sizes):
     space = kdb.M1_SPACE
 
     # Columns, as the left edge of each gate and the centre of each contact
+    # Activ starts 0.12 um in, so it keeps Act.b to kit Activ as close as 0.11 um to their side.
     left = 120
     pitch = kdb.CONT_GATE + contact + kdb.CONT_GATE + gate
     d0 = left + kdb.CONT_ACT_ENC + half

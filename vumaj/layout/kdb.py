@@ -6,7 +6,6 @@ import klayout.db as db
 
 # Kit rule values in nm, named as in the kit's design rule deck
 ACT_SPACE = 210          # Act.b
-ACT_EXT = 230            # Act.c
 GATE_L = 130             # Gat.a
 POLY_SPACE = 180         # Gat.b
 POLY_ACT = 70            # Gat.d
@@ -39,7 +38,7 @@ TEMPLATE_FIGURES = [
     ("pSD", "pmos_implant", "overhang", "left", "least"),
     ("well_ties", "VSS", "lower"), ("well_ties", "VSS", "upper"),
     ("well_ties", "VDD", "lower"), ("well_ties", "VDD", "upper"),
-] + [("kit_side_clearance", layer, "distance") for layer in ("Activ", "GatPoly", "Metal1", "Cont")]
+]
 TEMPLATE_LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD", "NWell", "prBoundary"]
 
 
@@ -120,7 +119,7 @@ class Canvas:
         self.m1(x - CONT // 2, low, x + CONT // 2, high)
         return low, high
 
-    def poly_contact(self, x, y, pad_x=None):
+    def poly_contact(self, x, y):
         """Contact on GatPoly at (x, y) with its poly pad and a Metal1 pad."""
         half = CONT // 2
         enclosure = half + CONT_POLY_ENC
@@ -203,12 +202,6 @@ class Canvas:
             "tie_low_top": round(template["well_ties"]["VSS"]["upper"] * 1000),
             "tie_high_bottom": round(template["well_ties"]["VDD"]["lower"] * 1000),
         }
-
-    def side_clearance(self, layer):
-        """Least distance from the cell side that still abuts every kit cell."""
-        clearance = self.template["kit_side_clearance"]
-        rule = {"Activ": ACT_SPACE, "GatPoly": POLY_SPACE, "Metal1": 220, "Cont": CONT_SPACE}[layer]
-        return max(rule - round(clearance[layer]["distance"] * 1000), rule // 2 + rule % 2)
 
     def write(self, path):
         path = Path(path)
