@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, for ordinary operation, for limits and errors, and for budgets. The table keeps each finding with its severity, the change that answers it and the test or run that covers it. Where that test is not built yet, the finding has a row ``plan:review:N`` in ``signoff/pending``.
+The faults below were found in the plan before design work began, in ordinary operation, in limits and errors, and in budgets. The table keeps each one with its severity, the change that answers it and the test or run that covers it. Where that test is not built yet, the finding has a row ``plan:review:N`` in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan was reviewed before design work began, for ordinary operation, for limi
 Second review
 -------------
 
-Three more cases were found by reading the plan. Each concerns a part that is not built yet, so each rule below is part of that part's description and the case stands in ``signoff/pending`` until the part and its test exist.
+Three more cases stand against the plan. Each concerns a part that is not built yet, so each rule below is part of that part's description and the case stands in ``signoff/pending`` until the part and its test exist.
 
 .. list-table::
    :header-rows: 1

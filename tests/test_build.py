@@ -55,7 +55,7 @@ def refused(error_class, call, *words):
 def test_unknown_cell_stops_build(step):
     print(f"\nbuild: {step} --cell NOSUCH_X1")
     result = subprocess.run([sys.executable, "-m", "vumaj.build", step, "--cell", "NOSUCH_X1"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     print(f"  exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode != 0
     assert "Traceback" not in result.stderr

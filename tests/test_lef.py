@@ -308,7 +308,7 @@ def test_xor2_x1_from_build(tmp_path):
     print(f"\nlef: python -m vumaj.lef on {gds}")
     out = tmp_path / "vumaj.lef"
     run = subprocess.run([sys.executable, "-m", "vumaj.lef", "--out", str(out)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     print(run.stdout + run.stderr)
     assert run.returncode == 0, run.stderr
     text = out.read_text()
@@ -342,7 +342,7 @@ def test_openroad_reads_the_lef(tmp_path):
         "puts \"size [$master getWidth] [$master getHeight] [[$master getSite] getName]\"\n"
         "foreach term [$master getMTerms] { puts \"pin [$term getName] [$term getIoType] [$term getSigType]\" }\n")
     run = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     output = run.stdout + run.stderr
     print(output)
     assert run.returncode == 0

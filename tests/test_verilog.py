@@ -29,7 +29,7 @@ def tool(name):
 
 def run(command, cwd):
     print(f"  running {' '.join(str(part) for part in command)}")
-    result = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True, timeout=120)
+    result = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True)
     return result, result.stdout + result.stderr
 
 

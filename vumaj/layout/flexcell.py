@@ -119,7 +119,7 @@ def export(cell, name: str, ports: dict[str, str]) -> kdb.Layout:
     top = tops[0]
     top.name = name
 
-    # Add prBoundary on 189/4 by hand. pdkmaster exports no boundary, and
+    # Add prBoundary on 189/4 here. pdkmaster exports no boundary, and
     # c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, which is not the kit's.
     top.shapes(layout.layer(*BOUNDARY)).insert(
         kdb.DBox(boundary.left, boundary.bottom, boundary.right, boundary.top)

@@ -15,7 +15,7 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 
 The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
 
-XOR2_X1 is a NOR2 into an AOI21 with all NMOS 0.64 um and all PMOS 1.00 um wide. These sizes were chosen by hand within the layout bands of the recipe and are not yet from the sizing loop.
+XOR2_X1 is a NOR2 into an AOI21 with all NMOS 0.64 um and all PMOS 1.00 um wide. These sizes are set in `cells/xor2/XOR2_X1.toml` within the layout bands of the recipe and do not come from the sizing loop yet.
 
 | Pin | Direction | Metal1 along the row |
 |---|---|---|
