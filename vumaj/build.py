@@ -59,12 +59,6 @@ def build_views(chosen):
         print(f"  {verilog.write(chosen, BUILD / 'views' / 'vumaj.v').relative_to(ROOT)}")
 
 
-def shown(path):
-    """A path relative to the repository where it lies inside it."""
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 def accepted_pairs(chosen):
     """Each built view and the committed place that `make accept` copies it to."""
     pairs = [(BUILD / "template" / "sg13g2.json", ROOT / "template" / "sg13g2.json")]
@@ -77,13 +71,13 @@ def accepted_pairs(chosen):
 
 def accept(chosen):
     pairs = accepted_pairs(chosen)
-    missing = [str(shown(built)) for built, _ in pairs if not built.is_file()]
+    missing = [str(cells.shown(built)) for built, _ in pairs if not built.is_file()]
     if missing:
         raise cells.CellError(f"not built yet, run make first: {', '.join(missing)}")
     for built, committed in pairs:
         committed.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(built, committed)
-        print(f"  {shown(built)} -> {shown(committed)}")
+        print(f"  {cells.shown(built)} -> {cells.shown(committed)}")
 
 
 def main(argv=None):

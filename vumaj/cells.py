@@ -14,6 +14,12 @@ class CellError(Exception):
     pass
 
 
+def shown(path):
+    """A path relative to the repository where it lies inside it."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 @dataclass(frozen=True)
 class Device:
     name: str

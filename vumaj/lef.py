@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from vumaj import template as row_template
+from vumaj.cells import shown
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_GDS_DIR = ROOT / "build" / "gds"
@@ -239,11 +240,6 @@ def macro_text(macro):
         lines.append("  END")
     lines.append(f"END {macro.name}")
     return "\n".join(lines) + "\n"
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def library_text(macros, gds_dir):

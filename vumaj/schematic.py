@@ -10,20 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT_DIR = ROOT / "build" / "cells"
 
 
-def shown(path):
-    """A path relative to the repository where it lies inside it."""
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 def text(cell):
     """The SPICE subcircuit of one cell, from its family topology and its sizes."""
     family = cell.family
     devices = cell.devices()
-    nets = {port for port in family.PORTS}
     lines = [
         f"* {cell.name} schematic, written by vumaj/schematic.py from "
-        f"{shown(family.SOURCE)} and {shown(cell.sizes_file)}",
+        f"{cells.shown(family.SOURCE)} and {cells.shown(cell.sizes_file)}",
         f".subckt {cell.name} {' '.join(family.PORTS)}",
     ]
     names = set()
@@ -31,17 +24,15 @@ def text(cell):
         if device.name in names:
             raise cells.CellError(f"{family.SOURCE}: device {device.name} appears twice")
         names.add(device.name)
-        for terminal in (device.drain, device.gate, device.source):
-            nets.add(terminal)
         width = device.width / device.fingers
         lines.append(
             f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
             f"w={device.width:.3f}u l={device.length:.3f}u ng={device.fingers} m=1")
         if width < 0.15:
             raise cells.CellError(f"{cell.sizes_file}: {device.name} finger width {width:.3f} um is under 0.15 um")
+    reached = {terminal for device in devices for terminal in (device.drain, device.gate, device.source, device.bulk)}
     for port in family.PORTS:
-        if port not in {terminal for device in devices
-                        for terminal in (device.drain, device.gate, device.source, device.bulk)}:
+        if port not in reached:
             raise cells.CellError(f"{family.SOURCE}: port {port} reaches no device")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
