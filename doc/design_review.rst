@@ -55,7 +55,7 @@ The faults below were found in the plan before design work began, in ordinary op
    * - 9
      - The kit DRC on every sizing candidate costs 10 to 20 min a cell.
      - medium
-     - DRC runs only on members of the front. A single run measured 18 to 27 s here (``reports/backends.md``), more than the 12 s that the plan assumed.
+     - DRC runs only on members of the front, through ``signoff run CONFIG --only drc``. One such run on XOR2_X1 takes 7.3 s here (``reports/backends.md``).
      - not built: the sizing loop (``plan:review:9``)
    * - 10
      - The study runs ten flows through GDS, 20 to 50 min against a 12 min share.
@@ -103,3 +103,43 @@ Three more cases stand against the plan. Each concerns a part that is not built 
      - FA_X1 scored on its slowest arc ignores the carry delay that sets the speed of a ripple adder.
      - FA_X1 is scored on a ripple path (CI to CO loaded by its own CI pin, times a stated stage count, plus the slowest end arcs), and CI to CO is reported on its own in the kit comparison.
      - FA_X1 not built (``plan:review2:3``)
+
+Review of the change after the first landing
+--------------------------------------------
+
+After XOR2_X1 landed, the plan gained an early Liberty file for minimum delay, sizing scores through a kit inverter driver with input capacitance beside them, a ripple-path score for FA_X1, and DRC in the sizing loop through signoff. A further review of that change found five faults. Each whose test is not built yet has a row ``plan:review:N`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - With the early files beside the main ones in ``build/views/``, a flow that reads ``vumaj_*.lib`` with a plain ``read_liberty`` reads the typ early file last. Its fast tables then replace the main ones, and a study would time XOR2_X1 A to Y at 140.8 ps instead of 171.7 ps.
+     - high
+     - The early files are written to ``build/views/early/``, where no glob over ``build/views/`` finds them, and every flow names the two main files one by one.
+     - not built: a test that the showcase and study configurations name no early file, and the study's OpenSTA log of the libraries it read, come with the Liberty writer and the showcase block (``plan:review:14``)
+   * - 15
+     - An inverter driver on every carry stage of the FA_X1 ripple score adds about 36 ps fourteen times and charges the CI pin twice, so a candidate with a faster carry and a larger CI pin scores worse although it builds the faster adder.
+     - medium
+     - The carry stage is measured in the middle of three chained instances, CO to CI, so its CI is driven by a real CO and its CO loaded by a real CI.
+     - not built: the FA_X1 sizing test on a two-candidate case whose orders by slowest arc and by ripple path differ (``plan:review:15``)
+   * - 16
+     - HA_X1 has no carry input, so a CI to CO score or comparison row cannot be measured for it.
+     - medium
+     - HA_X1 is scored on its slowest arc, and the comparison gives its A to CO delay on its own row.
+     - not built: the comparison row of HA_X1 comes with the cell (``plan:review:16``)
+   * - 17
+     - An early file read before the main one with ``-min``, or under the main file's library name, leaves the slow state in hold and race checks or makes OpenSTA warn that the library already exists.
+     - low
+     - The early file carries its own library name (``vumaj_CORNER_early``) and is read with ``read_liberty -min`` after the main file.
+     - not built: an OpenSTA test that reads the main file and then the early one and finds the faster minimum arrival (``plan:review:17``)
+   * - 18
+     - ``signoff run --only drc`` on a candidate with no LEF stops with an error, and two runs whose configurations share a name share an output folder. Both end non-zero like a real violation, so a loop that drops on any failure would drop every front member and spend the whole grid without a choice.
+     - medium
+     - The loop writes a configuration and a LEF in each candidate's run folder and runs with ``--out`` there. It reads the drc items in ``report.json``, drops a candidate only on a rule violation, and stops with the log path on a run that could not judge the cell.
+     - not built: the sizing tests with a planted Metal1 spacing error (dropped) and a removed LEF (the loop stops) (``plan:review:18``)

@@ -56,3 +56,34 @@ def test_unknown_size(tmp_path, sizes):
     unknown = next(key for key in sizes if key not in ("wn", "wp"))
     assert NAME in message and repr(unknown) in message
     assert not (tmp_path / f"{NAME}.gds").exists()
+
+
+def test_lef_outline_and_pins(drawn):
+    print("\nflexcell: LEF outline and pin shapes")
+    path, layout, top = drawn
+    abstract = flexcell.write_lef(path, NAME)
+    text = abstract.read_text()
+    print(f"  {abstract}")
+    assert text.startswith("# vumaj/layout/flexcell.py")
+    assert "SIZE 3.84 BY 3.78 ;" in text
+    for port in ("A", "B", "Y", "VDD", "VSS"):
+        assert f"  PIN {port}\n" in text, f"{abstract}: no pin {port}"
+
+
+def test_lef_missing_label(drawn, tmp_path):
+    print("\nflexcell: LEF of a cell without the label B")
+    path, layout, top = drawn
+    copy = db.Layout()
+    copy.read(str(path))
+    cell = copy.cell(NAME)
+    labels = cell.shapes(copy.layer(8, 25))
+    for shape in list(labels.each()):
+        if shape.is_text() and shape.text_string == "B":
+            labels.erase(shape)
+    damaged = tmp_path / f"{NAME}.gds"
+    copy.write(str(damaged))
+    with pytest.raises(FlexcellError) as caught:
+        flexcell.write_lef(damaged, NAME)
+    print(f"  refused: {caught.value}")
+    assert "label B" in str(caught.value)
+    assert not damaged.with_suffix(".lef").exists()

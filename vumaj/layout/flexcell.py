@@ -193,6 +193,42 @@ def draw(name: str, sizes: dict | None = None, out_dir: Path | str = OUT_DIR,
     return path
 
 
+def write_lef(gds: Path, name: str) -> Path:
+    """Write name.lef beside the GDS: the outline and each port's pin shapes, for placing the cell in a DRC run.
+
+    The library's LEF writer traces nets through diffusion, and flexcell's tap Activ merges with the
+    transistors at this rail width, so it finds every port shorted. This abstract takes the pin shapes
+    on 8/2 under each label instead and writes no obstruction.
+    """
+    from vumaj import lef
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(name)
+    if top is None:
+        raise FlexcellError(f"{gds}: no top cell {name}")
+    boundary = kdb.Region(top.shapes(layout.layer(*BOUNDARY))).bbox()
+    if boundary.empty():
+        raise FlexcellError(f"{gds}: {name} has no prBoundary")
+    macro = lef.Macro(name, "CoreSite", boundary.width(), boundary.height())
+    pins = kdb.Region(top.shapes(layout.layer(*PIN))).merged()
+
+    # Take the pin shape under each port label
+    labels = [shape.text for shape in top.shapes(layout.layer(*LABEL)).each() if shape.is_text()]
+    for port in PORTS[family_of(name)].values():
+        points = [kdb.Point(text.x, text.y) for text in labels if text.string == port]
+        boxes = [polygon.bbox() for polygon in pins.each() if any(polygon.inside(point) for point in points)]
+        if not boxes:
+            raise FlexcellError(f"{gds}: no pin shape under the label {port}")
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(port, "SIGNAL")
+        direction = "OUTPUT" if port == "Y" else "INPUT" if use == "SIGNAL" else "INOUT"
+        macro.pins.append(lef.Pin(port, direction, use, boxes))
+    path = Path(gds).with_suffix(".lef")
+    body = lef.library_text([macro], Path(gds).parent).split("\n", 1)[1]
+    path.write_text(f"# vumaj/layout/flexcell.py: outline and pin shapes of {name} from its GDS; do not edit\n{body}")
+    return path
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m vumaj.layout.flexcell", description="Draw a cell with c4m-flexcell.")
     parser.add_argument("name", nargs="?", default="XOR2_X1_flex")
@@ -205,10 +241,12 @@ def main(argv: list[str] | None = None) -> int:
     sizes = {key: value for key, value in (("wn", args.wn), ("wp", args.wp)) if value is not None}
     try:
         path = draw(args.name, sizes, args.out_dir, min_m1_space=args.min_m1_space)
+        abstract = write_lef(path, args.name)
     except FlexcellError as error:
         print(f"flexcell: error: {error}", file=sys.stderr)
         return 2
     print(path)
+    print(abstract)
     return 0
 
 

@@ -42,12 +42,13 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 | Command | What it does |
 |---|---|
 | `make layout CELL=XOR2_X1` | rewrites only that cell's schematic and GDS |
+| `signoff run signoff/vumaj.toml --only drc` | the kit's DRC on every cell, through signoff |
 | `make accept` | copies the built template, schematics, LEF and Verilog to their committed places |
 | `make clean` | removes `build/` |
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins and the layout recipe, `CELL.toml` the sizes, and `CELL.spice` the schematic written from them. The kit's DRC on one cell runs with `.venv/bin/python -m vumaj.drc build/gds/CELL.gds`. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins and the layout recipe, `CELL.toml` the sizes, and `CELL.spice` the schematic written from them. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Open items
 

@@ -12,36 +12,39 @@ The XOR2 has 12 transistors (two input inverters and four transmission-gate pair
 | Metal1 label (8/25) | one label per pin shape at its centre, written as i0, i1, q, vdd, vss and renamed to A, B, Y, VDD, VSS |
 | prBoundary | not written, because pdkmaster exports no boundary and c4m-pdk-ihpsg13g2 maps prBoundary to 189/0; the back end adds the cell boundary on 189/4 |
 
-You draw the cell and run the kit DRC on it with:
+You draw the cell, with its outline and pin shapes in a LEF beside it, and run signoff's DRC on it with:
 
 ```
-.venv/bin/python -m vumaj.layout.flexcell XOR2_X1_flex --out-dir build/flexcell && .venv/bin/python -m vumaj.drc build/flexcell/XOR2_X1_flex.gds
+.venv/bin/python -m vumaj.layout.flexcell XOR2_X1_flex --out-dir build/flexcell
+signoff run signoff/flexcell.toml --only drc
 ```
 
-The DRC runs the kit's `run_drc.py` with its default rule set and only density turned off (`--no_density`). That default set is two decks: the main table deck and the extra rules of `sg13g2_maximal.drc`, which the kit's DRC guide describes as not verified or tested.
+`signoff/flexcell.toml` includes the locked limits and lists `XOR2_X1_flex` from `build/flexcell/`. signoff places the cell between taps by its LEF outline and runs the kit's KLayout deck on it. The table below is what that run reports, one item per rule, in the order of its report. signoff gives each rule and its count but not the deck that the rule comes from.
 
-| Rule | Deck | Count | Meaning |
-|---|---|---|---|
-| Cnt.d | main | 2 | GatPoly enclosure of Cont 0.07 um |
-| Cnt.f | extra | 4 | Cont on Activ space to GatPoly 0.11 um |
-| Cnt.g1 | main | 3 | pSD space to Cont on nSD-Activ 0.09 um |
-| Cnt.j | extra | 10 | Cont on GatPoly over Activ |
-| CntB.a | extra | 8 | ContBar width 0.16 um |
-| CntB.a1 | extra | 4 | ContBar length 0.34 um |
-| CntB.b2 | extra | 14 | ContBar space to Cont 0.22 um |
-| CntB.f | extra | 4 | ContBar on Activ space to GatPoly 0.11 um |
-| CntB.h1 | main | 4 | Metal1 enclosure of ContBar 0.05 um |
-| Gat.c | extra | 12 | GatPoly end cap over Activ 0.18 um |
-| Gat.d | main | 2 | GatPoly space to Activ 0.07 um |
-| LU.a | extra | 1 | P+Activ in NWell within 20 um of an NWell tie |
-| M1.b | main | 4 | Metal1 space 0.18 um |
-| M1.c1 | extra | 4 | Metal1 end-cap enclosure of Cont 0.05 um |
-| pSD.i | extra | 6 | pSD enclosure of PFET gate 0.30 um |
-| Total | | 82 | |
+| Rule | Count | Meaning, as the deck words it |
+|---|---|---|
+| Gat.c | 12 | GatPoly extension over Activ (end cap) 0.18 um |
+| pSD.i | 6 | pSD enclosure of PFET gate not inside ThickGateOx 0.30 um |
+| Cnt.f | 4 | Cont on Activ space to GatPoly 0.11 um |
+| Cnt.j | 10 | Cont on GatPoly over Activ is not allowed |
+| CntB.a | 8 | ContBar width 0.16 um |
+| CntB.a1 | 4 | ContBar length 0.34 um |
+| CntB.b2 | 14 | ContBar space to Cont 0.22 um |
+| CntB.f | 4 | ContBar on Activ space to GatPoly 0.11 um |
+| M1.c1 | 4 | Metal1 end-cap enclosure of Cont 0.05 um |
+| LU.a | 1 | P+Activ inside NWell within 20 um of an nSD-NWell tie |
+| Gat.d | 2 | GatPoly space to Activ 0.07 um |
+| Cnt.d | 2 | GatPoly enclosure of Cont 0.07 um |
+| Cnt.g1 | 3 | pSD space to Cont on nSD-Activ 0.09 um |
+| CntB.h1 | 4 | Metal1 enclosure of ContBar 0.05 um |
+| M1.b | 4 | Metal1 space or notch 0.18 um |
+| Total | 82 | 15 rules, drc check 6.5 s |
 
-Of the errors the plan expected, M1.b, Cnt.d, Cnt.g1, CntB.h1 and Gat.d are seen. M1.e and Cnt.g2 are not seen at the default widths, but they appear at wn = wp = 0.42 um (see below). The ten rules marked extra come from `sg13g2_maximal.drc`. Every expected rule belongs to the main deck, so the plan's list probably came from a run without the extra deck.
+Of the errors the plan expected, M1.b, Cnt.d, Cnt.g1, CntB.h1 and Gat.d are seen. M1.e and Cnt.g2 are not seen at the default widths, but they appear at narrower widths (see below).
 
-The errors do not come from old rule values. For every rule above that c4m-pdk-ihpsg13g2 0.1.3 carries (M1.b, M1.e, Cnt.d, Cnt.f, Gat.c, Gat.d, pSD.i, pSD.j), its value equals the kit's. It carries no Cnt.g1, Cnt.g2 or contact-bar rules at all. They come from the 0.44 um rails. flexcell places its well-tap strip (Activ 0.105 to 0.405 um) and the rail-side source contacts of the transistors both under the rail, and it expects a rail wide enough to hold both (its own canvas uses 1.12 um). At 0.44 um the tap and the transistor Activ merge into one shape, the gates run on over the tap, contacts overlap into contact bars, and the tap's pSD reaches into the NMOS. The same drawing code on c4m-pdk-ihpsg13g2's own canvas (5.31 um height, 0.80 um grid, 1.12 um rails, 0.78 um widths) gives DRC CLEAN for xor2_x0, inv_x1 and nand2_x1.
+The errors do not come from old rule values. For every rule above that c4m-pdk-ihpsg13g2 0.1.3 carries (M1.b, M1.e, Cnt.d, Cnt.f, Gat.c, Gat.d, pSD.i, pSD.j), its value equals the kit's. It carries no Cnt.g1, Cnt.g2 or contact-bar rules at all. They come from the 0.44 um rails. flexcell places its well-tap strip (Activ 0.105 to 0.405 um) and the rail-side source contacts of the transistors both under the rail, and it expects a rail wide enough to hold both (its own canvas uses 1.12 um). At 0.44 um the tap and the transistor Activ merge into one shape, the gates run on over the tap, contacts overlap into contact bars, and the tap's pSD reaches into the NMOS. The same drawing code on c4m-pdk-ihpsg13g2's own canvas (5.31 um height, 0.80 um grid, 1.12 um rails, 0.78 um widths) was reported DRC clean for xor2_x0, inv_x1 and nand2_x1 by the project's former DRC runner. That run used scratch scripts that are not kept, so it cannot be made again with the kept code.
+
+Because the tap and the transistors share one piece of Activ, every port of the flexcell cell lies on one net when nets are traced through diffusion. The library's LEF writer refuses such a cell, so the flexcell back end writes its own small LEF with the outline and the pin shape under each label, which is all that signoff's DRC needs to place the cell.
 
 The figures of the template are also not met in two places. flexcell puts each rail wholly inside the boundary (0 to 0.44 um and 3.34 to 3.78 um), whereas the kit centres its rails on the boundary edges. Its signal pins are vertical Metal1 strips 0.21 um wide (A at x = 0.54 to 0.75 um), short of the 0.42 um plus a Via1 landing along the row that the row template requires.
 
@@ -49,19 +52,24 @@ The figures of the template are also not met in two places. flexcell puts each r
 
 No setting that c4m-pdk-ihpsg13g2 or the canvas accepts gave a clean cell while keeping the template. The package takes no rule values as arguments, because its technology class fixes them. The only rule value that the canvas takes is `min_m1_space`. The kit's deck and rules were left unchanged in every run.
 
+The first five rows are made again with the kept code. Each draws the cell into its own folder and runs signoff's DRC on that folder, for example:
+
+```
+.venv/bin/python -m vumaj.layout.flexcell XOR2_X1_flex --out-dir build/flexcell/w050 --wn 0.50 --wp 0.70
+signoff run signoff/flexcell.toml --only drc -D folder=build/flexcell/w050
+```
+
 | Setting (template canvas unless stated) | Result |
 |---|---|
 | wn 0.60, wp 0.88 (default) | 82 violations in 15 rules (table above) |
-| wn 0.50, wp 0.70 | 90 violations, adds M1.e 1 and raises Gat.d to 8 |
-| wn 0.42, wp 0.42 | 96 violations, adds M1.e 1 and Cnt.g2 3, M1.b 7, Gat.d 8 |
-| wn 0.78, wp 0.78 (the package's own widths) | NMOS overlaps the poly rows, 89 violations including Gat.f and pSD.j, now refused by the back end |
-| `min_m1_space` 0.22 (the M1.e value) | 84 violations, M1.b stays at 4 and Cnt.e 2 is added |
-| `min_m1_space` 0.30 | flexcell stops with "Not enough height for fitting one row" |
-| L 0.15 um | 89 violations, adds CntB.d, CntB.j and M1.e |
-| rails 0.60, 0.70, 0.80 or 0.90 um at 3.78 um height (outside the template) | flexcell stops with "Not enough height for fitting one row" |
-| flexcell inv_x1 and nand2_x1 on the template canvas | 24 and 36 violations, in the same rule families |
-
-The `min_m1_space` run was made with `.venv/bin/python -m vumaj.layout.flexcell --min-m1-space 0.22 --out-dir build/flexcell/m1space` followed by the DRC command above on that GDS. The L, rail and inverter or NAND2 runs used scratch scripts that call `StdCellCanvas` and the factory directly. Those scripts are not kept.
+| `--wn 0.50 --wp 0.70` | 89 violations in 16 rules, adds M1.e 1 and raises Gat.d to 8 |
+| `--wn 0.42 --wp 0.42` | 95 violations in 17 rules, adds M1.e 1 and Cnt.g2 3, raises M1.b to 7 and Gat.d to 8 |
+| `--wn 0.78 --wp 0.78` (the package's own widths) | refused by the back end before DRC: 11 gate regions for 12 transistors, because the NMOS runs into the poly rows |
+| `--min-m1-space 0.22` (the M1.e value) | 84 violations in 16 rules, M1.b stays at 4 and Cnt.e 2 is added |
+| `--min-m1-space 0.30` | flexcell stops with "Not enough height for fitting one row", so no DRC runs |
+| L 0.15 um | 89 violations, adding CntB.d, CntB.j and M1.e, in a run of the former DRC runner; not made again, because the back end has no length setting and the scratch script is not kept |
+| rails 0.60, 0.70, 0.80 or 0.90 um at 3.78 um height (outside the template) | flexcell stopped with "Not enough height for fitting one row"; not made again, because the back end reads the rails from the template and the scratch script is not kept |
+| flexcell inv_x1 and nand2_x1 on the template canvas | 24 and 36 violations in the same rule families, in runs of the former DRC runner; not made again, because the back end draws only XOR2 and the scratch script is not kept |
 
 ### Run times
 
@@ -69,30 +77,22 @@ Each time is for one run alone on the 8-core build machine.
 
 | Run | Time |
 |---|---|
-| Kit sg13g2_xor2_1, written to its own GDS | 21.7 s (main deck 7.9 s and extra deck 6.2 s inside KLayout) |
-| flexcell XOR2_X1_flex | 18.5 s |
-| 1 um Metal1 test cell | 17 to 18 s |
-| Kit sg13g2_xor2_1 with `--mp 8` | 31.5 s |
-| Drawing XOR2_X1_flex | 2.8 s |
-
-Most of a run is the fixed cost of starting KLayout twice and loading the decks, so a small cell costs about 20 s, not the 12 s assumed in the plan. Splitting the decks with `--mp` is slower for one cell. It also only logs a table that fails and carries on, so the runner keeps the default single process.
+| `signoff run signoff/flexcell.toml --only drc` on XOR2_X1_flex | 7.1 s in all, of which the drc check reports 6.5 s |
+| `signoff run signoff/vumaj.toml --only drc` on XOR2_X1 | 7.3 s in all, of which the drc check reports 6 s |
+| Drawing XOR2_X1_flex and its LEF | 1.7 s |
 
 ## klayout.db back end
 
 The klayout.db back end (`vumaj/layout/kdb.py`) draws the cell from the family's own recipe on the same measured template: rails centred on the boundary edges, the well ties and implants of the kit's cells, and transistor columns between them. XOR2_X1 is a NOR2 into an AOI21 in five gate columns (B A B A, then the NOR output), with the NMOS in one strip and the PMOS broken once before the last column. The two B gates are joined by a poly loop under the NMOS and the two A gates by one over the PMOS, so both input pins and the output lie along the row on Metal1 (A 0.84 um, B 1.215 um, Y 1.34 um long, each 0.21 um high). At wn = 0.64 um and wp = 1.00 um the cell is 8 sites wide, as wide as sg13g2_xor2_1.
 
-You draw the cell and run the kit DRC on it with:
+You draw the cell and run signoff's DRC on it with:
 
 ```
-make all && .venv/bin/python -m vumaj.drc build/gds/XOR2_X1.gds
+make
+signoff run signoff/vumaj.toml --only drc
 ```
 
-| Rule | Deck | Count |
-|---|---|---|
-| every rule of both decks | main and extra | 0 |
-| Total | | 0 (DRC CLEAN, 27.0 s) |
-
-The first drawing had one M1.b error, where the contact drop to the NOR-output gate reached 0.155 um from the output track. The drop now starts at the contact, and the cell has been clean since. signoff's `drc` and `abutment` checks agree (`signoff run signoff/vumaj.toml`).
+The drc check reports no violation for XOR2_X1, and the abutment check of a whole `signoff run signoff/vumaj.toml` reports none on its side-by-side junctions.
 
 ## Choice
 
