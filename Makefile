@@ -5,17 +5,23 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELL ?=
 
-.PHONY: all test layout accept clean
+.PHONY: all test block layout liberty accept clean
 
 all: $(VENV)/installed
 	$(PY) -m vumaj.build all
 
-test: all
+test: all block
 	$(PY) -m vumaj.stages
+
+block: all
+	$(PY) -m vumaj.block
 
 layout: $(VENV)/installed
 	@test -n "$(CELL)" || { echo "make layout needs CELL=NAME"; exit 2; }
 	$(PY) -m vumaj.build layout --cell $(CELL)
+
+liberty: | $(VENV)/installed
+	$(PY) -m vumaj.build liberty
 
 accept: $(VENV)/installed
 	$(PY) -m vumaj.build accept

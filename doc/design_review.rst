@@ -26,12 +26,12 @@ The faults below were found in the plan before design work began, in ordinary op
      - One ngspice process per table point costs 46 min on two cores for characterisation alone.
      - high
      - One process per arc, side state and corner loops over the 49 points with a step of a thousandth of the window. The fast corner moves to the next release.
-     - not built: the looped-against-single-point test comes with the characteriser (``plan:review:3``)
+     - ``tests/test_characterise.py`` runs one table point in its own deck and compares it with the looped run within 0.5 ps. ``make test`` prints the characterisation stage with its decks, points and time.
    * - 4
      - A wrong worst-state pick cannot fail signoff ``arcs`` when ``when`` arcs stand beside the default arc.
      - high
      - The Liberty carries default arcs alone at the slowest state, and ``worst()`` in the Liberty writer works on per-state JSON.
-     - not built: the worst_state fault and the tests of ``worst()`` (``plan:review:4``)
+     - the ``worst_state`` fault in ``signoff/vumaj.toml`` (build ``make liberty``, fails ``arcs``); ``tests/test_liberty.py`` for ``worst()`` and ``fastest()`` in both orders and a tie
    * - 5
      - C2R_X1 has RESET_B only as a clear arc, so releasing RESET_B with A and B high, which raises Q, has no arc.
      - high
@@ -51,7 +51,7 @@ The faults below were found in the plan before design work began, in ordinary op
      - Fault builds that re-characterise add up to 46 min to a sign-off run.
      - high
      - No fault build runs ngspice.
-     - not built: no fault entry exists yet (``plan:review:8``)
+     - the ``worst_state`` fault builds with ``make liberty``, which writes Liberty and Verilog from the JSON and never starts ngspice
    * - 9
      - The kit DRC on every sizing candidate costs 10 to 20 min a cell.
      - medium
@@ -71,12 +71,12 @@ The faults below were found in the plan before design work began, in ordinary op
      - Cells on 0.48 um sites under Metal2 tracks at 0.42 um can leave a short pin with no track over it.
      - medium
      - The template reads the flow's tracks, and the canvas refuses a signal pin shorter than 0.42 um plus the 0.29 um Via1 landing along the row or lower than 0.21 um.
-     - ``tests/test_layout.py`` for the pin rule; the routed block is not built (``plan:review:12``)
+     - ``tests/test_layout.py`` for the pin rule; signoff ``routed`` on the showcase block, which routes with no DRC error
    * - 13
      - The platform's FILL_CELLS holds decap cells, which break rule M1.b.
      - medium
      - FILL_CELLS names the kit's fill cells alone.
-     - not built: the showcase block (``plan:review:13``)
+     - signoff ``routed`` on the showcase block, whose ``config.mk`` sets FILL_CELLS to sg13g2_fill_1, _2, _4 and _8
 
 Second review
 -------------
@@ -94,7 +94,7 @@ Three more cases stand against the plan. Each concerns a part that is not built 
    * - 1
      - A Liberty file that holds only the slowest side state makes minimum-delay checks pass on races that fail. The case holds for XOR2_X1: into four sg13g2_inv_1 inputs at 96.6 ps input slew, A to Y rising takes 171.7 ps with B low and 140.8 ps with B high, and A to Y falling 144.6 ps with B low and 118.7 ps with B high (``signoff extract signoff/vumaj.toml XOR2_X1``, then the deck ``tests/cases/xor2_side_states.sp`` in ngspice as its first lines say, typ_1p20V_25C).
      - From the same per-state JSON, the Liberty writer also writes an early Liberty file per corner with the fastest state at each point, read through OpenSTA's ``read_liberty -min``. The present file stays the one for maximum delay and sign-off.
-     - Liberty writer not built (``plan:review2:1``)
+     - built: ``views/early/vumaj_CORNER_early.lib``, with the OpenSTA test in ``tests/test_liberty.py``
    * - 2
      - Sizing and the kit comparison drive each input with an ideal ramp and count only the cell's own supply charge, so input capacitance costs nothing and the loop favours wide input devices.
      - Sizing and comparison drive each input through a fixed kit inverter, measure delay from that inverter's input, include its supply energy, and report input capacitance beside the other figures.
@@ -122,7 +122,7 @@ After XOR2_X1 landed, the plan gained an early Liberty file for minimum delay, s
      - With the early files beside the main ones in ``build/views/``, a flow that reads ``vumaj_*.lib`` with a plain ``read_liberty`` reads the typ early file last. Its fast tables then replace the main ones, and a study would time XOR2_X1 A to Y at 140.8 ps instead of 171.7 ps.
      - high
      - The early files are written to ``build/views/early/``, where no glob over ``build/views/`` finds them, and every flow names the two main files one by one.
-     - not built: a test that the showcase and study configurations name no early file, and the study's OpenSTA log of the libraries it read, come with the Liberty writer and the showcase block (``plan:review:14``)
+     - ``tests/test_showcase.py`` (the showcase configuration names the two main files and refuses an early file or a pattern), and the block driver fails when the flow's logs show another vumaj Liberty file; the study half is not built (``plan:review:14``)
    * - 15
      - An inverter driver on every carry stage of the FA_X1 ripple score adds about 36 ps fourteen times and charges the CI pin twice, so a candidate with a faster carry and a larger CI pin scores worse although it builds the faster adder.
      - medium
@@ -137,7 +137,7 @@ After XOR2_X1 landed, the plan gained an early Liberty file for minimum delay, s
      - An early file read before the main one with ``-min``, or under the main file's library name, leaves the slow state in hold and race checks or makes OpenSTA warn that the library already exists.
      - low
      - The early file carries its own library name (``vumaj_CORNER_early``) and is read with ``read_liberty -min`` after the main file.
-     - not built: an OpenSTA test that reads the main file and then the early one and finds the faster minimum arrival (``plan:review:17``)
+     - ``tests/test_liberty.py`` reads the main file and then the early one with ``-min`` in OpenSTA, finds the minimum arrival of the fast state, and shows the wrong orders giving other answers
    * - 18
      - ``signoff run --only drc`` on a candidate with no LEF stops with an error, and two runs whose configurations share a name share an output folder. Both end non-zero like a real violation, so a loop that drops on any failure would drop every front member and spend the whole grid without a choice.
      - medium

@@ -23,6 +23,10 @@ COMMITTED = [
     ROOT / "cells" / "xor2" / "XOR2_X1.spice",
     ROOT / "views" / "vumaj.lef",
     ROOT / "views" / "vumaj.v",
+    ROOT / "views" / "vumaj_typ_1p20V_25C.lib",
+    ROOT / "views" / "vumaj_slow_1p08V_125C.lib",
+    ROOT / "views" / "early" / "vumaj_typ_1p20V_25C_early.lib",
+    ROOT / "views" / "early" / "vumaj_slow_1p08V_125C_early.lib",
 ]
 
 # Load the case writer from its source file
@@ -191,7 +195,9 @@ def fill_build(build_dir, skip=None):
     return names
 
 
-ACCEPTED = ["template/sg13g2.json", "cells/XOR2_X1.spice", "views/vumaj.lef", "views/vumaj.v"]
+ACCEPTED = ["template/sg13g2.json", "cells/XOR2_X1.spice", "views/vumaj.lef", "views/vumaj.v",
+            "views/vumaj_typ_1p20V_25C.lib", "views/early/vumaj_typ_1p20V_25C_early.lib",
+            "views/vumaj_slow_1p08V_125C.lib", "views/early/vumaj_slow_1p08V_125C_early.lib"]
 
 
 @pytest.mark.parametrize("missing", ACCEPTED)

@@ -2,6 +2,7 @@
 
 import importlib.util
 import itertools
+import re
 import shutil
 import subprocess
 import sys
@@ -15,10 +16,16 @@ from vumaj.verilog import VerilogError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Load the case families from their source file
+TYPICAL_LIBERTY = ROOT / "build" / "views" / "vumaj_typ_1p20V_25C.lib"
+TIMED_MODELS = ROOT / "build" / "views" / "vumaj.v"
+
+# Load the case families and the Liberty reader of the tests from their source files
 spec = importlib.util.spec_from_file_location("verilog_cases", Path(__file__).parent / "cases" / "verilog_cases.py")
 cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cases)
+spec = importlib.util.spec_from_file_location("liberty_cases", Path(__file__).parent / "cases" / "liberty_cases.py")
+liberty_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(liberty_cases)
 
 
 def tool(name):
@@ -189,3 +196,69 @@ def test_specify_block_goes_before_endmodule(tmp_path):
     path.write_text(text)
     result, output = run([tool("iverilog"), "-Wall", "-o", tmp_path / "timed.vvp", path], tmp_path)
     assert result.returncode == 0 and not output.strip(), output
+
+
+# Specify delays from the typical Liberty file
+
+def made(path):
+    assert path.is_file(), f"{path} is missing, run make first"
+    return path
+
+
+def specify_delays(text):
+    """{(module, pin, output): (rise, fall)} of every path delay in the models."""
+    found = {}
+    for module, body in re.findall(r"^module (\w+)(.*?)^endmodule", text, re.M | re.S):
+        for pin, output, rise, fall in re.findall(r"\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", body):
+            found[(module, pin, output)] = (float(rise), float(fall))
+    return found
+
+
+def test_specify_delays_match_the_typical_liberty():
+    print(f"\nverilog: specify delays of {TIMED_MODELS.name} against {TYPICAL_LIBERTY.name}")
+    arcs, _ = liberty_cases.read(made(TYPICAL_LIBERTY))
+    delays = specify_delays(made(TIMED_MODELS).read_text())
+    defaults = {key: tables for key, tables in arcs.items() if key[3] == ""}
+    assert defaults, f"{TYPICAL_LIBERTY} has no default timing group"
+    for (cell, output, pin, _), tables in sorted(defaults.items()):
+        wanted = []
+        for group in ("cell_rise", "cell_fall"):
+            index_1, index_2, rows = tables[group]
+            assert (index_1[3], index_2[3]) == (0.3294, 0.0648), f"{cell} {pin} to {output} {group} indexes"
+            wanted.append(rows[3][3])
+        found = delays.get((cell, pin, output))
+        print(f"  {cell} ({pin} => {output}): specify {found}, Liberty at 0.3294 ns and 0.0648 pF {tuple(wanted)}")
+        assert found == tuple(wanted)
+    assert sorted(delays) == sorted((cell, pin, output) for cell, output, pin, _ in defaults)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_B_arc", "no arc from B to Y of XOR2_X1"),
+    ("B_arc_with_when_only", "no arc from B to Y of XOR2_X1"),
+    ("cell_rise_6x6", "the A to Y arc of XOR2_X1"),
+    ("cut_in_a_table", "cannot read"),
+    ("library_not_closed", "1 groups are not closed"),
+])
+def test_bad_liberty_fails_naming_the_arc(tmp_path, case, words):
+    print(f"\nverilog: specify delays from a Liberty case {case}")
+    text = made(TYPICAL_LIBERTY).read_text()
+    broken = {
+        "no_B_arc": lambda: liberty_cases.without_arc(text, "B"),
+        "B_arc_with_when_only": lambda: liberty_cases.with_when(text, "B", "A"),
+        "cell_rise_6x6": lambda: liberty_cases.shrunk(text, "A", "cell_rise", 6),
+        "cut_in_a_table": lambda: text[:len(text) // 2],
+        "library_not_closed": lambda: text.rstrip().removesuffix("}"),
+    }[case]()
+    path = tmp_path / "case.lib"
+    path.write_text(broken)
+    out = tmp_path / "vumaj.v"
+    try:
+        verilog.write([library.cell("XOR2_X1")], out, liberty_path=path)
+    except VerilogError as error:
+        message = str(error)
+    else:
+        written = [line.strip() for line in out.read_text().splitlines() if "=>" in line]
+        pytest.fail(f"{case} was accepted and gave {' '.join(written)}")
+    print(f"  refused: {message}")
+    assert str(path) in message and words in message
+    assert not out.exists()

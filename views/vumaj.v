@@ -1,4 +1,4 @@
-// vumaj/verilog.py from the cell families; do not edit
+// vumaj/verilog.py from the cell families and build/views/vumaj_typ_1p20V_25C.lib; do not edit
 
 `timescale 1ns/10ps
 `celldefine
@@ -9,6 +9,12 @@ module XOR2_X1 (A, B, Y);
 
   // Function
   assign Y = A ^ B;
+
+  // Timing
+  specify
+    (A => Y) = (0.572744, 0.470833);
+    (B => Y) = (0.56364, 0.464799);
+  endspecify
 
 endmodule
 `endcelldefine

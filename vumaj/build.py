@@ -6,11 +6,13 @@ import sys
 import time
 from pathlib import Path
 
-from vumaj import cells, layout, lef, schematic, verilog
+from vumaj import cells, characterise, extract, layout, lef, liberty, logic, schematic, sim, verilog
 from vumaj import template as row_template
 from vumaj.layout import kdb
 
-ERRORS = (cells.CellError, kdb.LayoutError, row_template.TemplateError, lef.LefError, verilog.VerilogError)
+ERRORS = (cells.CellError, kdb.LayoutError, row_template.TemplateError, lef.LefError, verilog.VerilogError,
+          extract.ExtractError, characterise.CharacteriseError, sim.SimError, liberty.LibertyError,
+          logic.LogicError)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -53,10 +55,33 @@ def build_cells(chosen):
             print(f"  {path.relative_to(ROOT)} ({cell.family.BACKEND} back end)")
 
 
-def build_views(chosen):
-    with Stage("views", 2, "files"):
+def build_lef(chosen):
+    with Stage("lef", 1, "file"):
         print(f"  {lef.write(chosen, BUILD / 'gds', BUILD / 'views' / 'vumaj.lef').relative_to(ROOT)}")
-        print(f"  {verilog.write(chosen, BUILD / 'views' / 'vumaj.v').relative_to(ROOT)}")
+
+
+def build_extracted(chosen):
+    with Stage("extraction", len(chosen), "cells"):
+        for name, path in extract.extract([cell.name for cell in chosen]).items():
+            print(f"  {cells.shown(path)}")
+
+
+def build_characterisation(chosen):
+    corners = sim.corners()
+    with Stage("characterise", len(chosen) * len(corners), "cell corners"):
+        summary = characterise.characterise(chosen, corners)
+        print(f"  {summary.decks} decks, {summary.points} points, {summary.reused} cell corners unchanged and "
+              f"not simulated again, {summary.seconds:.1f} s")
+
+
+def build_liberty(chosen):
+    corners = sim.corners()
+    with Stage("liberty", 2 * len(corners), "files"):
+        for path in liberty.write(chosen, [corner.name for corner in corners]):
+            print(f"  {cells.shown(path)}")
+    typical = liberty.main_path(corners[0].name)
+    with Stage("verilog", 1, "file"):
+        print(f"  {cells.shown(verilog.write(chosen, BUILD / 'views' / 'vumaj.v', typical))}")
 
 
 def accepted_pairs(chosen):
@@ -66,6 +91,11 @@ def accepted_pairs(chosen):
         pairs.append((BUILD / "cells" / f"{cell.name}.spice", cell.folder / f"{cell.name}.spice"))
     for name in ("vumaj.lef", "vumaj.v"):
         pairs.append((BUILD / "views" / name, ROOT / "views" / name))
+    for corner in sim.corners():
+        main = liberty.main_path(corner.name, BUILD / "views")
+        early = liberty.early_path(corner.name, BUILD / "views" / "early")
+        pairs.append((main, ROOT / "views" / main.name))
+        pairs.append((early, ROOT / "views" / "early" / early.name))
     return pairs
 
 
@@ -82,7 +112,7 @@ def accept(chosen):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the vumaj library under build/.")
-    parser.add_argument("step", nargs="?", default="all", choices=["all", "layout", "accept"])
+    parser.add_argument("step", nargs="?", default="all", choices=["all", "layout", "liberty", "accept"])
     parser.add_argument("--cell", action="append", default=[], help="limit to these cells")
     args = parser.parse_args(argv)
     try:
@@ -90,11 +120,17 @@ def main(argv=None):
         if args.step == "accept":
             accept(cells.library())
             return 0
+        if args.step == "liberty":
+            build_liberty(chosen)
+            return 0
         if args.step == "all":
             build_template()
         build_cells(chosen)
         if args.step == "all":
-            build_views(chosen)
+            build_lef(chosen)
+            build_extracted(chosen)
+            build_characterisation(chosen)
+            build_liberty(chosen)
     except ERRORS as error:
         print(f"build: {error}", file=sys.stderr)
         return 1

@@ -148,14 +148,55 @@ def module_text(cell, specify=None):
     return "\n".join(lines) + "\n"
 
 
-def library_text(cells):
-    parts = ["// vumaj/verilog.py from the cell families; do not edit\n"]
-    parts += [module_text(cell) for cell in sorted(cells, key=lambda cell: cell.name)]
+# Specify delays are taken at the middle input slew and the middle load of the tables
+MIDDLE = 3
+
+
+def specify_lines(cell, tables, where):
+    """Path delays of one cell, (rise, fall) in ns from the typical Liberty's default arcs."""
+    family = cell.family
+    lines = ["specify"]
+    for output in family.OUTPUTS:
+        for pin in family.INPUTS:
+            arc = tables.get((cell.name, output, pin, ""))
+            if arc is None:
+                raise VerilogError(f"{where}: no arc from {pin} to {output} of {cell.name}")
+            pair = [arc.get("cell_rise"), arc.get("cell_fall")]
+            if not all(table and len(table) == 7 and all(len(row) == 7 for row in table) for table in pair):
+                raise VerilogError(f"{where}: the {pin} to {output} arc of {cell.name} has no 7 x 7 "
+                                   "cell_rise and cell_fall tables")
+            rise, fall = (table[MIDDLE][MIDDLE] for table in pair)
+            lines.append(f"  ({pin} => {output}) = ({rise:.6g}, {fall:.6g});")
+    lines.append("endspecify")
+    return lines
+
+
+def library_text(cells, liberty_path=None):
+    """Every cell model, with specify delays from the Liberty file when one is given."""
+    tables = None
+    if liberty_path is not None:
+        from vumaj import liberty
+        try:
+            tables = liberty.delays(liberty_path)
+        except liberty.LibertyError as error:
+            raise VerilogError(str(error)) from None
+    header = "// vumaj/verilog.py from the cell families"
+    if liberty_path is not None:
+        header += f" and {shown(liberty_path)}"
+    parts = [header + "; do not edit\n"]
+    for cell in sorted(cells, key=lambda cell: cell.name):
+        specify = specify_lines(cell, tables, liberty_path) if tables is not None else None
+        parts.append(module_text(cell, specify))
     return "\n".join(parts)
 
 
-def write(cells, out_path=DEFAULT_OUT):
-    text = library_text(cells)
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def write(cells, out_path=DEFAULT_OUT, liberty_path=None):
+    text = library_text(cells, liberty_path)
 
     # Write beside the target, then rename
     out_path = Path(out_path)
@@ -177,11 +218,12 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m vumaj.verilog", description="Write the library Verilog models.")
     parser.add_argument("--out", default=str(DEFAULT_OUT), help="output Verilog (default build/views/vumaj.v)")
+    parser.add_argument("--liberty", help="typical Liberty file whose delays go into the specify blocks")
     arguments = parser.parse_args(argv)
 
     try:
         cells = library.library()
-        path = write(cells, arguments.out)
+        path = write(cells, arguments.out, arguments.liberty)
     except (VerilogError, library.CellError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,65 @@
+// Showcase block
+
+// Set the stages of a lane and the operand bits they read
+`define SHOWCASE_STAGES 1
+`define SHOWCASE_OPERANDS 3
+
+module showcase (clk, rst_n, operands_in, results);
+
+  localparam LANES = 8;
+  localparam STAGES = `SHOWCASE_STAGES;
+  localparam OPERANDS = `SHOWCASE_OPERANDS;
+
+  input clk, rst_n;
+  input [LANES*OPERANDS-1:0] operands_in;
+  output reg [LANES*STAGES-1:0] results;
+
+  reg [LANES*OPERANDS-1:0] operands;
+  wire [LANES*STAGES-1:0] links;
+
+  // Register the operands
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      operands <= {LANES*OPERANDS{1'b0}};
+    else
+      operands <= operands_in;
+
+  // Place the lanes
+  showcase_lane lane0 (.operands(operands[0*OPERANDS +: OPERANDS]), .links(links[0*STAGES +: STAGES]));
+  showcase_lane lane1 (.operands(operands[1*OPERANDS +: OPERANDS]), .links(links[1*STAGES +: STAGES]));
+  showcase_lane lane2 (.operands(operands[2*OPERANDS +: OPERANDS]), .links(links[2*STAGES +: STAGES]));
+  showcase_lane lane3 (.operands(operands[3*OPERANDS +: OPERANDS]), .links(links[3*STAGES +: STAGES]));
+  showcase_lane lane4 (.operands(operands[4*OPERANDS +: OPERANDS]), .links(links[4*STAGES +: STAGES]));
+  showcase_lane lane5 (.operands(operands[5*OPERANDS +: OPERANDS]), .links(links[5*STAGES +: STAGES]));
+  showcase_lane lane6 (.operands(operands[6*OPERANDS +: OPERANDS]), .links(links[6*STAGES +: STAGES]));
+  showcase_lane lane7 (.operands(operands[7*OPERANDS +: OPERANDS]), .links(links[7*STAGES +: STAGES]));
+
+  // Capture every link
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      results <= {LANES*STAGES{1'b0}};
+    else
+      results <= links;
+
+endmodule
+
+// A lane chains the vumaj cells with a kit gate after each one. Stage N
+// reads link[N-1] and fresh operand bits and drives link[N], which is
+// also captured. A new cell adds one stage below and raises the two
+// counts at the top of this file.
+module showcase_lane (operands, links);
+
+  input [`SHOWCASE_OPERANDS-1:0] operands;
+  output [`SHOWCASE_STAGES-1:0] links;
+
+  wire [`SHOWCASE_STAGES:0] link;
+
+  assign link[0] = operands[0];
+  assign links = link[`SHOWCASE_STAGES:1];
+
+  // Stage 1: XOR2_X1 into a NAND2
+  wire xor2_y;
+  XOR2_X1 xor2 (.A(link[0]), .B(operands[1]), .Y(xor2_y));
+  sg13g2_nand2_1 xor2_gate (.A(xor2_y), .B(operands[2]), .Y(link[1]));
+
+endmodule

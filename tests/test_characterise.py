@@ -1,0 +1,263 @@
+"""Characteriser tests."""
+
+import json
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from vumaj import cells, characterise, liberty, sim
+from vumaj.characterise import CharacteriseError
+
+CASES = Path(__file__).parent / "cases"
+TYPICAL = "typ_1p20V_25C"
+
+
+def built(path):
+    path = Path(path)
+    assert path.is_file(), f"{path} is missing, run make first"
+    return path
+
+
+@pytest.fixture(scope="module")
+def xor2():
+    return cells.cell("XOR2_X1")
+
+
+def netlist():
+    return built(characterise.EXTRACTED / "XOR2_X1.spice")
+
+
+def result(cell, corner_name):
+    """The built JSON of one corner, refused when the netlist or the characteriser has changed since."""
+    path = built(characterise.result_path(cell.name, corner_name))
+    data = json.loads(path.read_text())
+    current = characterise.fingerprint(cell, sim.corner(corner_name), netlist())
+    assert data.get("fingerprint") == current, f"{path} is out of date, run make first"
+    return data
+
+
+def job_for(cell, corner_name, pin, state):
+    for job in characterise.arc_jobs(cell, corner_name, netlist()):
+        if job.kind == "arc" and job.pin == pin and dict(job.state) == state:
+            return job
+    raise AssertionError(f"{cell.name} has no arc from {pin} in state {state}")
+
+
+def arc_entry(data, pin, state):
+    found = [arc for arc in data["arcs"] if arc["pin"] == pin and arc["state"] == state]
+    assert len(found) == 1, f"{len(found)} arcs from {pin} in state {state}"
+    return found[0]
+
+
+def single_point(job, corner, point, folder):
+    """Delay and slew in ns of both edges at one table point, from a deck of that point alone."""
+    deck = characterise.arc_deck(job, corner, netlist(), [point])
+    print(f"  running {job.name} at point {point} in {folder}")
+    lines = sim.run(deck, folder)
+    rows = sim.numbers(lines, "point", 14, folder / "deck.sp")
+    assert [tuple(int(value) for value in row[:2]) for row in rows] == [point]
+    values = rows[0]
+    return [{"delay_ns": values[2 + 6 * tag] * 1e9, "slew_ns": values[3 + 6 * tag] * 1e9} for tag in (0, 1)]
+
+
+# Table points of a deck
+
+def test_deck_holds_the_chosen_points(xor2):
+    print("\ncharacterise: decks for every table point and for chosen ones")
+    corner = sim.corner(TYPICAL)
+    job = job_for(xor2, TYPICAL, "A", {"B": 1})
+    every = characterise.arc_deck(job, corner, netlist())
+    printed = re.findall(r"^echo point (\d) (\d) ", every, re.M)
+    runs = re.findall(r"^tran ", every, re.M)
+    print(f"  default deck: {len(runs)} transient runs, {len(printed)} points")
+    assert [(int(row), int(column)) for row, column in printed] == list(characterise.POINTS)
+    assert len(characterise.POINTS) == 49 and len(runs) == 49
+
+    chosen = [(6, 6), (2, 4), (0, 0)]
+    some = characterise.arc_deck(job, corner, netlist(), chosen)
+    printed = [(int(row), int(column)) for row, column in re.findall(r"^echo point (\d) (\d) ", some, re.M)]
+    print(f"  deck for {chosen}: points {printed}")
+    assert printed == chosen and len(re.findall(r"^tran ", some, re.M)) == 3
+    assert some.split(".control")[0] == every.split(".control")[0]
+
+
+@pytest.mark.parametrize("points", [[(7, 0)], [(0, 7)], [(-1, 3)], [(2, 4), (3, -1)], []])
+def test_deck_refuses_points_off_the_table(xor2, points):
+    print(f"\ncharacterise: deck for points {points}")
+    job = job_for(xor2, TYPICAL, "A", {"B": 1})
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.arc_deck(job, sim.corner(TYPICAL), netlist(), points)
+    print(f"  refused: {caught.value}")
+    assert "A_Y_B1" in str(caught.value)
+
+
+# Reading a deck's printed points
+
+def printed_lines(job, vdd, count=49, change=None):
+    """Lines as an arc deck prints them, every measure plausible unless change edits one point."""
+    rise = {"d": 1e-10, "s": 1e-10, "q": -2e-14, "c": -5e-15, "v": vdd, "l": -1e-10}
+    fall = {"d": 1e-10, "s": 1e-10, "q": -1e-14, "c": 5e-15, "v": 0.0, "l": -1e-10}
+    if job.sense == "negative":
+        rise["v"], fall["v"] = fall["v"], rise["v"]
+    lines = []
+    for row, column in characterise.POINTS[:count]:
+        edges = [dict(rise), dict(fall)]
+        if change and (row, column) == (3, 3):
+            change(edges)
+        values = [edge[key] for edge in edges for key in "dsqcvl"]
+        lines.append(f"point {row} {column} " + " ".join(f"{value:g}" for value in values))
+    return lines
+
+
+def settle_at(fraction):
+    def change(edges):
+        edges[0]["v"] *= fraction
+    return change
+
+
+def set_value(tag, key, value):
+    def change(edges):
+        edges[tag][key] = value
+    return change
+
+
+@pytest.mark.parametrize("case, count, change, words", [
+    ("all_points", 49, None, None),
+    ("one_point_short", 48, None, "printed 48 of 49 table points"),
+    ("settled_inside_limit", 49, settle_at(1 - 0.0199), None),
+    ("settled_outside_limit", 49, settle_at(1 - 0.0201), "the window is too short"),
+    ("zero_delay", 49, set_value(1, "d", 0.0), "is not positive"),
+    ("zero_slew", 49, set_value(0, "s", 0.0), "is not positive"),
+    ("input_charge_reversed", 49, set_value(0, "c", 5e-15), "the input drew"),
+])
+def test_run_arc_checks_every_point(xor2, tmp_path, monkeypatch, case, count, change, words):
+    print(f"\ncharacterise: run_arc on printed points, case {case}")
+    corner = sim.corner(TYPICAL)
+    job = job_for(xor2, TYPICAL, "A", {"B": 0})
+    monkeypatch.setattr(characterise, "RUN_DIR", tmp_path / "run")
+    monkeypatch.setattr(sim, "run", lambda deck, folder: printed_lines(job, corner.vdd, count, change))
+    deck = tmp_path / "run" / "XOR2_X1" / TYPICAL / job.name / "deck.sp"
+    if words is None:
+        found = characterise.run_arc(job, corner, netlist())
+        print(f"  read {sum(value is not None for row in found['edges'][0]['delay_ns'] for value in row)} points")
+        assert all(value == pytest.approx(0.1) for edge in found["edges"] for row in edge["delay_ns"]
+                   for value in row)
+        return
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.run_arc(job, corner, netlist())
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert message.startswith(f"{deck}: ") and words in message
+
+
+# Looped points against single runs
+
+def test_looped_point_matches_its_single_run(xor2, tmp_path):
+    print("\ncharacterise: XOR2_X1 A to Y with B=1 at typ, point (2, 4), looped and alone")
+    corner = sim.corner(TYPICAL)
+    row, column = 2, 4
+    arc = arc_entry(result(xor2, TYPICAL), "A", {"B": 1})
+    alone = single_point(job_for(xor2, TYPICAL, "A", {"B": 1}), corner, (row, column), tmp_path / "single")
+    for edge, single in zip(arc["edges"], alone):
+        for key in ("delay_ns", "slew_ns"):
+            looped = edge[key][row][column]
+            difference = (single[key] - looped) * 1e3
+            print(f"  input {edge['input']}, output {edge['output']}: {key} looped {looped:.6f} ns, "
+                  f"alone {single[key]:.6f} ns, {difference:+.4f} ps")
+            assert abs(difference) < 0.5
+
+
+def test_early_and_main_arcs_hold_the_fastest_and_slowest_states(xor2, tmp_path):
+    print("\ncharacterise: cell_rise of A to Y at point (1, 3) against single runs of both states of B")
+    corner = sim.corner(TYPICAL)
+    row, column = 1, 3
+    early = liberty.delays(built(liberty.early_path(TYPICAL)))[("XOR2_X1", "Y", "A", "")]["cell_rise"]
+    main = liberty.delays(built(liberty.main_path(TYPICAL)))[("XOR2_X1", "Y", "A", "")]["cell_rise"]
+    jobs = [job_for(xor2, TYPICAL, "A", {"B": level}) for level in (0, 1)]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        runs = list(pool.map(lambda job: single_point(job, corner, (row, column), tmp_path / job.name), jobs))
+
+    # Y rises on the rise of A with B low and on its fall with B high
+    rises = {}
+    for job, edges in zip(jobs, runs):
+        rises[job.name] = edges[0 if job.sense == "positive" else 1]["delay_ns"]
+        print(f"  {job.name}: Y rises {rises[job.name]:.6f} ns after A")
+    fastest, slowest = min(rises.values()), max(rises.values())
+    print(f"  early file {early[row][column]:.6f} ns, main file {main[row][column]:.6f} ns")
+    assert slowest > fastest * 1.01
+    assert early[row][column] == pytest.approx(fastest, rel=0.01)
+    assert main[row][column] == pytest.approx(slowest, rel=0.01)
+
+
+# Leakage and energy
+
+def test_leakage_states_match_own_operating_points(xor2, tmp_path):
+    print("\ncharacterise: XOR2_X1 leakage with A=0 B=0 and A=1 B=1 at typ")
+    corner = sim.corner(TYPICAL)
+    data = result(xor2, TYPICAL)
+    stored = {tuple(state["state"][name] for name in ("A", "B")): state["power_pW"] for state in data["leakage"]}
+    subcircuit = re.search(r"^\.subckt XOR2_X1 (.*)$", netlist().read_text(), re.M)
+    assert subcircuit, f"{netlist()} has no .subckt XOR2_X1"
+
+    # Give each state its own supply
+    lines = ["* XOR2_X1 leakage with both inputs low and both high"] + sim.header(corner, [netlist()])
+    lines += ["vlow low 0 0", f"vhigh high 0 {corner.vdd:g}", "vss vss 0 0"]
+    for level, net in ((0, "low"), (1, "high")):
+        nets = {"A": net, "B": net, "Y": f"y{level}", "VDD": f"vdd{level}", "VSS": "vss"}
+        lines += [f"vdd{level} vdd{level} 0 {corner.vdd:g}",
+                  f"x{level} {' '.join(nets[port] for port in subcircuit.group(1).split())} XOR2_X1"]
+    lines += [".control", "op", "let low = vdd0#branch", "let high = vdd1#branch", "echo leakage $&low $&high",
+              ".endc", ".end"]
+    folder = tmp_path / "leakage"
+    print(f"  running an op deck in {folder}")
+    rows = sim.numbers(sim.run("\n".join(lines) + "\n", folder), "leakage", 2, folder / "deck.sp")
+    own = {(0, 0): -rows[0][0] * corner.vdd * 1e12, (1, 1): -rows[0][1] * corner.vdd * 1e12}
+
+    for state, power in own.items():
+        print(f"  A B = {state}: own run {power:.3f} pW, JSON {stored[state]:.3f} pW")
+        assert stored[state] == pytest.approx(power, rel=0.02)
+    assert stored[(0, 0)] > 1.4 * stored[(1, 1)]
+
+
+@pytest.mark.parametrize("corner_name", [corner.name for corner in sim.corners()])
+def test_energy_carries_the_load_on_neither_edge(xor2, corner_name):
+    data = result(xor2, corner_name)
+    vdd = data["corner"]["vdd"]
+    load = data["index_2_pF"][-1]
+    swing = load * vdd * vdd
+    print(f"\ncharacterise: XOR2_X1 energy at {load} pF less energy at {data['index_2_pF'][0]} pF, "
+          f"{corner_name}, against C V^2 = {swing * 1e3:.1f} fJ")
+    for arc in data["arcs"]:
+        for edge in arc["edges"]:
+            differences = [row[-1] - row[0] for row in edge["energy_pJ"]]
+            largest = max(differences, key=abs)
+            print(f"  {arc['pin']} to {arc['output']} {arc['state']}, output {edge['output']}: "
+                  f"largest difference {largest * 1e3:+.2f} fJ")
+            assert all(abs(difference) < 0.1 * swing for difference in differences)
+
+
+# Failed decks
+
+@pytest.mark.parametrize("case, words", [
+    ("xor2_broken.spice", "ngspice exited with"),
+    ("xor2_stuck.spice", "failed"),
+])
+def test_failed_deck_stops_with_its_path(xor2, tmp_path, monkeypatch, case, words):
+    print(f"\ncharacterise: XOR2_X1 from {case}")
+    monkeypatch.setattr(characterise, "RUN_DIR", tmp_path / "run")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copyfile(CASES / case, extracted / "XOR2_X1.spice")
+    out_dir = tmp_path / "char"
+    with pytest.raises((sim.SimError, CharacteriseError)) as caught:
+        characterise.characterise([xor2], corner_list=[sim.corner(TYPICAL)], extracted=extracted, out_dir=out_dir)
+    message = str(caught.value)
+    print(f"  stopped: {message}")
+    deck = Path(message.split(":", 1)[0])
+    assert deck.name == "deck.sp" and deck.is_file()
+    assert deck.is_relative_to(tmp_path / "run")
+    assert words in message
+    assert not out_dir.exists() or not any(out_dir.rglob("*"))

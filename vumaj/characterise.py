@@ -1,0 +1,364 @@
+# Cell characterisation
+
+import argparse
+import hashlib
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vumaj import cells, logic, sim
+from vumaj.extract import ExtractError, ports
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+CHAR_DIR = ROOT / "build" / "char"
+RUN_DIR = ROOT / "build" / "char" / "run"
+
+# The kit's own table index: input slew in ns, load in pF
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# Every (row, column) of a table, row by row
+POINTS = tuple((row, column) for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF)))
+
+DELAY_LEVEL = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# An output that ends a half window further than this from its rail fails the deck
+SETTLED = 0.02
+
+STEPS = 1000
+START_NS = 0.02
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: str
+    kind: str                       # "arc" or "leakage"
+    pin: str = ""
+    output: str = ""
+    state: tuple = ()               # ((input, level), ...)
+    sense: str = ""                 # "positive" or "negative"
+    ports: tuple = ()
+    inputs: tuple = ()
+    states: tuple = field(default=())   # leakage: every input vector
+
+    @property
+    def name(self):
+        if self.kind == "leakage":
+            return "leakage"
+        side = "".join(f"_{name}{level}" for name, level in self.state)
+        return f"{self.pin}_{self.output}{side}"
+
+    @property
+    def folder(self):
+        return RUN_DIR / self.cell / self.corner / self.name
+
+
+def window(slew_ns, load_pf):
+    """Ramp and half window of one table point, in ns: ramp, then settling for the load."""
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    settle = 0.4 + 60.0 * load_pf
+    return ramp, ramp + settle
+
+
+def arc_jobs(cell, corner_name, netlist):
+    """One job per input, output and sensitising state of the other inputs."""
+    family = cell.family
+    order = tuple(ports(netlist, cell.name))
+    jobs = []
+    for output in family.OUTPUTS:
+        for pin in family.INPUTS:
+            for state, sense in logic.sensitising_states(family.FUNCTIONS[output], pin, family.INPUTS):
+                jobs.append(Job(cell.name, corner_name, "arc", pin, output, tuple(state.items()), sense,
+                                order, tuple(family.INPUTS)))
+    jobs.append(Job(cell.name, corner_name, "leakage", ports=order, inputs=tuple(family.INPUTS),
+                    states=tuple(tuple(vector.items()) for vector in logic.vectors(family.INPUTS))))
+    return jobs
+
+
+def dut_line(job, nets):
+    missing = [port for port in job.ports if port not in nets]
+    if missing:
+        raise CharacteriseError(f"{job.cell}: netlist ports {', '.join(missing)} have no net in the bench")
+    return f"xdut {' '.join(nets[port] for port in job.ports)} {job.cell}"
+
+
+def arc_deck(job, corner, netlist, points=POINTS):
+    """One arc in one side state: the input rises, then falls, at every table point or at the chosen ones."""
+    points = list(points)
+    if not points:
+        raise CharacteriseError(f"{job.cell} {job.name}: no table point chosen")
+    for row, column in points:
+        if not (0 <= row < len(SLEWS_NS) and 0 <= column < len(LOADS_PF)):
+            raise CharacteriseError(f"{job.cell} {job.name}: no table point {row} {column} in "
+                                    f"{len(SLEWS_NS)} x {len(LOADS_PF)}")
+    vdd = corner.vdd
+    nets = {port: port.lower() for port in job.ports}
+    nets.update(VDD="vdd", VSS="vss")
+    pin, out = nets[job.pin], nets[job.output]
+    first = "rise" if job.sense == "positive" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    lines = [f"* {job.cell} {job.pin} to {job.output}, {job.name}, {corner.name}"]
+    lines += sim.header(corner, [netlist])
+    lines += [
+        f".param vdd={vdd:g} ramp=0.1n t0={START_NS}n t1=1n cload=1f",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vin {pin} 0 pwl(0 0 {{t0}} 0 {{t0+ramp}} {{vdd}} {{t1}} {{vdd}} {{t1+ramp}} 0)",
+    ]
+    for name, level in job.state:
+        lines.append(f"v{nets[name]} {nets[name]} 0 {vdd * level:g}")
+    lines += [dut_line(job, nets), f"cload {out} 0 {{cload}}", ".control"]
+
+    mid, low, high = DELAY_LEVEL * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+
+    def edge(tag, input_edge, output_edge, start, end, settled):
+        delay = (f"meas tran d{tag} trig v({pin}) val={mid:g} td={start:.6g}n {input_edge}=1 "
+                 f"targ v({out}) val={mid:g} td={start:.6g}n {output_edge}=1")
+        if output_edge == "rise":
+            slew = (f"meas tran s{tag} trig v({out}) val={low:g} td={start:.6g}n rise=1 "
+                    f"targ v({out}) val={high:g} td={start:.6g}n rise=1")
+        else:
+            slew = (f"meas tran s{tag} trig v({out}) val={high:g} td={start:.6g}n fall=1 "
+                    f"targ v({out}) val={low:g} td={start:.6g}n fall=1")
+        return [
+            delay, slew,
+            f"meas tran q{tag} integ i(vdd) from={start:.6g}n to={end:.6g}n",
+            f"meas tran c{tag} integ i(vin) from={start:.6g}n to={end:.6g}n",
+            f"meas tran v{tag} find v({out}) at={settled:.6g}n",
+            f"meas tran l{tag} find i(vdd) at={settled:.6g}n",
+        ]
+
+    for row, column in points:
+        load_pf = LOADS_PF[column]
+        ramp, half = window(SLEWS_NS[row], load_pf)
+        t1 = START_NS + half
+        end = t1 + half
+        step = end / STEPS
+        lines += [
+            f"alterparam ramp={ramp:.6g}n", f"alterparam t1={t1:.6g}n", f"alterparam cload={load_pf:.6g}p",
+            "reset",
+            f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
+        ]
+        # Read the settled levels one step before each window ends, inside the run
+        lines += edge(1, "rise", first, 0, t1, t1 - step)
+        lines += edge(2, "fall", second, t1, end, end - step)
+        lines.append(f"echo point {row} {column} $&d1 $&s1 $&q1 $&c1 $&v1 $&l1 "
+                     "$&d2 $&s2 $&q2 $&c2 $&v2 $&l2")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(job, corner, netlist):
+    """Static supply current in every input state."""
+    vdd = corner.vdd
+    nets = {port: port.lower() for port in job.ports}
+    nets.update(VDD="vdd", VSS="vss")
+    lines = [f"* {job.cell} leakage, {corner.name}"]
+    lines += sim.header(corner, [netlist])
+    parameters = " ".join(f"level_{nets[name]}=0" for name in job.inputs)
+    lines += [f".param vdd={vdd:g} {parameters}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    for name in job.inputs:
+        lines.append(f"v{nets[name]} {nets[name]} 0 {{level_{nets[name]}*vdd}}")
+    lines += [dut_line(job, nets), ".control"]
+    for index, state in enumerate(job.states):
+        lines += [f"alterparam level_{nets[name]}={level}" for name, level in state]
+        lines += ["reset", "op", "let supply = vdd#branch", f"echo leakage {index} $&supply"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_arc(job, corner, netlist):
+    deck = arc_deck(job, corner, netlist)
+    lines = sim.run(deck, job.folder)
+    path = job.folder / "deck.sp"
+    rows = sim.numbers(lines, "point", 14, path)
+    expected = list(POINTS)
+    if [(int(values[0]), int(values[1])) for values in rows] != expected:
+        raise CharacteriseError(f"{path}: printed {len(rows)} of {len(expected)} table points")
+    vdd = corner.vdd
+    shape = (len(SLEWS_NS), len(LOADS_PF))
+    edges = []
+    for tag, input_edge in ((0, "rise"), (1, "fall")):
+        output_edge = input_edge if job.sense == "positive" else ("fall" if input_edge == "rise" else "rise")
+        delay, slew, energy, capacitance = (grid(shape) for _ in range(4))
+        for values in rows:
+            row, column = int(values[0]), int(values[1])
+            d, s, q, c, v, leak = values[2 + 6 * tag: 8 + 6 * tag]
+            load = LOADS_PF[column] * 1e-12
+            ramp, half = window(SLEWS_NS[row], LOADS_PF[column])
+            final = vdd if output_edge == "rise" else 0.0
+            if abs(v - final) > SETTLED * vdd:
+                raise CharacteriseError(f"{path}: {job.output} ends at {v:.3f} V, not {final:g} V, after the "
+                                        f"{input_edge} edge at point {row} {column}: the window is too short")
+            if d <= 0 or s <= 0:
+                raise CharacteriseError(f"{path}: delay {d:g} s or slew {s:g} s is not positive at point "
+                                        f"{row} {column}")
+            supplied = -q * vdd
+            static = -leak * vdd * half * 1e-9
+            charged = load * vdd * vdd if output_edge == "rise" else 0.0
+            pulled = -c if input_edge == "rise" else c
+            if pulled <= 0:
+                raise CharacteriseError(f"{path}: the input drew {pulled:g} C on its {input_edge} edge at "
+                                        f"point {row} {column}")
+            delay[row][column] = d * 1e9
+            slew[row][column] = s * 1e9
+            energy[row][column] = (supplied - static - charged) * 1e12
+            capacitance[row][column] = pulled / vdd * 1e12
+        edges.append({"input": input_edge, "output": output_edge, "delay_ns": delay, "slew_ns": slew,
+                      "energy_pJ": energy, "input_capacitance_pF": capacitance})
+    return {"pin": job.pin, "output": job.output, "state": dict(job.state), "sense": job.sense,
+            "deck": str(cells.shown(path)), "edges": edges}
+
+
+def grid(shape):
+    return [[None] * shape[1] for _ in range(shape[0])]
+
+
+def run_leakage(job, corner, netlist):
+    deck = leakage_deck(job, corner, netlist)
+    lines = sim.run(deck, job.folder)
+    path = job.folder / "deck.sp"
+    rows = sim.numbers(lines, "leakage", 2, path)
+    if [int(values[0]) for values in rows] != list(range(len(job.states))):
+        raise CharacteriseError(f"{path}: printed {len(rows)} of {len(job.states)} leakage states")
+    found = []
+    for (index, current), state in zip(rows, job.states):
+        power = -current * corner.vdd * 1e12
+        if power <= 0:
+            raise CharacteriseError(f"{path}: supply current {current:g} A in state {dict(state)} does not "
+                                    "flow from VDD")
+        found.append({"state": dict(state), "power_pW": power})
+    return {"leakage": found, "deck": str(cells.shown(path))}
+
+
+def run_job(arguments):
+    job, corner, netlist = arguments
+    if job.kind == "arc":
+        return run_arc(job, corner, netlist)
+    return run_leakage(job, corner, netlist)
+
+
+def fingerprint(cell, corner, netlist):
+    """Hash of everything a result depends on, so an unchanged cell is not simulated again."""
+    digest = hashlib.sha256()
+    for path in (Path(__file__), Path(sim.__file__), Path(logic.__file__), cell.family.SOURCE, netlist):
+        digest.update(Path(path).read_bytes())
+    digest.update(repr(corner).encode())
+    return digest.hexdigest()
+
+
+def result_path(cell_name, corner_name, out_dir=CHAR_DIR):
+    return Path(out_dir) / cell_name / f"{corner_name}.json"
+
+
+@dataclass
+class Summary:
+    decks: int = 0
+    points: int = 0
+    reused: int = 0
+    seconds: float = 0.0
+
+
+def characterise(chosen, corner_list=None, extracted=EXTRACTED, out_dir=CHAR_DIR, workers=None, force=False):
+    """Simulate every arc and leakage state of the cells and write CHAR_DIR/CELL/CORNER.json."""
+    start = time.monotonic()
+    corner_list = corner_list or sim.corners()
+    summary = Summary()
+    plans = []
+    for cell in chosen:
+        netlist = Path(extracted) / f"{cell.name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"{netlist}: no extracted netlist for {cell.name}, run signoff extract first")
+        for corner in corner_list:
+            key = fingerprint(cell, corner, netlist)
+            path = result_path(cell.name, corner.name, out_dir)
+            if not force and path.is_file():
+                try:
+                    if json.loads(path.read_text()).get("fingerprint") == key:
+                        summary.reused += 1
+                        continue
+                except ValueError:
+                    pass
+            jobs = arc_jobs(cell, corner.name, netlist)
+            plans.append((cell, corner, netlist, key, path, jobs))
+
+    work = [(job, corner, netlist) for cell, corner, netlist, key, path, jobs in plans for job in jobs]
+    summary.decks = len(work)
+    summary.points = sum(len(SLEWS_NS) * len(LOADS_PF) if job.kind == "arc" else len(job.states)
+                         for job, _, _ in work)
+    workers = workers or os.cpu_count() or 1
+    if work:
+        with ThreadPoolExecutor(min(workers, len(work))) as pool:
+            results = list(pool.map(run_job, work))
+    else:
+        results = []
+
+    position = 0
+    for cell, corner, netlist, key, path, jobs in plans:
+        found = results[position:position + len(jobs)]
+        position += len(jobs)
+        data = {
+            "generator": "vumaj/characterise.py",
+            "cell": cell.name,
+            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+            "netlist": str(cells.shown(netlist)),
+            "fingerprint": key,
+            "index_1_ns": list(SLEWS_NS),
+            "index_2_pF": list(LOADS_PF),
+            "thresholds": {"delay": DELAY_LEVEL, "slew_low": SLEW_LOW, "slew_high": SLEW_HIGH},
+            "arcs": [entry for entry in found if "edges" in entry],
+            "leakage": [state for entry in found if "leakage" in entry for state in entry["leakage"]],
+        }
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(data, indent=1) + "\n")
+        temporary.replace(path)
+    summary.seconds = time.monotonic() - start
+    return summary
+
+
+def load(cell_name, corner_name, out_dir=CHAR_DIR):
+    """The characterisation of one cell at one corner."""
+    path = result_path(cell_name, corner_name, out_dir)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: not characterised yet, run make first")
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as error:
+        raise CharacteriseError(f"{path}: cannot be read ({error})") from None
+    for key in ("cell", "corner", "index_1_ns", "index_2_pF", "arcs", "leakage"):
+        if key not in data:
+            raise CharacteriseError(f"{path}: has no {key}")
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise cells on their extracted netlists.")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--force", action="store_true", help="simulate again even where nothing changed")
+    args = parser.parse_args(argv)
+    try:
+        chosen = [cells.cell(name) for name in args.cells] if args.cells else cells.library()
+        summary = characterise(chosen, force=args.force)
+    except (CharacteriseError, sim.SimError, cells.CellError, ExtractError, logic.LogicError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: {summary.decks} decks, {summary.points} points, {summary.reused} reused, "
+          f"{summary.seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

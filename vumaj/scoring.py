@@ -1,0 +1,274 @@
+# Scoring-point bench
+
+import os
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from vumaj import logic, sim
+from vumaj.extract import ExtractError, ports
+
+DRIVER = "sg13g2_inv_1"
+LOAD_COUNT = 4
+
+# The driver's input ramp, 20 to 80 % in ns, and the time each edge is given to settle
+DRIVER_SLEW_NS = 0.0966
+HALF_NS = 2.0
+START_NS = 0.1
+STEPS = 2000
+SETTLED = 0.02
+
+
+class ScoringError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Target:
+    """A subcircuit to score: a cell's extracted or schematic netlist, or a composite of kit cells."""
+    name: str
+    netlists: tuple
+    inputs: tuple
+    outputs: tuple
+    functions: tuple          # ((output, function), ...)
+
+    @property
+    def function(self):
+        return dict(self.functions)
+
+
+@dataclass(frozen=True)
+class Transition:
+    pin: str
+    state: tuple               # ((input, level), ...) of the other inputs
+    sensitised: tuple          # ((output, sense), ...)
+
+    @property
+    def name(self):
+        return self.pin + "".join(f"_{name}{level}" for name, level in self.state)
+
+
+def transitions(target):
+    """Each input in each state of the others that moves at least one output."""
+    found = []
+    for pin in target.inputs:
+        others = [name for name in target.inputs if name != pin]
+        for state in logic.vectors(others):
+            moved = []
+            for output in target.outputs:
+                low = logic.evaluate(target.function[output], {**state, pin: 0})
+                high = logic.evaluate(target.function[output], {**state, pin: 1})
+                if low != high:
+                    moved.append((output, "positive" if high else "negative"))
+            if moved:
+                found.append(Transition(pin, tuple(state.items()), tuple(moved)))
+    return found
+
+
+def subcircuit_ports(target):
+    """Port order of the target's subcircuit, from whichever of its netlists defines it."""
+    for netlist in target.netlists:
+        if not Path(netlist).is_file():
+            raise ScoringError(f"{netlist}: netlist not found")
+        try:
+            return ports(netlist, target.name)
+        except ExtractError:
+            continue
+    raise ScoringError(f"{target.name}: no .subckt of that name in {', '.join(map(str, target.netlists))}")
+
+
+def deck(target, transition, corner, driver_netlist, half_ns=HALF_NS):
+    """The pin driven by a kit inverter from a ramp, rising then falling; every output into four inverters."""
+    vdd = corner.vdd
+    order = subcircuit_ports(target)
+    driver_order = ports(driver_netlist, DRIVER)
+    if sorted(driver_order) != ["A", "VDD", "VSS", "Y"]:
+        raise ScoringError(f"{driver_netlist}: {DRIVER} has ports {driver_order}, not A Y VDD VSS")
+    ramp = DRIVER_SLEW_NS / 0.6
+    t1 = START_NS + half_ns
+    end = t1 + half_ns
+    step = end / STEPS
+
+    def inverter(name, a, y, supply):
+        nets = {"A": a, "Y": y, "VDD": supply, "VSS": "vss"}
+        return f"{name} {' '.join(nets[port] for port in driver_order)} {DRIVER}"
+
+    lines = [f"* {target.name} at the scoring point, {transition.name}, {corner.name}"]
+    lines += sim.header(corner, [driver_netlist, *target.netlists])
+    lines += [f".param vdd={vdd:g}", "vdd vdd 0 {vdd}", "vloads vloads 0 {vdd}", "vss vss 0 0"]
+
+    # Drivers: the switching pin's input falls then rises, so the pin rises then falls
+    nets = {"VDD": "vdd", "VSS": "vss"}
+    for name in target.inputs:
+        nets[name] = f"pin_{name.lower()}"
+        source = f"src_{name.lower()}"
+        if name == transition.pin:
+            lines.append(f"vsrc_{name.lower()} {source} 0 pwl(0 {vdd:g} {START_NS}n {vdd:g} "
+                         f"{START_NS + ramp:.6g}n 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd:g})")
+        else:
+            level = dict(transition.state)[name]
+            lines.append(f"vsrc_{name.lower()} {source} 0 {vdd * (1 - level):g}")
+        lines.append(inverter(f"xdrive_{name.lower()}", source, f"drive_{name.lower()}", "vdd"))
+        lines.append(f"vsense_{name.lower()} drive_{name.lower()} {nets[name]} 0")
+
+    # Cell and its loads
+    for name in target.outputs:
+        nets[name] = f"out_{name.lower()}"
+        for index in range(LOAD_COUNT):
+            lines.append(inverter(f"xload_{name.lower()}{index}", nets[name], f"sink_{name.lower()}{index}",
+                                  "vloads"))
+    missing = [port for port in order if port not in nets]
+    if missing:
+        raise ScoringError(f"{target.name}: ports {', '.join(missing)} are neither inputs, outputs nor supplies")
+    lines.append(f"xdut {' '.join(nets[port] for port in order)} {target.name}")
+
+    # Measures of both edges
+    source = f"src_{transition.pin.lower()}"
+    sense = f"vsense_{transition.pin.lower()}"
+    mid = vdd / 2
+    lines += [".control", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n"]
+    printed = []
+    for tag, (start, stop, source_edge, pin_edge) in enumerate(((0, t1, "fall", "rise"), (t1, end, "rise", "fall"))):
+        for output, sense_of in transition.sensitised:
+            edge = pin_edge if sense_of == "positive" else ("fall" if pin_edge == "rise" else "rise")
+            name = f"d{tag}_{output.lower()}"
+            lines.append(f"meas tran {name} trig v({source}) val={mid:g} td={start:.6g}n {source_edge}=1 "
+                         f"targ v({nets[output]}) val={mid:g} td={start:.6g}n {edge}=1")
+            lines.append(f"meas tran v{tag}_{output.lower()} find v({nets[output]}) at={stop - step:.6g}n")
+            printed += [name, f"v{tag}_{output.lower()}"]
+        lines += [f"meas tran q{tag} integ i(vdd) from={start:.6g}n to={stop:.6g}n",
+                  f"meas tran c{tag} integ i({sense}) from={start:.6g}n to={stop:.6g}n",
+                  f"meas tran l{tag} find i(vdd) at={stop - step:.6g}n"]
+        printed += [f"q{tag}", f"c{tag}", f"l{tag}"]
+    lines.append("echo score " + " ".join(f"$&{name}" for name in printed))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", printed
+
+
+def run_transition(arguments):
+    target, transition, corner, driver_netlist, folder = arguments
+    text, printed = deck(target, transition, corner, driver_netlist)
+    lines = sim.run(text, folder)
+    path = Path(folder) / "deck.sp"
+    rows = sim.numbers(lines, "score", len(printed), path)
+    if len(rows) != 1:
+        raise ScoringError(f"{path}: printed {len(rows)} score lines, not 1")
+    values = dict(zip(printed, rows[0]))
+    vdd = corner.vdd
+    arcs, energies, charges = [], [], []
+    for tag, pin_edge in ((0, "rise"), (1, "fall")):
+        for output, sense_of in transition.sensitised:
+            edge = pin_edge if sense_of == "positive" else ("fall" if pin_edge == "rise" else "rise")
+            final = vdd if edge == "rise" else 0.0
+            level = values[f"v{tag}_{output.lower()}"]
+            if abs(level - final) > SETTLED * vdd:
+                raise ScoringError(f"{path}: {output} ends at {level:.3f} V, not {final:g} V, after {transition.pin} "
+                                   f"{pin_edge}s")
+            delay = values[f"d{tag}_{output.lower()}"]
+            if delay <= 0:
+                raise ScoringError(f"{path}: delay {delay:g} s to {output} is not positive")
+            arcs.append({"pin": transition.pin, "output": output, "state": dict(transition.state),
+                         "pin_edge": pin_edge, "output_edge": edge, "delay_ps": delay * 1e12})
+        supplied = -values[f"q{tag}"] * vdd
+        static = -values[f"l{tag}"] * vdd * HALF_NS * 1e-9
+        energies.append({"pin": transition.pin, "state": dict(transition.state), "pin_edge": pin_edge,
+                         "energy_fJ": (supplied - static) * 1e15})
+        charge = values[f"c{tag}"] if pin_edge == "rise" else -values[f"c{tag}"]
+        if charge <= 0:
+            raise ScoringError(f"{path}: {transition.pin} drew {charge:g} C on its {pin_edge} edge")
+        charges.append(charge / vdd * 1e15)
+    return {"arcs": arcs, "energies": energies, "pin": transition.pin, "capacitance_fF": charges,
+            "deck": str(path)}
+
+
+def score(target, corner, driver_netlist, folder, workers=None):
+    """Slowest arc, mean switching energy and each pin's capacitance at the scoring point."""
+    jobs = [(target, transition, corner, driver_netlist, Path(folder) / transition.name)
+            for transition in transitions(target)]
+    if not jobs:
+        raise ScoringError(f"{target.name}: no input moves an output")
+    workers = min(workers or os.cpu_count() or 1, len(jobs))
+    if workers == 1:
+        results = [run_transition(job) for job in jobs]
+    else:
+        with ThreadPoolExecutor(workers) as pool:
+            results = list(pool.map(run_transition, jobs))
+    arcs = [arc for result in results for arc in result["arcs"]]
+    energies = [entry for result in results for entry in result["energies"]]
+    capacitance = {}
+    for result in results:
+        capacitance.setdefault(result["pin"], []).extend(result["capacitance_fF"])
+    slowest = max(arcs, key=lambda arc: arc["delay_ps"])
+    return {
+        "target": target.name,
+        "corner": corner.name,
+        "delay_ps": slowest["delay_ps"],
+        "slowest": slowest,
+        "energy_fJ": statistics.fmean(entry["energy_fJ"] for entry in energies),
+        "capacitance_fF": {pin: statistics.fmean(values) for pin, values in capacitance.items()},
+        "arcs": arcs,
+        "energies": energies,
+    }
+
+
+def kit_liberty():
+    return sim.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def kit_target(name, netlist):
+    """A kit cell, with its pins and functions read from the kit's typical Liberty."""
+    from vumaj import liberty
+
+    path = kit_liberty()
+    for group in liberty.parse(path.read_text(), path)[0][3]:
+        if group[0] == "cell" and group[1] == name:
+            pins = [entry for entry in group[3] if entry[0] == "pin"]
+            inputs = tuple(pin[1] for pin in pins if pin[2].get("direction") == "input")
+            outputs = tuple(pin[1] for pin in pins if pin[2].get("direction") == "output")
+            functions = tuple((pin[1], pin[2]["function"].strip("()") if pin[2]["function"].startswith("(")
+                               and pin[2]["function"].endswith(")") else pin[2]["function"])
+                              for pin in pins if pin[2].get("direction") == "output")
+            return Target(name, (str(netlist),), inputs, outputs, functions)
+    raise ScoringError(f"{path}: no cell {name} in the kit")
+
+
+def library_target(cell, netlist):
+    family = cell.family
+    return Target(cell.name, (str(netlist),), tuple(family.INPUTS), tuple(family.OUTPUTS),
+                  tuple((output, family.FUNCTIONS[output]) for output in family.OUTPUTS))
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from vumaj import cells, extract
+
+    parser = argparse.ArgumentParser(description="Score cells at the scoring point on their extracted netlists.")
+    parser.add_argument("cells", nargs="+", help="library cells or kit cells (sg13g2_...)")
+    parser.add_argument("--corner", default="typ_1p20V_25C")
+    args = parser.parse_args(argv)
+    try:
+        corner = sim.corner(args.corner)
+        netlists = extract.extract(sorted({DRIVER, *args.cells}))
+        print(f"| Cell | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) |")
+        print("|---|---|---|---|")
+        for name in args.cells:
+            if name.startswith("sg13g2_"):
+                target = kit_target(name, netlists[name])
+            else:
+                target = library_target(cells.cell(name), netlists[name])
+            result = score(target, corner, netlists[DRIVER], Path("build") / "scoring" / corner.name / name)
+            slowest = result["slowest"]
+            pins = ", ".join(f"{pin} {value:.2f}" for pin, value in result["capacitance_fF"].items())
+            print(f"| {name} | {result['delay_ps']:.1f} ({slowest['pin']} {slowest['pin_edge']} to "
+                  f"{slowest['output']} {slowest['output_edge']}) | {result['energy_fJ']:.2f} | {pins} |")
+    except (ScoringError, sim.SimError, extract.ExtractError, cells.CellError, logic.LogicError) as error:
+        print(f"scoring: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

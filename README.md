@@ -6,12 +6,12 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 
 ## Cells
 
-| Cell | Function | Width | State | Figures and the run that made them |
-|---|---|---|---|---|
-| XOR2_X1 | Y = A ^ B | 8 sites (3.84 um) | drawn; DRC, abutment, LVS, extraction, LEF, original and logic pass; no Liberty yet | area 14.515 um2 and extracted wiring capacitance 3.63 fF, from `signoff run signoff/vumaj.toml` (figures `XOR2_X1.area_um2` and `XOR2_X1.wiring_fF`) |
-| MAJ3_X1 | Y = AB + AC + BC | | not drawn | |
-| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | | not drawn | |
-| C2R_X1 | C-element, Q cleared while RESET_B is low | | not drawn | |
+| Cell | Function | Width | State |
+|---|---|---|---|
+| XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | drawn, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block; every check of `signoff run signoff/vumaj.toml` passes |
+| MAJ3_X1 | Y = AB + AC + BC | | not drawn |
+| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | | not drawn |
+| C2R_X1 | C-element, Q cleared while RESET_B is low | | not drawn |
 
 The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
 
@@ -24,6 +24,17 @@ XOR2_X1 is a NOR2 into an AOI21 with all NMOS 0.64 um and all PMOS 1.00 um wide.
 | Y | output | 1.34 um |
 | VDD, VSS | supply | rails 0.44 um wide, centred on the cell edges |
 
+### At the scoring point
+
+Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80 %), and each output is loaded by four sg13g2_inv_1 inputs. Delay runs from the driver's input to the cell's output, energy is the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, and input capacitance is the charge through each pin over a full swing. Both cells are extracted with `signoff extract` and simulated at typ_1p20V_25C.
+
+| Cell | Slowest arc | Energy | Input capacitance |
+|---|---|---|---|
+| XOR2_X1 | 194.5 ps (A rise to Y rise) | 19.59 fJ | A 4.77 fF, B 5.12 fF |
+| sg13g2_xor2_1 | 187.7 ps (B rise to X rise) | 19.51 fJ | A 4.88 fF, B 4.58 fF |
+
+The figures come from `.venv/bin/python -m vumaj.scoring XOR2_X1 sg13g2_xor2_1` after `make`. XOR2_X1 is 3.6 % slower than the kit's xor2_1 at equal energy, so it does not yet beat the kit cell. The row `plan:sizing:XOR2_X1` in `signoff/pending` stays until the sizing loop has re-sized it.
+
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, Netgen and ngspice on the path, Python 3.11 or newer with the venv module, and the sign-off command `signoff`. Two commands build and test the library:
@@ -33,7 +44,7 @@ make
 make test
 ```
 
-`make` creates `.venv` from `pyproject.toml` on the first run, then measures the row template and writes every schematic, layout, the LEF and the Verilog under `build/`. `make test` runs the project's own tests and then `signoff run signoff/vumaj.toml` on what `make` has just built, and prints each stage with its count and time.
+`make` creates `.venv` from `pyproject.toml` on the first run, then measures the row template and writes every schematic, layout and the LEF under `build/`. It extracts every cell with `signoff extract`, characterises the extracted netlists in ngspice at both corners, and writes the Liberty files and the Verilog from the results. A cell whose netlist, family and characteriser are unchanged since its last characterisation is not simulated again. `make test` places and routes the showcase block (`blocks/showcase/`), runs the project's own tests and then `signoff run signoff/vumaj.toml` on what has just been built, and prints each stage with its count and time.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every item of the plan is built, the run ends with `SIGNOFF OPEN`, which means that everything that failed is listed in `signoff/pending` with its reason. `make test` fails on any other ending.
 
@@ -42,13 +53,35 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 | Command | What it does |
 |---|---|
 | `make layout CELL=XOR2_X1` | rewrites only that cell's schematic and GDS |
+| `make liberty` | rewrites the Liberty files and the Verilog from the characterisation in `build/char/`, without ngspice |
+| `make block` | places and routes the showcase block |
 | `signoff run signoff/vumaj.toml --only drc` | the kit's DRC on every cell, through signoff |
-| `make accept` | copies the built template, schematics, LEF and Verilog to their committed places |
+| `make accept` | copies the built template, schematics, LEF, Liberty and Verilog to their committed places |
 | `make clean` | removes `build/` |
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
 A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins and the layout recipe, `CELL.toml` the sizes, and `CELL.spice` the schematic written from them. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+
+## Liberty and Verilog
+
+Each corner has a main Liberty file, `views/vumaj_typ_1p20V_25C.lib` and `views/vumaj_slow_1p08V_125C.lib`. Its arcs have no `when`, and each table point holds the slowest of the side states that the characteriser measured, so maximum delays are safe. signoff judges the main files.
+
+A file that holds only the slowest state makes the earliest arrival too late, and a race or a hold check can then pass when it fails. For minimum delays each corner also has an early file in `views/early/` with the fastest side state at each point and a library name of its own (`vumaj_typ_1p20V_25C_early`). You read it with `-min` after the main file:
+
+```
+read_liberty views/vumaj_typ_1p20V_25C.lib
+read_liberty -min views/early/vumaj_typ_1p20V_25C_early.lib
+```
+
+Read first, or with a plain `read_liberty`, an early file replaces the main file's tables without a warning. You must therefore name the main files one by one in a flow, never by a pattern such as `vumaj_*.lib`.
+
+The Verilog models in `views/vumaj.v` carry a `specify` block whose delays are those of the typical main file at the middle input slew (0.3294 ns) and the middle load (0.0648 pF).
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C |
+| slow_1p08V_125C | ss | 1.08 V | 125 C |
 
 ## Open items
 
