@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELL ?=
 
-.PHONY: all test block layout liberty accept clean
+.PHONY: all test block layout liberty size sizing-report accept clean
 
 all: $(VENV)/installed
 	$(PY) -m vumaj.build all
@@ -19,6 +19,14 @@ block: all
 layout: $(VENV)/installed
 	@test -n "$(CELL)" || { echo "make layout needs CELL=NAME"; exit 2; }
 	$(PY) -m vumaj.build layout --cell $(CELL)
+
+size: | $(VENV)/installed
+	@test -n "$(CELL)" || { echo "make size needs CELL=NAME"; exit 2; }
+	$(PY) -m vumaj.build template
+	$(PY) -m vumaj.sizing $(CELL)
+
+sizing-report: | $(VENV)/installed
+	$(PY) -m vumaj.sizing report
 
 liberty: | $(VENV)/installed
 	$(PY) -m vumaj.build liberty

@@ -41,7 +41,7 @@ The faults below were found in the plan before design work began, in ordinary op
      - The sizing fault test compares a record with itself and cannot see a loop that scores the schematic delay.
      - high
      - A two-candidate case whose ranks by schematic and extracted delay are reversed, every arc re-simulated within 0.1 %, and the choice recomputed.
-     - not built: the sizing test (``plan:review:6``)
+     - ``tests/test_sizing.py::test_extracted_choice`` on two variants of the case family ``tests/cases/sizing/xorcase``; the ``schematic_scoring`` fault runs it as its command. The pair was made, not found: variant 5's schematic splits its PMOS into two fingers while its layout draws one, so its schematic delay is too low. No pair of the XOR2 grid scanned here (64 points of the former recipe) ranked both delay and choice differently by schematic and extracted delay
    * - 7
      - The C2R fault built with ``make`` re-characterises and crashes, so no catch is counted.
      - medium
@@ -56,7 +56,7 @@ The faults below were found in the plan before design work began, in ordinary op
      - The kit DRC on every sizing candidate costs 10 to 20 min a cell.
      - medium
      - DRC runs only on members of the front, through ``signoff run CONFIG --only drc``. One such run on XOR2_X1 takes 7.3 s here (``reports/backends.md``).
-     - not built: the sizing loop (``plan:review:9``)
+     - ``vumaj/sizing.py`` runs DRC through ``signoff run CONFIG --only drc`` on front members only and recomputes the front after each drop; ``make size`` never runs in CI, and the sizing tests take about 60 s of the tests stage
    * - 10
      - The study runs ten flows through GDS, 20 to 50 min against a 12 min share.
      - medium
@@ -98,7 +98,7 @@ Three more cases stand against the plan. Each concerns a part that is not built 
    * - 2
      - Sizing and the kit comparison drive each input with an ideal ramp and count only the cell's own supply charge, so input capacitance costs nothing and the loop favours wide input devices.
      - Sizing and comparison drive each input through a fixed kit inverter, measure delay from that inverter's input, include its supply energy, and report input capacitance beside the other figures.
-     - Sizing loop and comparison not built (``plan:review2:2``)
+     - built in the sizing scores (``vumaj/scoring.py``, ``tests/test_sizing.py::test_driver_effect``); the kit comparison is not built (``plan:review2:2``)
    * - 3
      - FA_X1 scored on its slowest arc ignores the carry delay that sets the speed of a ripple adder.
      - FA_X1 is scored on a ripple path (CI to CO loaded by its own CI pin, times a stated stage count, plus the slowest end arcs), and CI to CO is reported on its own in the kit comparison.
@@ -142,4 +142,4 @@ After XOR2_X1 landed, the plan gained an early Liberty file for minimum delay, s
      - ``signoff run --only drc`` on a candidate with no LEF stops with an error, and two runs whose configurations share a name share an output folder. Both end non-zero like a real violation, so a loop that drops on any failure would drop every front member and spend the whole grid without a choice.
      - medium
      - The loop writes a configuration and a LEF in each candidate's run folder and runs with ``--out`` there. It reads the drc items in ``report.json``, drops a candidate only on a rule violation, and stops with the log path on a run that could not judge the cell.
-     - not built: the sizing tests with a planted Metal1 spacing error (dropped) and a removed LEF (the loop stops) (``plan:review:18``)
+     - ``tests/test_sizing.py``: a case variant with a Metal1 bar 0.1 um from supply metal is dropped from the front with M1.b, and a candidate whose LEF is removed stops the loop with the path of its DRC log

@@ -1,5 +1,6 @@
 """klayout.db back end and XOR2 recipe tests."""
 
+import itertools
 import time
 import tomllib
 from pathlib import Path
@@ -24,10 +25,18 @@ PIN_LENGTH = 710
 PIN_HEIGHT = 210
 GATE_LENGTH = 130
 
-# Band limits of the XOR2 recipe on the committed template, in um
-WN_LARGEST = 0.73
-WP_LARGEST = 1.01
+# Largest size of each symbol the XOR2 recipe accepts with the others at a fixed reference point, in um
+# The two NMOS limits come from the gate contacts between the NMOS and the reference wp_nor. The
+# reference is fixed here because the sizing loop rewrites the committed sizes.
+REFERENCE = {"wn_nor": 0.64, "wp_nor": 1.12, "wn_out": 0.54, "wp_out": 1.24}
+LARGEST = {"wn_nor": 0.87, "wp_nor": 1.24, "wn_out": 0.87, "wp_out": 1.24}
+BANDS = {"wn_nor": "NMOS", "wp_nor": "PMOS", "wn_out": "NMOS", "wp_out": "PMOS"}
+OTHER_STAGE = {"wn_nor": "wn_out", "wn_out": "wn_nor", "wp_nor": "wp_out", "wp_out": "wp_nor"}
 STEP = 0.005
+
+# Devices sized by each symbol in the XOR2 topology
+STAGES = {"wn_nor": ["MN1", "MN2"], "wp_nor": ["MP1", "MP2"], "wn_out": ["MN3", "MN4", "MN5"],
+          "wp_out": ["MP3", "MP4", "MP5"]}
 
 LAYERS = {
     "Activ": (1, 0),
@@ -80,7 +89,7 @@ def labels(drawn_layout):
 
 
 def draw_sizes(xor2, tmp_path, **sizes):
-    return layout.draw(xor2, {**xor2.sizes, **sizes}, out_dir=tmp_path, template_path=TEMPLATE)
+    return layout.draw(xor2, {**REFERENCE, **sizes}, out_dir=tmp_path, template_path=TEMPLATE)
 
 
 # Pin rule
@@ -116,8 +125,8 @@ def test_pin_too_small(template, length, height):
 # Device bands
 
 def largest_accepted(xor2, tmp_path, symbol):
-    """Step the size up from the committed value until the recipe refuses it."""
-    value = xor2.sizes[symbol]
+    """Step the size up from the reference value until the recipe refuses it."""
+    value = REFERENCE[symbol]
     while True:
         following = round(value + STEP, 3)
         try:
@@ -128,24 +137,25 @@ def largest_accepted(xor2, tmp_path, symbol):
         assert value < 5, f"{symbol}: no limit found below 5 um"
 
 
-@pytest.mark.parametrize("symbol, largest", [("wn", WN_LARGEST), ("wp", WP_LARGEST)])
-def test_largest_size_found(xor2, tmp_path, symbol, largest):
+@pytest.mark.parametrize("symbol", list(LARGEST))
+def test_largest_size_found(xor2, tmp_path, symbol):
     print(f"\nlayout: largest {symbol} the XOR2 recipe accepts")
     found = largest_accepted(xor2, tmp_path, symbol)
     print(f"  {symbol} = {found} um")
-    assert found == pytest.approx(largest)
+    assert found == pytest.approx(LARGEST[symbol])
 
 
-@pytest.mark.parametrize("symbol, largest, band", [("wn", WN_LARGEST, "NMOS"), ("wp", WP_LARGEST, "PMOS")])
-def test_band_limit(xor2, tmp_path, symbol, largest, band):
+@pytest.mark.parametrize("symbol", list(LARGEST))
+def test_band_limit(xor2, tmp_path, symbol):
+    largest = LARGEST[symbol]
+    band = BANDS[symbol]
     print(f"\nlayout: {symbol} at {largest} um and one step past it")
     path = draw_sizes(xor2, tmp_path / "inside", **{symbol: largest})
     assert path.is_file()
 
-    # Check the other size at its own limit as well
-    other = {"wn": "wp", "wp": "wn"}[symbol]
-    other_largest = {"wn": WN_LARGEST, "wp": WP_LARGEST}[other]
-    assert draw_sizes(xor2, tmp_path / "both", **{symbol: largest, other: other_largest}).is_file()
+    # Check the same kind of device in the other stage at its own limit as well
+    other = OTHER_STAGE[symbol]
+    assert draw_sizes(xor2, tmp_path / "both", **{symbol: largest, other: LARGEST[other]}).is_file()
 
     outside = tmp_path / "outside"
     with pytest.raises(LayoutError) as caught:
@@ -156,14 +166,50 @@ def test_band_limit(xor2, tmp_path, symbol, largest, band):
     assert not outside.exists()
 
 
-@pytest.mark.parametrize("symbol", ["wn", "wp"])
+@pytest.mark.parametrize("symbol", list(LARGEST))
 def test_least_size(xor2, tmp_path, symbol):
     print(f"\nlayout: {symbol} at the width of one contact and one step under it")
     assert draw_sizes(xor2, tmp_path, **{symbol: 0.30}).is_file()
     with pytest.raises(LayoutError) as caught:
         draw_sizes(xor2, tmp_path, **{symbol: 0.295})
     print(f"  refused: {caught.value}")
-    assert "XOR2_X1" in str(caught.value)
+    assert "XOR2_X1" in str(caught.value) and symbol in str(caught.value)
+
+
+# Sizing grid
+
+def grid_points():
+    family = cells.cell("XOR2_X1").family
+    symbols = list(family.SYMBOLS)
+    return [dict(zip(symbols, values)) for values in itertools.product(*(family.GRID[symbol] for symbol in symbols))]
+
+
+def test_grid_holds_kit_sizes(xor2):
+    print("\nlayout: XOR2 grid around the kit's AOI21 sizes")
+    grid = xor2.family.GRID
+    count = len(grid_points())
+    print(f"  {count} points: {grid}")
+    assert sorted(grid) == sorted(xor2.family.SYMBOLS)
+    assert count <= 64
+
+    # Check the kit's AOI21 widths with a value either side
+    for symbol, value in (("wn_out", 0.74), ("wp_out", 1.12)):
+        assert value in grid[symbol], f"{symbol} grid {grid[symbol]} lacks {value}"
+        assert min(grid[symbol]) < value < max(grid[symbol]), f"{symbol} grid {grid[symbol]} ends at {value}"
+
+
+@pytest.mark.parametrize("sizes", grid_points(), ids=lambda sizes: "-".join(f"{value:g}" for value in sizes.values()))
+def test_grid_point_draws(xor2, tmp_path, sizes):
+    print(f"\nlayout: grid point {sizes}")
+    path = layout.draw(xor2, sizes, out_dir=tmp_path, template_path=TEMPLATE)
+    result = db.Layout()
+    result.read(str(path))
+    drawn_point = (result, result.cell("XOR2_X1"))
+    assert region(drawn_point, "prBoundary").bbox() == db.Box(0, 0, 3840, HEIGHT)
+    for port in ("A", "B", "Y"):
+        box = pin_box(drawn_point, port)
+        print(f"  {port} {box.width()} x {box.height()} nm")
+        assert box.width() >= PIN_LENGTH and box.height() >= PIN_HEIGHT
 
 
 # Drawn XOR2_X1
@@ -222,11 +268,15 @@ def test_gate_areas(drawn, xor2):
     print("\nlayout: gate areas against the size file")
     with SIZES.open("rb") as stream:
         sizes = tomllib.load(stream)["sizes"]
-    devices = xor2.devices()
-    widths = {"n": round(sizes["wn"] * 1000), "p": round(sizes["wp"] * 1000)}
-    expected = {kind: sorted(widths[kind] for device in devices if device.kind == kind) for kind in "np"}
-    for device in devices:
-        assert round(device.width * 1000) == widths[device.kind], f"{device.name}: width {device.width} um"
+    devices = {device.name: device for device in xor2.devices()}
+    assert sorted(devices) == sorted(name for names in STAGES.values() for name in names)
+    expected = {"n": [], "p": []}
+    for symbol, names in STAGES.items():
+        for name in names:
+            device = devices[name]
+            assert round(device.width * 1000) == round(sizes[symbol] * 1000), f"{name}: width {device.width} um"
+            expected[device.kind].append(round(sizes[symbol] * 1000))
+    expected = {kind: sorted(widths) for kind, widths in expected.items()}
 
     # Split the gates by NWell, PMOS inside and NMOS outside
     gates = (region(drawn, "GatPoly") & region(drawn, "Activ")).merged()

@@ -159,17 +159,21 @@ def test_devices(written):
     _, devices = written
     with SIZES.open("rb") as stream:
         sizes = tomllib.load(stream)["sizes"]
-    widths = {"n": sizes["wn"], "p": sizes["wp"]}
+    stages = {"XMN1": "wn_nor", "XMN2": "wn_nor", "XMP1": "wp_nor", "XMP2": "wp_nor",
+              "XMN3": "wn_out", "XMN4": "wn_out", "XMN5": "wn_out", "XMP3": "wp_out", "XMP4": "wp_out",
+              "XMP5": "wp_out"}
     assert len(devices) == 10
-    assert len({device["name"] for device in devices}) == 10
+    assert sorted(device["name"] for device in devices) == sorted(stages)
     for device in devices:
         kind, bulk = MODELS[device["model"]]
+        symbol = stages[device["name"]]
+        assert symbol.startswith("w" + kind), f"{device['name']}: {kind}MOS sized by {symbol}"
         assert device["bulk"] == bulk, f"{device['name']}: bulk {device['bulk']}"
         assert microns(device["l"]) == pytest.approx(0.13), f"{device['name']}: l={device['l']}"
-        assert microns(device["w"]) == pytest.approx(widths[kind]), f"{device['name']}: w={device['w']}"
+        assert microns(device["w"]) == pytest.approx(sizes[symbol]), f"{device['name']}: w={device['w']}"
         assert device["ng"] == "1" and device["m"] == "1"
     counts = {kind: sum(device["kind"] == kind for device in devices) for kind in "np"}
-    print(f"  {counts['n']} NMOS at {widths['n']} um, {counts['p']} PMOS at {widths['p']} um")
+    print(f"  {counts['n']} NMOS and {counts['p']} PMOS at {sizes}")
     assert counts == {"n": 5, "p": 5}
 
 

@@ -243,9 +243,9 @@ def test_bad_liberty_fails_naming_the_arc(tmp_path, case, words):
     print(f"\nverilog: specify delays from a Liberty case {case}")
     text = made(TYPICAL_LIBERTY).read_text()
     broken = {
-        "no_B_arc": lambda: liberty_cases.without_arc(text, "B"),
-        "B_arc_with_when_only": lambda: liberty_cases.with_when(text, "B", "A"),
-        "cell_rise_6x6": lambda: liberty_cases.shrunk(text, "A", "cell_rise", 6),
+        "no_B_arc": lambda: liberty_cases.without_arc(text, "B", cell="XOR2_X1"),
+        "B_arc_with_when_only": lambda: liberty_cases.with_when(text, "B", "A", cell="XOR2_X1"),
+        "cell_rise_6x6": lambda: liberty_cases.shrunk(text, "A", "cell_rise", 6, cell="XOR2_X1"),
         "cut_in_a_table": lambda: text[:len(text) // 2],
         "library_not_closed": lambda: text.rstrip().removesuffix("}"),
     }[case]()

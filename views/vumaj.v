@@ -2,6 +2,26 @@
 
 `timescale 1ns/10ps
 `celldefine
+module MAJ3_X1 (A, B, C, Y);
+
+  input A, B, C;
+  output Y;
+
+  // Function
+  assign Y = (A & B) | (A & C) | (B & C);
+
+  // Timing
+  specify
+    (A => Y) = (0.44048, 0.402991);
+    (B => Y) = (0.433007, 0.390055);
+    (C => Y) = (0.426138, 0.390862);
+  endspecify
+
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 module XOR2_X1 (A, B, Y);
 
   input A, B;
@@ -12,8 +32,8 @@ module XOR2_X1 (A, B, Y);
 
   // Timing
   specify
-    (A => Y) = (0.572744, 0.470833);
-    (B => Y) = (0.56364, 0.464799);
+    (A => Y) = (0.497145, 0.539323);
+    (B => Y) = (0.484666, 0.534917);
   endspecify
 
 endmodule

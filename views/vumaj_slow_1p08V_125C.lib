@@ -47,23 +47,349 @@ library (vumaj_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  cell (MAJ3_X1) {
+    area : 14.5152;
+    cell_leakage_power : 672.26;
+    leakage_power () {
+      value : 428.706;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 531.354;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 524.645;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 953.532;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 517.191;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 839.494;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 1070.78;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 512.374;
+      when : "A&B&C";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "((A & B) | (A & C) | (B & C))";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.149327, 0.290817, 0.38103, 0.529125, 0.7765, 1.18855, 1.87494", \
+            "0.177577, 0.318837, 0.409132, 0.557434, 0.804941, 1.21678, 1.9027", \
+            "0.208364, 0.349346, 0.439689, 0.58808, 0.835718, 1.24778, 1.93388", \
+            "0.268945, 0.410537, 0.50089, 0.649337, 0.897027, 1.30908, 1.99513", \
+            "0.359912, 0.506961, 0.597695, 0.746056, 0.993741, 1.40588, 2.09235", \
+            "0.485684, 0.644035, 0.734472, 0.883371, 1.13186, 1.54384, 2.23015", \
+            "0.655812, 0.838885, 0.929184, 1.07728, 1.32519, 1.73805, 2.42507" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0392195, 0.213932, 0.340783, 0.551389, 0.904315, 1.49246, 2.47298", \
+            "0.0391462, 0.213811, 0.340642, 0.551246, 0.904183, 1.49244, 2.47283", \
+            "0.0392515, 0.213788, 0.340603, 0.551188, 0.904112, 1.49245, 2.47302", \
+            "0.0438604, 0.21396, 0.340612, 0.551161, 0.904075, 1.49241, 2.47301", \
+            "0.0532026, 0.218766, 0.342614, 0.552115, 0.904262, 1.49247, 2.47307", \
+            "0.0729657, 0.227695, 0.348367, 0.55572, 0.907183, 1.4941, 2.47333", \
+            "0.101929, 0.249987, 0.362306, 0.562412, 0.910914, 1.49802, 2.47673" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.157169, 0.288824, 0.367915, 0.497095, 0.712521, 1.07073, 1.66831", \
+            "0.183357, 0.31482, 0.393972, 0.523329, 0.738891, 1.09732, 1.69406", \
+            "0.212403, 0.343705, 0.422908, 0.55233, 0.767985, 1.12662, 1.72369", \
+            "0.268329, 0.40083, 0.480095, 0.609586, 0.825312, 1.18401, 1.78125", \
+            "0.347444, 0.486467, 0.56686, 0.696419, 0.91209, 1.27081, 1.86815", \
+            "0.448538, 0.598849, 0.679019, 0.809401, 1.0267, 1.38566, 1.98277", \
+            "0.568983, 0.742456, 0.823497, 0.95332, 1.16953, 1.52937, 2.12866" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0416179, 0.183353, 0.285621, 0.457673, 0.74694, 1.22936, 2.03398", \
+            "0.0415431, 0.183351, 0.285466, 0.457495, 0.746785, 1.22939, 2.03355", \
+            "0.04168, 0.183382, 0.285436, 0.457443, 0.746714, 1.2293, 2.03372", \
+            "0.0469608, 0.184668, 0.285559, 0.457471, 0.746697, 1.22928, 2.03373", \
+            "0.0540359, 0.194053, 0.292192, 0.459964, 0.747141, 1.22938, 2.0337", \
+            "0.0730086, 0.205473, 0.301112, 0.468092, 0.752924, 1.23244, 2.03439", \
+            "0.101211, 0.230343, 0.319861, 0.478264, 0.759139, 1.23953, 2.04018" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.1438, 0.285046, 0.375212, 0.523284, 0.770613, 1.18266, 1.86905", \
+            "0.177129, 0.317478, 0.40739, 0.555326, 0.802519, 1.21417, 1.90088", \
+            "0.208295, 0.348539, 0.438504, 0.586514, 0.833808, 1.2456, 1.9316", \
+            "0.26556, 0.406735, 0.496758, 0.644833, 0.892132, 1.30385, 1.98964", \
+            "0.353197, 0.500178, 0.590486, 0.73856, 0.985892, 1.39768, 2.08374", \
+            "0.47772, 0.634452, 0.724907, 0.87341, 1.12127, 1.53326, 2.2195", \
+            "0.655853, 0.834562, 0.925485, 1.07387, 1.32154, 1.7337, 2.42" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0383633, 0.213868, 0.340724, 0.551318, 0.904229, 1.49236, 2.47292", \
+            "0.0383356, 0.213785, 0.340609, 0.551202, 0.904112, 1.49247, 2.47294", \
+            "0.0384141, 0.213779, 0.340579, 0.551174, 0.90408, 1.49239, 2.47285", \
+            "0.0410766, 0.213962, 0.340648, 0.551194, 0.904086, 1.49239, 2.47307", \
+            "0.0493565, 0.216264, 0.341844, 0.551748, 0.90427, 1.49247, 2.47307", \
+            "0.0660629, 0.22237, 0.345041, 0.553845, 0.905786, 1.49336, 2.47329", \
+            "0.093889, 0.239456, 0.354953, 0.558548, 0.908936, 1.49588, 2.47516" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.155948, 0.287885, 0.367051, 0.496313, 0.711851, 1.07003, 1.66787", \
+            "0.183471, 0.315525, 0.394841, 0.524381, 0.740172, 1.09887, 1.69582", \
+            "0.209675, 0.341694, 0.421055, 0.550656, 0.766511, 1.12539, 1.72282", \
+            "0.257683, 0.391327, 0.470822, 0.600516, 0.816435, 1.17534, 1.77279", \
+            "0.329092, 0.468737, 0.549005, 0.679007, 0.895019, 1.25401, 1.85158", \
+            "0.424627, 0.575179, 0.655782, 0.786082, 1.00277, 1.36201, 1.95939", \
+            "0.542088, 0.71416, 0.796419, 0.92698, 1.14327, 1.5026, 2.10075" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0393952, 0.182695, 0.28554, 0.45759, 0.74687, 1.22935, 2.03363", \
+            "0.0393868, 0.182622, 0.285426, 0.457449, 0.746717, 1.22923, 2.03349", \
+            "0.0395394, 0.182646, 0.285434, 0.457452, 0.746695, 1.22928, 2.03372", \
+            "0.0426705, 0.18333, 0.285786, 0.457604, 0.746775, 1.22931, 2.03373", \
+            "0.0510325, 0.187727, 0.288734, 0.459347, 0.747529, 1.22956, 2.03391", \
+            "0.0678549, 0.196723, 0.293875, 0.46309, 0.750588, 1.23182, 2.03489", \
+            "0.0948675, 0.217989, 0.308418, 0.470206, 0.754616, 1.23568, 2.03825" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.131884, 0.272298, 0.362084, 0.509765, 0.756693, 1.1683, 1.85441", \
+            "0.161497, 0.301777, 0.391713, 0.539657, 0.786823, 1.19839, 1.88385", \
+            "0.192921, 0.332993, 0.423007, 0.571051, 0.818327, 1.2299, 1.91536", \
+            "0.250699, 0.392141, 0.482138, 0.630249, 0.877608, 1.28943, 1.97537", \
+            "0.334424, 0.481805, 0.572376, 0.720269, 0.967515, 1.37929, 2.06536", \
+            "0.448621, 0.608805, 0.698852, 0.84728, 1.09543, 1.50683, 2.19263", \
+            "0.601967, 0.790125, 0.880348, 1.028, 1.27529, 1.68747, 2.3739" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0409777, 0.212939, 0.339589, 0.55018, 0.903094, 1.49128, 2.47174", \
+            "0.0410483, 0.212965, 0.339586, 0.550171, 0.903113, 1.49147, 2.47212", \
+            "0.0417037, 0.213006, 0.339593, 0.550173, 0.903103, 1.49148, 2.47212", \
+            "0.0492507, 0.213626, 0.339614, 0.550165, 0.903123, 1.49149, 2.4721", \
+            "0.0653918, 0.218567, 0.342189, 0.551274, 0.903149, 1.49147, 2.47212", \
+            "0.0908167, 0.227331, 0.347291, 0.554772, 0.906136, 1.49301, 2.47215", \
+            "0.127173, 0.250625, 0.360184, 0.560459, 0.909904, 1.49669, 2.47538" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.14106, 0.274671, 0.353805, 0.482718, 0.697838, 1.05548, 1.65284", \
+            "0.168297, 0.301755, 0.38101, 0.510161, 0.725451, 1.08362, 1.68008", \
+            "0.197802, 0.331262, 0.410594, 0.539829, 0.755197, 1.11352, 1.71002", \
+            "0.250809, 0.385873, 0.46531, 0.594625, 0.810114, 1.16861, 1.76566", \
+            "0.323361, 0.465696, 0.546719, 0.676388, 0.89178, 1.2503, 1.84746", \
+            "0.414534, 0.571333, 0.652637, 0.783144, 1.00033, 1.35931, 1.95623", \
+            "0.522214, 0.708551, 0.792535, 0.923173, 1.13922, 1.49886, 2.09814" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0423839, 0.183485, 0.285032, 0.45631, 0.74557, 1.22814, 2.03257", \
+            "0.0425491, 0.183522, 0.285053, 0.456295, 0.745582, 1.22818, 2.03232", \
+            "0.043114, 0.183607, 0.285082, 0.456302, 0.745566, 1.22822, 2.03265", \
+            "0.0500165, 0.184773, 0.285531, 0.456351, 0.745592, 1.22819, 2.03263", \
+            "0.06463, 0.192347, 0.290661, 0.459043, 0.746071, 1.22821, 2.03269", \
+            "0.0884168, 0.203264, 0.298046, 0.465184, 0.751108, 1.23147, 2.03338", \
+            "0.122749, 0.229028, 0.314469, 0.47317, 0.755603, 1.23703, 2.03868" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00234321, 0.00268077, 0.00267022, 0.0028417, 0.00279924, 0.00242965, 0.00432548", \
+            "0.00209054, 0.00242963, 0.00247667, 0.00250908, 0.00246394, 0.0024653, 0.00262413", \
+            "0.00197737, 0.00229768, 0.00235306, 0.00239001, 0.00242674, 0.00249211, 0.00251006", \
+            "0.00190544, 0.00219455, 0.002255, 0.00229339, 0.00232695, 0.0023245, 0.00225658", \
+            "0.00196535, 0.00219479, 0.00225789, 0.00232121, 0.00236213, 0.00239753, 0.00243212", \
+            "0.00232144, 0.0024702, 0.00253185, 0.00259367, 0.00264874, 0.00269422, 0.00273215", \
+            "0.00338142, 0.0034025, 0.00345464, 0.00350996, 0.00356831, 0.00362281, 0.00367547" \
+          );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00867713, 0.00914265, 0.00929588, 0.00911835, 0.00926824, 0.00859888, 0.0129081", \
+            "0.00849336, 0.0089268, 0.00900213, 0.00904731, 0.00906114, 0.0093573, 0.0083137", \
+            "0.00842641, 0.00883495, 0.00890817, 0.00892654, 0.00897475, 0.0090154, 0.00901331", \
+            "0.00839923, 0.00876065, 0.00883297, 0.00891974, 0.00898442, 0.00903318, 0.00897259", \
+            "0.00850301, 0.00880889, 0.00888952, 0.00895, 0.00902242, 0.00906694, 0.00911229", \
+            "0.00890766, 0.00910621, 0.00918212, 0.00925391, 0.00932211, 0.00937729, 0.00942057", \
+            "0.010001, 0.010047, 0.0101023, 0.0101716, 0.0102366, 0.0102906, 0.0102752" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00194046, 0.00226787, 0.00219394, 0.00235282, 0.00237716, 0.0020817, 0.00539901", \
+            "0.00180959, 0.00214041, 0.00218629, 0.002225, 0.00221921, 0.00283804, 0.00330095", \
+            "0.0017521, 0.0020732, 0.00212606, 0.00217803, 0.00222557, 0.0022729, 0.00229278", \
+            "0.00170746, 0.00200783, 0.00206922, 0.00210169, 0.00213067, 0.00212353, 0.00209456", \
+            "0.00173586, 0.00197965, 0.00204424, 0.00211172, 0.00214865, 0.00219002, 0.00223313", \
+            "0.00199337, 0.00216223, 0.00222707, 0.00229191, 0.00234698, 0.00239384, 0.00242223", \
+            "0.00289675, 0.0029463, 0.0030042, 0.00306241, 0.00312398, 0.00318138, 0.0032303" \
+          );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00922774, 0.00972455, 0.00995638, 0.00964676, 0.0098476, 0.00915382, 0.0121863", \
+            "0.00914235, 0.00961798, 0.00971192, 0.00976431, 0.00974621, 0.00967072, 0.00863778", \
+            "0.00910322, 0.00956087, 0.00964842, 0.00965861, 0.00972882, 0.00979318, 0.00979126", \
+            "0.00906819, 0.00948174, 0.00956538, 0.00967185, 0.00975071, 0.00981461, 0.00978317", \
+            "0.00911096, 0.00948257, 0.0095771, 0.00964644, 0.00973864, 0.00979285, 0.00986501", \
+            "0.00940433, 0.00968565, 0.00977645, 0.00986185, 0.0099449, 0.0100142, 0.0100795", \
+            "0.010338, 0.0104954, 0.0105665, 0.0106531, 0.0107332, 0.0108004, 0.0107641" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00286246, 0.00317418, 0.00320264, 0.00319829, 0.00323782, 0.00375587, 0.00254946", \
+            "0.00267701, 0.00297083, 0.00301758, 0.00304103, 0.00304207, 0.00330222, 0.00343389", \
+            "0.00260402, 0.00287536, 0.0029258, 0.00294755, 0.0029892, 0.00304646, 0.00302332", \
+            "0.00260478, 0.00283646, 0.00289101, 0.00293129, 0.00295903, 0.00296027, 0.0028668", \
+            "0.00278552, 0.00295229, 0.00300714, 0.00306103, 0.0031021, 0.00313258, 0.00315988", \
+            "0.0033256, 0.00339882, 0.00344738, 0.00349898, 0.00354634, 0.00358431, 0.00361285", \
+            "0.00462059, 0.00454728, 0.00458083, 0.0046229, 0.00466934, 0.0047143, 0.00474626" \
+          );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00713931, 0.00749985, 0.00757921, 0.00749693, 0.00755358, 0.00776383, 0.00828494", \
+            "0.00696071, 0.00730307, 0.00735294, 0.0073856, 0.00734865, 0.00741904, 0.00732268", \
+            "0.00690079, 0.00722515, 0.00728096, 0.00729011, 0.00732269, 0.00733227, 0.00730227", \
+            "0.00691276, 0.0071915, 0.00725202, 0.00731359, 0.00736048, 0.00739971, 0.00736335", \
+            "0.00710171, 0.00731159, 0.00737698, 0.00743107, 0.00748382, 0.00751735, 0.0075486", \
+            "0.00764548, 0.00774131, 0.00780049, 0.00785955, 0.0079149, 0.00796046, 0.00799696", \
+            "0.00892925, 0.00885534, 0.0088951, 0.00894745, 0.00900102, 0.00904888, 0.00906991" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00470545;
+      rise_capacitance : 0.0047323;
+      rise_capacitance_range (0.0046731, 0.00481815);
+      fall_capacitance : 0.0046786;
+      fall_capacitance_range (0.00439501, 0.0047807);
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00457183;
+      rise_capacitance : 0.00461712;
+      rise_capacitance_range (0.00445901, 0.00477635);
+      fall_capacitance : 0.00452654;
+      fall_capacitance_range (0.00423515, 0.00466349);
+    }
+    pin (C) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00293183;
+      rise_capacitance : 0.00293634;
+      rise_capacitance_range (0.00291769, 0.00295506);
+      fall_capacitance : 0.00292732;
+      fall_capacitance_range (0.00279027, 0.00293922);
+    }
+  }
   cell (XOR2_X1) {
     area : 14.5152;
-    cell_leakage_power : 792.437;
+    cell_leakage_power : 840.238;
     leakage_power () {
-      value : 650.582;
+      value : 708.265;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 642.48;
+      value : 601.627;
       when : "!A&B";
     }
     leakage_power () {
-      value : 762.492;
+      value : 723.911;
       when : "A&!B";
     }
     leakage_power () {
-      value : 1114.19;
+      value : 1327.15;
       when : "A&B";
     }
     pin (Y) {
@@ -78,52 +404,52 @@ library (vumaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.114444, 0.336854, 0.492628, 0.751433, 1.18607, 1.91217, 3.12351", \
-            "0.147587, 0.373424, 0.529636, 0.788608, 1.22305, 1.94804, 3.15649", \
-            "0.178475, 0.405933, 0.562596, 0.821838, 1.25642, 1.98155, 3.18966", \
-            "0.228427, 0.456256, 0.613415, 0.873058, 1.30793, 2.03326, 3.24292", \
-            "0.301184, 0.528887, 0.686305, 0.946343, 1.38152, 2.10697, 3.31663", \
-            "0.399683, 0.686898, 0.879853, 1.15244, 1.59066, 2.31877, 3.53053", \
-            "0.526858, 0.924514, 1.18576, 1.53396, 2.01837, 2.74957, 3.96244" \
+            "0.104937, 0.287321, 0.413975, 0.623975, 0.97627, 1.56459, 2.54605", \
+            "0.139252, 0.323471, 0.450388, 0.660612, 1.01299, 1.60078, 2.57988", \
+            "0.172291, 0.357508, 0.484666, 0.694979, 1.04727, 1.63488, 2.61366", \
+            "0.226617, 0.412257, 0.539692, 0.750223, 1.10278, 1.69067, 2.67101", \
+            "0.305527, 0.492953, 0.620233, 0.830888, 1.18352, 1.77138, 2.75151", \
+            "0.413489, 0.608105, 0.77506, 1.01124, 1.36773, 1.95785, 2.9395", \
+            "0.558223, 0.799507, 1.03961, 1.35256, 1.77809, 2.38485, 3.3684" \
           );
         }
         rise_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0618451, 0.373788, 0.590454, 0.948622, 1.54817, 2.54727, 4.21209", \
-            "0.0619427, 0.373788, 0.590459, 0.948631, 1.54819, 2.54727, 4.2122", \
-            "0.0641118, 0.373796, 0.590461, 0.948637, 1.5482, 2.54727, 4.21222", \
-            "0.0875326, 0.373869, 0.590494, 0.948653, 1.54821, 2.54728, 4.21223", \
-            "0.131767, 0.395087, 0.592027, 0.94851, 1.54825, 2.54727, 4.21222", \
-            "0.209346, 0.49935, 0.669937, 0.980409, 1.54593, 2.54738, 4.21224", \
-            "0.334631, 0.701297, 0.887165, 1.16981, 1.66291, 2.57538, 4.21048" \
+            "0.04626, 0.298696, 0.474345, 0.764713, 1.25077, 2.0608, 3.41062", \
+            "0.046432, 0.298698, 0.474338, 0.7647, 1.25079, 2.0608, 3.41067", \
+            "0.0536551, 0.298704, 0.474351, 0.764719, 1.2508, 2.06076, 3.41064", \
+            "0.0759565, 0.29881, 0.474395, 0.764739, 1.2508, 2.06081, 3.41069", \
+            "0.118942, 0.33463, 0.487824, 0.764348, 1.25086, 2.06085, 3.41063", \
+            "0.195395, 0.443409, 0.58215, 0.820898, 1.26415, 2.06048, 3.41075", \
+            "0.322221, 0.641935, 0.798796, 1.03376, 1.41599, 2.12618, 3.4119" \
           );
         }
         cell_fall (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.137017, 0.246665, 0.368259, 0.573578, 0.917003, 1.48947, 2.4432", \
-            "0.164436, 0.274928, 0.399784, 0.605464, 0.949151, 1.52129, 2.47406", \
-            "0.190333, 0.30646, 0.43139, 0.637158, 0.980955, 1.55331, 2.50657", \
-            "0.234348, 0.370569, 0.49534, 0.701066, 1.04489, 1.61734, 2.57086", \
-            "0.297389, 0.499799, 0.625074, 0.830127, 1.17357, 1.74584, 2.69938", \
-            "0.380265, 0.701774, 0.87078, 1.09125, 1.43282, 2.00387, 2.95671", \
-            "0.48488, 0.979946, 1.22568, 1.54244, 1.95298, 2.52465, 3.4743" \
+            "0.135746, 0.292545, 0.443273, 0.691661, 1.10707, 1.7994, 2.95284", \
+            "0.163568, 0.323604, 0.474662, 0.72346, 1.13916, 1.83119, 2.98367", \
+            "0.189489, 0.355133, 0.506283, 0.755194, 1.17103, 1.86328, 3.01627", \
+            "0.23317, 0.419363, 0.570356, 0.81924, 1.23512, 1.9275, 3.08078", \
+            "0.294851, 0.550508, 0.700484, 0.948683, 1.3642, 2.05642, 3.20972", \
+            "0.37358, 0.777638, 0.960339, 1.21077, 1.62435, 2.31535, 3.46797", \
+            "0.508127, 1.10117, 1.36363, 1.70455, 2.15182, 2.83811, 3.98752" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0519138, 0.288643, 0.453068, 0.724789, 1.17948, 1.93698, 3.19912", \
-            "0.0543777, 0.288646, 0.453073, 0.724787, 1.17947, 1.93698, 3.19911", \
-            "0.0689162, 0.288645, 0.453072, 0.724792, 1.17948, 1.93695, 3.19913", \
-            "0.100197, 0.293396, 0.4531, 0.724797, 1.17948, 1.93697, 3.19913", \
-            "0.151134, 0.340195, 0.475128, 0.727194, 1.17949, 1.93698, 3.19912", \
-            "0.230327, 0.483366, 0.593767, 0.797687, 1.19786, 1.937, 3.19912", \
-            "0.352358, 0.727698, 0.876594, 1.07237, 1.38463, 2.01217, 3.20191" \
+            "0.0604422, 0.347684, 0.546839, 0.87585, 1.42633, 2.3433, 3.87112", \
+            "0.0615024, 0.347692, 0.546834, 0.875841, 1.42633, 2.34332, 3.87113", \
+            "0.0729933, 0.347692, 0.546844, 0.875845, 1.42632, 2.34331, 3.87109", \
+            "0.104001, 0.349063, 0.546844, 0.875848, 1.42633, 2.34332, 3.87113", \
+            "0.154543, 0.384429, 0.558395, 0.875881, 1.42634, 2.34333, 3.87114", \
+            "0.231984, 0.518155, 0.655653, 0.922838, 1.43159, 2.34332, 3.8711", \
+            "0.349505, 0.768215, 0.935867, 1.16085, 1.57318, 2.37993, 3.87118" \
           );
         }
       }
@@ -135,52 +461,52 @@ library (vumaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.101469, 0.331849, 0.489261, 0.7493, 1.1848, 1.91134, 3.1228", \
-            "0.135262, 0.365808, 0.523664, 0.784141, 1.21977, 1.94549, 3.15443", \
-            "0.165755, 0.395984, 0.554035, 0.814757, 1.25077, 1.97702, 3.18596", \
-            "0.212671, 0.442172, 0.600263, 0.861109, 1.2973, 2.02386, 3.23445", \
-            "0.279204, 0.525211, 0.68459, 0.946256, 1.38316, 2.1103, 3.32131", \
-            "0.367073, 0.699859, 0.890126, 1.16105, 1.59884, 2.3265, 3.53786", \
-            "0.477384, 0.94413, 1.20096, 1.54577, 2.02753, 2.75804, 3.9704" \
+            "0.092038, 0.279199, 0.406722, 0.617342, 0.970091, 1.5587, 2.54038", \
+            "0.126619, 0.313889, 0.441739, 0.652736, 1.00562, 1.59355, 2.5727", \
+            "0.158839, 0.345813, 0.473799, 0.684944, 1.03803, 1.62622, 2.60523", \
+            "0.209156, 0.395894, 0.523878, 0.735094, 1.08836, 1.67684, 2.65743", \
+            "0.280469, 0.469359, 0.597009, 0.808029, 1.16122, 1.74968, 2.73061", \
+            "0.376273, 0.614221, 0.783738, 1.0183, 1.37441, 1.96432, 2.94581", \
+            "0.502891, 0.815901, 1.0523, 1.36246, 1.78597, 2.39172, 3.37501" \
           );
         }
         rise_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.061498, 0.373559, 0.590246, 0.948425, 1.54799, 2.54708, 4.21197", \
-            "0.062031, 0.373563, 0.590247, 0.948419, 1.54799, 2.54709, 4.21206", \
-            "0.0696288, 0.373565, 0.590245, 0.948431, 1.54798, 2.54708, 4.21206", \
-            "0.0924841, 0.374962, 0.59025, 0.948434, 1.548, 2.54707, 4.21205", \
-            "0.136352, 0.402321, 0.600629, 0.948711, 1.54801, 2.54708, 4.212", \
-            "0.213069, 0.504508, 0.676468, 0.988715, 1.55521, 2.54711, 4.212", \
-            "0.334091, 0.706203, 0.892433, 1.17538, 1.67089, 2.58482, 4.21208" \
+            "0.0454302, 0.298417, 0.474083, 0.764468, 1.25056, 2.06056, 3.41043", \
+            "0.0472125, 0.298419, 0.474088, 0.764464, 1.25055, 2.06057, 3.41046", \
+            "0.0570872, 0.298422, 0.47408, 0.764464, 1.25056, 2.06055, 3.41043", \
+            "0.0790447, 0.302883, 0.474151, 0.764457, 1.25057, 2.06057, 3.41046", \
+            "0.121579, 0.339039, 0.493322, 0.768112, 1.25057, 2.06059, 3.41048", \
+            "0.196536, 0.446865, 0.585887, 0.826134, 1.27038, 2.06068, 3.41047", \
+            "0.317487, 0.644821, 0.802172, 1.03751, 1.42099, 2.13235, 3.41887" \
           );
         }
         cell_fall (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134144, 0.247215, 0.371775, 0.577088, 0.920516, 1.49295, 2.44667", \
-            "0.160894, 0.279683, 0.404434, 0.610056, 0.95376, 1.52604, 2.47992", \
-            "0.190578, 0.310295, 0.435136, 0.640837, 0.984599, 1.55699, 2.5104", \
-            "0.240414, 0.371468, 0.496497, 0.702346, 1.04623, 1.61874, 2.57238", \
-            "0.307382, 0.492073, 0.619157, 0.825384, 1.16953, 1.74222, 2.69604", \
-            "0.392774, 0.688201, 0.848821, 1.07049, 1.41555, 1.98872, 2.94284", \
-            "0.49878, 0.975107, 1.20122, 1.49742, 1.89965, 2.48087, 3.436" \
+            "0.129614, 0.297969, 0.448689, 0.697074, 1.1125, 1.8048, 2.95823", \
+            "0.157298, 0.33034, 0.481317, 0.730072, 1.1458, 1.83797, 2.99155", \
+            "0.186875, 0.361005, 0.512108, 0.760979, 1.1768, 1.8691, 3.02225", \
+            "0.235466, 0.422451, 0.573741, 0.822781, 1.23876, 1.9312, 3.0846", \
+            "0.300409, 0.545525, 0.697282, 0.946606, 1.36281, 2.05545, 3.20904", \
+            "0.381018, 0.760732, 0.939158, 1.19407, 1.61077, 2.30372, 3.45752", \
+            "0.530461, 1.08656, 1.33033, 1.65561, 2.10622, 2.80037, 3.95462" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0518853, 0.288645, 0.453067, 0.724778, 1.17948, 1.93698, 3.1991", \
-            "0.0526996, 0.288647, 0.453075, 0.724791, 1.17948, 1.93697, 3.19913", \
-            "0.0610225, 0.288639, 0.45307, 0.724791, 1.17946, 1.93696, 3.19912", \
-            "0.0838745, 0.291819, 0.453092, 0.724798, 1.17948, 1.93696, 3.19914", \
-            "0.127278, 0.324698, 0.468802, 0.726829, 1.17948, 1.93695, 3.1991", \
-            "0.201951, 0.431971, 0.555713, 0.778194, 1.19384, 1.937, 3.19915", \
-            "0.317518, 0.633068, 0.774882, 0.983863, 1.33196, 1.99445, 3.20254" \
+            "0.0604416, 0.347693, 0.546842, 0.875845, 1.42632, 2.34331, 3.87113", \
+            "0.0605188, 0.347688, 0.546836, 0.875851, 1.42632, 2.3433, 3.8711", \
+            "0.0670455, 0.347693, 0.546844, 0.875855, 1.42634, 2.34331, 3.87109", \
+            "0.0890896, 0.348602, 0.546845, 0.875851, 1.42634, 2.34333, 3.87114", \
+            "0.131843, 0.373552, 0.555263, 0.875872, 1.42634, 2.34333, 3.87114", \
+            "0.204452, 0.473185, 0.626554, 0.910768, 1.43095, 2.34334, 3.87112", \
+            "0.314572, 0.674969, 0.841052, 1.08932, 1.53654, 2.37271, 3.87114" \
           );
         }
       }
@@ -190,26 +516,26 @@ library (vumaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00497469, 0.00493181, 0.00499765, 0.00458562, 0.00465325, 0.00584884, 0.00380499", \
-            "0.0047526, 0.00486357, 0.00485292, 0.00479703, 0.0046268, 0.00530966, 0.0041912", \
-            "0.00466005, 0.00481343, 0.00480975, 0.00476597, 0.00468953, 0.00457054, 0.00430425", \
-            "0.00463089, 0.00479047, 0.0048079, 0.00480115, 0.0047435, 0.00461305, 0.00438198", \
-            "0.00475117, 0.00487547, 0.00490675, 0.0049122, 0.00488233, 0.00478251, 0.00460315", \
-            "0.00524586, 0.00523009, 0.00525089, 0.00526363, 0.0052483, 0.00517084, 0.00498898", \
-            "0.00660705, 0.00624867, 0.00620011, 0.00616936, 0.00613538, 0.00606348, 0.00584079" \
+            "0.00443769, 0.00445857, 0.00456541, 0.00420754, 0.00437809, 0.00660899, 0.00191898", \
+            "0.00426862, 0.00439245, 0.00440685, 0.00440406, 0.00437507, 0.00518972, 0.003695", \
+            "0.00419366, 0.00435295, 0.00437073, 0.0043523, 0.00434726, 0.0043702, 0.00429461", \
+            "0.00417657, 0.00433605, 0.00436549, 0.00439171, 0.00440156, 0.00439813, 0.00430675", \
+            "0.00430008, 0.00441716, 0.00445476, 0.00448209, 0.00450729, 0.00451274, 0.0044987", \
+            "0.00477952, 0.00474238, 0.00476419, 0.00478843, 0.00481129, 0.00482252, 0.00482855", \
+            "0.00608648, 0.00568475, 0.00563262, 0.0056034, 0.0055866, 0.00557321, 0.00549241" \
           );
         }
         fall_power (POWER_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00438935, 0.0044328, 0.0044428, 0.00438858, 0.00437701, 0.00437327, 0.00364973", \
-            "0.00418829, 0.00431518, 0.00431148, 0.00430492, 0.00427138, 0.00417068, 0.00393055", \
-            "0.00411909, 0.00428381, 0.00429027, 0.00426624, 0.00426534, 0.00428756, 0.0042503", \
-            "0.00410033, 0.00425919, 0.0042763, 0.00429115, 0.00429679, 0.0043029, 0.00430831", \
-            "0.00424109, 0.00431667, 0.00433716, 0.00434574, 0.00435472, 0.0043544, 0.00436714", \
-            "0.00477678, 0.00465736, 0.00464511, 0.00463341, 0.00462213, 0.00461048, 0.00460235", \
-            "0.00617404, 0.00574582, 0.00564138, 0.00554807, 0.00546486, 0.00539399, 0.00528078" \
+            "0.00425217, 0.00438507, 0.00440616, 0.00435981, 0.00435823, 0.0041715, 0.00331287", \
+            "0.00406815, 0.00427141, 0.00428289, 0.00428555, 0.00423842, 0.00396654, 0.00359185", \
+            "0.0040126, 0.0042375, 0.00426088, 0.00424259, 0.00425214, 0.00428395, 0.0042449", \
+            "0.00400716, 0.00420583, 0.00423885, 0.00426725, 0.00428225, 0.00429348, 0.00430771", \
+            "0.00414936, 0.0042506, 0.00428429, 0.00430646, 0.00432764, 0.0043359, 0.00435345", \
+            "0.0046603, 0.00456084, 0.00455711, 0.00455614, 0.00455677, 0.00455479, 0.00455267", \
+            "0.00598642, 0.00557945, 0.00548154, 0.00539492, 0.00531911, 0.00525623, 0.00514215" \
           );
         }
       }
@@ -219,26 +545,26 @@ library (vumaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00446004, 0.00463598, 0.00474898, 0.00432931, 0.0044496, 0.00515511, 0.00416477", \
-            "0.0042703, 0.0044734, 0.00450174, 0.00449676, 0.00431733, 0.00478536, 0.00360463", \
-            "0.00421453, 0.00440948, 0.00443339, 0.00442757, 0.00438626, 0.00427409, 0.00402155", \
-            "0.00422175, 0.00439538, 0.00442696, 0.00443845, 0.00440842, 0.00430618, 0.00412137", \
-            "0.0043779, 0.00450035, 0.00453451, 0.00454983, 0.00453361, 0.00445204, 0.0042976", \
-            "0.00489827, 0.00488225, 0.00489996, 0.00491256, 0.00490087, 0.00483435, 0.00466638", \
-            "0.0062652, 0.00594487, 0.00589168, 0.00585363, 0.00581459, 0.00574253, 0.00555224" \
+            "0.00398491, 0.00417618, 0.00430892, 0.0039412, 0.00414778, 0.00538955, 0.00348822", \
+            "0.00383432, 0.00404855, 0.00409372, 0.0041152, 0.00404641, 0.00482013, 0.00372723", \
+            "0.00379126, 0.00399748, 0.00403672, 0.00405892, 0.00407413, 0.00408633, 0.00401492", \
+            "0.00380611, 0.00398637, 0.00403024, 0.00407238, 0.00410024, 0.00410484, 0.00407393", \
+            "0.00396072, 0.00408115, 0.00412331, 0.00416152, 0.0041985, 0.00422156, 0.00424146", \
+            "0.00446025, 0.00442866, 0.00444872, 0.00447411, 0.00450194, 0.00452351, 0.00453319", \
+            "0.00576574, 0.00540895, 0.00535379, 0.00531895, 0.00529918, 0.00528781, 0.00523139" \
           );
         }
         fall_power (POWER_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00419944, 0.00433051, 0.00436485, 0.00429797, 0.00431849, 0.00449547, 0.00322947", \
-            "0.00403013, 0.00420683, 0.00422828, 0.00423854, 0.00420821, 0.00408907, 0.00369183", \
-            "0.00398933, 0.00418737, 0.00421616, 0.00420998, 0.00422487, 0.00425467, 0.00421292", \
-            "0.00400575, 0.0041962, 0.00423166, 0.00426568, 0.00428924, 0.00431016, 0.00430808", \
-            "0.00416717, 0.00430764, 0.00434769, 0.00437835, 0.00440775, 0.00442462, 0.00444723", \
-            "0.00469266, 0.00468159, 0.00470191, 0.00472248, 0.00474233, 0.00475867, 0.00477582", \
-            "0.00605871, 0.00573326, 0.00567931, 0.00563876, 0.00560727, 0.00558385, 0.00553063" \
+            "0.0040532, 0.00421482, 0.00425131, 0.00419765, 0.00419941, 0.00448645, 0.00319413", \
+            "0.00389833, 0.00411574, 0.00414196, 0.00415228, 0.00413538, 0.00404753, 0.00324402", \
+            "0.00385966, 0.00409553, 0.00413252, 0.00412995, 0.00414984, 0.00418533, 0.00414477", \
+            "0.00387296, 0.00409321, 0.0041386, 0.00418031, 0.004208, 0.00423052, 0.00424097", \
+            "0.00402479, 0.00418418, 0.00423434, 0.00427437, 0.00431164, 0.0043337, 0.00436051", \
+            "0.00452972, 0.00452359, 0.0045508, 0.00458016, 0.00460881, 0.00463131, 0.0046505", \
+            "0.00583548, 0.00550979, 0.0054577, 0.00542132, 0.00539573, 0.0053783, 0.00531904" \
           );
         }
       }
@@ -246,20 +572,20 @@ library (vumaj_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00460583;
-      rise_capacitance : 0.00458934;
-      rise_capacitance_range (0.00426327, 0.00494999);
-      fall_capacitance : 0.00462233;
-      fall_capacitance_range (0.00413237, 0.0049211);
+      capacitance : 0.00455359;
+      rise_capacitance : 0.00454045;
+      rise_capacitance_range (0.00434142, 0.00477006);
+      fall_capacitance : 0.00456672;
+      fall_capacitance_range (0.00420625, 0.00474815);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00494585;
-      rise_capacitance : 0.00497591;
-      rise_capacitance_range (0.00451937, 0.00545942);
-      fall_capacitance : 0.0049158;
-      fall_capacitance_range (0.00423383, 0.0053727);
+      capacitance : 0.00465312;
+      rise_capacitance : 0.00467924;
+      rise_capacitance_range (0.00436337, 0.00499799);
+      fall_capacitance : 0.004627;
+      fall_capacitance_range (0.00410617, 0.0049346);
     }
   }
 }

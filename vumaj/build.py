@@ -112,7 +112,7 @@ def accept(chosen):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the vumaj library under build/.")
-    parser.add_argument("step", nargs="?", default="all", choices=["all", "layout", "liberty", "accept"])
+    parser.add_argument("step", nargs="?", default="all", choices=["all", "template", "layout", "liberty", "accept"])
     parser.add_argument("--cell", action="append", default=[], help="limit to these cells")
     args = parser.parse_args(argv)
     try:
@@ -122,6 +122,9 @@ def main(argv=None):
             return 0
         if args.step == "liberty":
             build_liberty(chosen)
+            return 0
+        if args.step == "template":
+            build_template()
             return 0
         if args.step == "all":
             build_template()

@@ -78,14 +78,17 @@ def subcircuit_ports(target):
     raise ScoringError(f"{target.name}: no .subckt of that name in {', '.join(map(str, target.netlists))}")
 
 
-def deck(target, transition, corner, driver_netlist, half_ns=HALF_NS):
-    """The pin driven by a kit inverter from a ramp, rising then falling; every output into four inverters."""
+def deck(target, transition, corner, driver_netlist, half_ns=HALF_NS, driven=True, slew_ns=DRIVER_SLEW_NS):
+    """The pin driven by a kit inverter from a ramp, rising then falling; every output into four inverters.
+
+    With driven false the ramp drives the pin itself, for comparing the driver's share of the delay.
+    """
     vdd = corner.vdd
     order = subcircuit_ports(target)
     driver_order = ports(driver_netlist, DRIVER)
     if sorted(driver_order) != ["A", "VDD", "VSS", "Y"]:
         raise ScoringError(f"{driver_netlist}: {DRIVER} has ports {driver_order}, not A Y VDD VSS")
-    ramp = DRIVER_SLEW_NS / 0.6
+    ramp = slew_ns / 0.6
     t1 = START_NS + half_ns
     end = t1 + half_ns
     step = end / STEPS
@@ -100,17 +103,21 @@ def deck(target, transition, corner, driver_netlist, half_ns=HALF_NS):
 
     # Drivers: the switching pin's input falls then rises, so the pin rises then falls
     nets = {"VDD": "vdd", "VSS": "vss"}
+    low, high = (vdd, 0) if driven else (0, vdd)
     for name in target.inputs:
         nets[name] = f"pin_{name.lower()}"
         source = f"src_{name.lower()}"
         if name == transition.pin:
-            lines.append(f"vsrc_{name.lower()} {source} 0 pwl(0 {vdd:g} {START_NS}n {vdd:g} "
-                         f"{START_NS + ramp:.6g}n 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd:g})")
+            lines.append(f"vsrc_{name.lower()} {source} 0 pwl(0 {low:g} {START_NS}n {low:g} "
+                         f"{START_NS + ramp:.6g}n {high:g} {t1:.6g}n {high:g} {t1 + ramp:.6g}n {low:g})")
         else:
             level = dict(transition.state)[name]
-            lines.append(f"vsrc_{name.lower()} {source} 0 {vdd * (1 - level):g}")
-        lines.append(inverter(f"xdrive_{name.lower()}", source, f"drive_{name.lower()}", "vdd"))
-        lines.append(f"vsense_{name.lower()} drive_{name.lower()} {nets[name]} 0")
+            lines.append(f"vsrc_{name.lower()} {source} 0 {vdd * (1 - level if driven else level):g}")
+        if driven:
+            lines.append(inverter(f"xdrive_{name.lower()}", source, f"drive_{name.lower()}", "vdd"))
+            lines.append(f"vsense_{name.lower()} drive_{name.lower()} {nets[name]} 0")
+        else:
+            lines.append(f"vsense_{name.lower()} {source} {nets[name]} 0")
 
     # Cell and its loads
     for name in target.outputs:
@@ -129,7 +136,9 @@ def deck(target, transition, corner, driver_netlist, half_ns=HALF_NS):
     mid = vdd / 2
     lines += [".control", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n"]
     printed = []
-    for tag, (start, stop, source_edge, pin_edge) in enumerate(((0, t1, "fall", "rise"), (t1, end, "rise", "fall"))):
+    edges = ((0, t1, "fall", "rise"), (t1, end, "rise", "fall")) if driven else \
+        ((0, t1, "rise", "rise"), (t1, end, "fall", "fall"))
+    for tag, (start, stop, source_edge, pin_edge) in enumerate(edges):
         for output, sense_of in transition.sensitised:
             edge = pin_edge if sense_of == "positive" else ("fall" if pin_edge == "rise" else "rise")
             name = f"d{tag}_{output.lower()}"
@@ -147,8 +156,8 @@ def deck(target, transition, corner, driver_netlist, half_ns=HALF_NS):
 
 
 def run_transition(arguments):
-    target, transition, corner, driver_netlist, folder = arguments
-    text, printed = deck(target, transition, corner, driver_netlist)
+    target, transition, corner, driver_netlist, folder, driven, slew_ns = arguments
+    text, printed = deck(target, transition, corner, driver_netlist, driven=driven, slew_ns=slew_ns)
     lines = sim.run(text, folder)
     path = Path(folder) / "deck.sp"
     rows = sim.numbers(lines, "score", len(printed), path)
@@ -182,9 +191,9 @@ def run_transition(arguments):
             "deck": str(path)}
 
 
-def score(target, corner, driver_netlist, folder, workers=None):
+def score(target, corner, driver_netlist, folder, workers=None, driven=True, slew_ns=DRIVER_SLEW_NS):
     """Slowest arc, mean switching energy and each pin's capacitance at the scoring point."""
-    jobs = [(target, transition, corner, driver_netlist, Path(folder) / transition.name)
+    jobs = [(target, transition, corner, driver_netlist, Path(folder) / transition.name, driven, slew_ns)
             for transition in transitions(target)]
     if not jobs:
         raise ScoringError(f"{target.name}: no input moves an output")

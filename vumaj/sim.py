@@ -117,9 +117,11 @@ def run(deck_text, folder, name="deck.sp"):
     log.write_text(output)
     if process.returncode != 0:
         raise SimError(f"{deck}: ngspice exited with {process.returncode}, see {log}")
+    # A convergence warning that ngspice recovers from is not a failure, a failed measure or an error is
     for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or " failed" in lowered or "no such vector" in lowered:
+        lowered = line.strip().lower()
+        failed_measure = lowered.startswith("meas") and "failed" in lowered
+        if lowered.startswith("error") or failed_measure or "no such vector" in lowered or "aborted" in lowered:
             raise SimError(f"{deck}: {line.strip()} (see {log})")
     return output.splitlines()
 

@@ -1,8 +1,8 @@
 // Showcase block
 
 // Set the stages of a lane and the operand bits they read
-`define SHOWCASE_STAGES 1
-`define SHOWCASE_OPERANDS 3
+`define SHOWCASE_STAGES 2
+`define SHOWCASE_OPERANDS 6
 
 module showcase (clk, rst_n, operands_in, results);
 
@@ -61,5 +61,10 @@ module showcase_lane (operands, links);
   wire xor2_y;
   XOR2_X1 xor2 (.A(link[0]), .B(operands[1]), .Y(xor2_y));
   sg13g2_nand2_1 xor2_gate (.A(xor2_y), .B(operands[2]), .Y(link[1]));
+
+  // Stage 2: MAJ3_X1 into a NOR2
+  wire maj3_y;
+  MAJ3_X1 maj3 (.A(link[1]), .B(operands[3]), .C(operands[4]), .Y(maj3_y));
+  sg13g2_nor2_1 maj3_gate (.A(maj3_y), .B(operands[5]), .Y(link[2]));
 
 endmodule

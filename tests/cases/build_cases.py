@@ -9,18 +9,27 @@ ROOT = Path(__file__).resolve().parents[2]
 FAMILY = ROOT / "cells" / "xor2"
 
 # Size files, each with the words its refusal must contain
+GOOD = {"wn_nor": "0.64", "wp_nor": "1.12", "wn_out": "0.54", "wp_out": "1.24"}
+
+
+def sizes_text(table="[sizes]\n", **changes):
+    """A size file with the committed symbols, some values replaced and None dropping a symbol."""
+    values = {**GOOD, **changes}
+    return table + "".join(f"{symbol} = {value}\n" for symbol, value in values.items() if value is not None)
+
+
 SIZE_CASES = {
-    "missing_symbol": ("[sizes]\nwn = 0.64\n", "size symbol wp is missing"),
-    "unknown_symbol": ("[sizes]\nwn = 0.64\nwp = 1.00\nwx = 0.5\n", "unknown size symbols wx"),
-    "text_value": ("[sizes]\nwn = 0.64\nwp = \"wide\"\n", "wp = 'wide' is not a positive number"),
-    "boolean_value": ("[sizes]\nwn = true\nwp = 1.00\n", "wn = True is not a positive number"),
-    "zero_value": ("[sizes]\nwn = 0\nwp = 1.00\n", "wn = 0 is not a positive number"),
-    "negative_value": ("[sizes]\nwn = 0.64\nwp = -1.00\n", "wp = -1.0 is not a positive number"),
-    "nan_value": ("[sizes]\nwn = nan\nwp = 1.00\n", "wn = nan is not a positive number"),
-    "infinite_value": ("[sizes]\nwn = 0.64\nwp = inf\n", "wp = inf is not a positive number"),
-    "no_table": ("wn = 0.64\nwp = 1.00\n", "has no [sizes] table"),
-    "bad_syntax": ("[sizes]\nwn = = 0.64\nwp = 1.00\n", "cannot be read as TOML"),
-    "bad_encoding": (b"[sizes]\nwn = 0.64\n# \xff\xfe\nwp = 1.00\n", "cannot be read as TOML"),
+    "missing_symbol": (sizes_text(wp_out=None), "size symbol wp_out is missing"),
+    "unknown_symbol": (sizes_text(wx="0.5"), "unknown size symbols wx"),
+    "text_value": (sizes_text(wp_out='"wide"'), "wp_out = 'wide' is not a positive number"),
+    "boolean_value": (sizes_text(wn_nor="true"), "wn_nor = True is not a positive number"),
+    "zero_value": (sizes_text(wn_out="0"), "wn_out = 0 is not a positive number"),
+    "negative_value": (sizes_text(wp_nor="-1.00"), "wp_nor = -1.0 is not a positive number"),
+    "nan_value": (sizes_text(wn_nor="nan"), "wn_nor = nan is not a positive number"),
+    "infinite_value": (sizes_text(wp_out="inf"), "wp_out = inf is not a positive number"),
+    "no_table": (sizes_text(table=""), "has no [sizes] table"),
+    "bad_syntax": (sizes_text(wn_nor="= 0.64"), "cannot be read as TOML"),
+    "bad_encoding": (sizes_text().replace("wn_out", "# \xff\xfe\nwn_out").encode("latin-1"), "cannot be read as TOML"),
     "missing_file": (False, "size file is missing"),
 }
 

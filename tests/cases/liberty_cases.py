@@ -55,28 +55,34 @@ def read(path):
 
 # Edits that break one timing group
 
-def timing_span(text, related):
-    """Start and end of the timing group with that related pin."""
+def timing_span(text, related, cell=None):
+    """Start and end of the first timing group with that related pin, in the named cell if one is given."""
+    offset = 0
+    if cell is not None:
+        spans = [(start, end) for name, start, end, _ in groups(text, "cell") if name == cell]
+        assert spans, f"no cell {cell}"
+        offset, close = spans[0]
+        text = text[offset:close]
     for _, start, end, body in groups(text, "timing"):
         if re.search(rf'\brelated_pin\s*:\s*"{related}"', body):
-            return start, end
+            return offset + start, offset + end
     raise AssertionError(f"no timing group related to {related}")
 
 
-def without_arc(text, related):
-    start, end = timing_span(text, related)
+def without_arc(text, related, cell=None):
+    start, end = timing_span(text, related, cell)
     return text[:start] + text[end:]
 
 
-def with_when(text, related, when):
-    start, end = timing_span(text, related)
+def with_when(text, related, when, cell=None):
+    start, end = timing_span(text, related, cell)
     group = re.sub(rf'(related_pin\s*:\s*"{related}";)', rf'\1\n        when : "{when}";', text[start:end])
     return text[:start] + group + text[end:]
 
 
-def shrunk(text, related, name, size):
+def shrunk(text, related, name, size, cell=None):
     """The named table of one timing group cut to its last size x size entries, indexes and values alike."""
-    start, end = timing_span(text, related)
+    start, end = timing_span(text, related, cell)
     group = text[start:end]
     match = TABLE.search(group)
     while match and match.group(1) != name:

@@ -1,0 +1,238 @@
+"""Sizing loop tests."""
+
+import csv
+import math
+import os
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from vumaj import cells, extract, liberty, scoring, sim, sizing
+from vumaj.sizing import Candidate, SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+NAME = "XORCASE_X1"
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" \
+    / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def made(index, delay, energy, area):
+    candidate = Candidate(index, f"C{index}", {}, Path("."))
+    candidate.delay_ps, candidate.energy_fJ, candidate.area_um2 = delay, energy, area
+    candidate.status = "scored"
+    return candidate
+
+
+def names(candidates):
+    return [candidate.name for candidate in candidates]
+
+
+def read_front(path):
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+# Front and choice
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_pareto_unequal_values(order):
+    print(f"\nsizing: front of three candidates, {order}")
+    first, second, third = made(1, 100, 10, 5), made(2, 90, 12, 5), made(3, 110, 12, 5)
+    given = [first, second, third] if order == "as given" else [third, second, first]
+    front = sizing.pareto(given)
+    print(f"  front: {names(front)}")
+    assert sorted(names(front)) == ["C1", "C2"]
+
+
+def test_pareto_tie():
+    print("\nsizing: two candidates with equal scores both stay on the front")
+    first, second = made(1, 100, 10, 5), made(2, 100, 10, 5)
+    assert names(sizing.pareto([first, second])) == ["C1", "C2"]
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_choice_least_product(order):
+    print(f"\nsizing: choice by the least product, {order}")
+    first, second = made(1, 100, 10, 5), made(2, 90, 12, 5)
+    given = [first, second] if order == "as given" else [second, first]
+    chosen = sizing.choose(given)
+    print(f"  chose {chosen.name}")
+    assert chosen.name == "C1"
+
+
+def test_empty_front_refused():
+    print("\nsizing: no choice from an empty front")
+    with pytest.raises(SizingError):
+        sizing.choose([])
+
+
+# Grids
+
+def test_grid_of_64_accepted():
+    grid = {"wn": [0.1 * value for value in range(1, 9)], "wp": [0.2 * value for value in range(1, 9)]}
+    found = sizing.points(grid, ["wn", "wp"], "case")
+    print(f"\nsizing: a grid of {len(found)} candidates is accepted")
+    assert len(found) == 64
+    assert found[0] == {"wn": 0.1, "wp": 0.2} and found[1]["wn"] == 0.1
+
+
+def test_grid_of_65_refused():
+    print("\nsizing: a grid of 65 candidates is refused")
+    grid = {"wn": [0.1 * value for value in range(1, 14)], "wp": [0.2 * value for value in range(1, 6)]}
+    with pytest.raises(SizingError) as caught:
+        sizing.points(grid, ["wn", "wp"], "case")
+    print(f"  refused: {caught.value}")
+    assert "65" in str(caught.value)
+
+
+@pytest.mark.parametrize("grid", [{"wn": [0.4]}, {"wn": [0.4], "wp": [0.9], "wx": [1]}, {"wn": [], "wp": [0.9]},
+                                  {"wn": ["wide"], "wp": [0.9]}], ids=["missing", "unknown", "empty", "text"])
+def test_bad_grid_refused(grid):
+    print(f"\nsizing: grid {grid} refused")
+    with pytest.raises(SizingError) as caught:
+        sizing.points(grid, ["wn", "wp"], "case")
+    print(f"  refused: {caught.value}")
+
+
+def test_garbled_grid_file(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text("[grid\nwn = [0.4")
+    print("\nsizing: a grid file that is not TOML")
+    with pytest.raises(SizingError) as caught:
+        sizing.read_grid(path)
+    print(f"  refused: {caught.value}")
+    assert str(path) in str(caught.value)
+
+
+# Loop runs on the case family
+
+@pytest.fixture(scope="module")
+def driver():
+    return extract.extract([scoring.DRIVER])[scoring.DRIVER]
+
+
+def run_loop(tmp_path, variants):
+    return sizing.size(NAME, {"variant": variants}, CASES, tmp_path / "out", tmp_path / "run", workers=4,
+                       command="tests/test_sizing.py")
+
+
+def test_extracted_choice(tmp_path, driver):
+    print("\nsizing: two candidates that rank one way by schematic delay and the other by extracted delay")
+    candidates, front, chosen = run_loop(tmp_path, [4, 5])
+    first, second = candidates
+    for candidate in candidates:
+        print(f"  {candidate.name}: extracted {candidate.delay_ps:.2f} ps, schematic {candidate.schematic_delay_ps:.2f} "
+              f"ps, {candidate.energy_fJ:.3f} fJ, {candidate.area_um2:.3f} um2")
+    assert (first.delay_ps - second.delay_ps) * (first.schematic_delay_ps - second.schematic_delay_ps) < 0, \
+        "the case no longer ranks the two candidates differently by schematic and extracted delay"
+
+    # Simulate every arc of both extracted netlists again
+    again = []
+    for candidate in candidates:
+        netlist = ROOT / "build" / "extracted" / f"{candidate.name}.spice"
+        target = scoring.Target(candidate.name, (str(netlist),), ("A", "B"), ("Y",), (("Y", "A ^ B"),))
+        result = scoring.score(target, sim.corner(sizing.CORNER), driver, tmp_path / "again" / candidate.name)
+        recorded = {sizing.arc_key(arc): arc["delay_ps"] for arc in candidate.arcs}
+        fresh = {sizing.arc_key(arc): arc["delay_ps"] for arc in result["arcs"]}
+        assert sorted(recorded) == sorted(fresh)
+        for key, value in fresh.items():
+            assert abs(recorded[key] - value) <= 0.001 * value, f"{candidate.name} {key}: {recorded[key]} against {value}"
+        again.append((candidate.name, (result["delay_ps"], result["energy_fJ"], candidate.area_um2)))
+        print(f"  {candidate.name} again: {result['delay_ps']:.2f} ps, {result['energy_fJ']:.3f} fJ")
+
+    # Recompute the front and the choice from the fresh figures, apart from the loop's own code
+    front_again = [(name, scores) for name, scores in again
+                   if not any(all(x <= y for x, y in zip(other, scores)) and other != scores for _, other in again)]
+    expected = min(front_again, key=lambda entry: math.prod(entry[1]))[0]
+    print(f"  the loop chose {chosen.name}; the fresh figures choose {expected}")
+    assert chosen.name == expected, f"the loop chose {chosen.name}, the re-simulated figures choose {expected}"
+    written = tomllib.loads((tmp_path / "out" / f"{NAME}.toml").read_text())
+    assert written["chosen"]["candidate"] == expected
+    assert written["sizes"] == next(candidate.sizes for candidate in candidates if candidate.name == expected)
+
+
+def test_infeasible_and_dropped(tmp_path):
+    print("\nsizing: a candidate whose extraction fails, and one with a Metal1 spacing error")
+    candidates, front, chosen = run_loop(tmp_path, [1, 2, 3])
+    by_name = {candidate.name: candidate for candidate in candidates}
+    spacing, width = by_name[f"{NAME}__c002"], by_name[f"{NAME}__c003"]
+    print(f"  c002: {spacing.status}, {spacing.reason}")
+    print(f"  c003: {width.status}, {width.reason[:100]}")
+
+    # The spacing flaw was on the front before DRC: it beats c001 in energy
+    assert spacing.energy_fJ < by_name[f"{NAME}__c001"].energy_fJ
+    assert spacing.status == "dropped" and "M1.b" in spacing.drc
+    assert width.status == "infeasible" and width.reason.startswith("extraction:")
+    assert math.isnan(width.delay_ps) and math.isnan(width.energy_fJ)
+    assert names(front) == [f"{NAME}__c001"] and chosen.name == f"{NAME}__c001"
+
+    # Every candidate stays in the report with its reason
+    rows = {row["candidate"]: row for row in read_front(tmp_path / "out" / f"{NAME}.front.csv")}
+    assert rows[f"{NAME}__c002"]["status"] == "dropped" and "M1.b" in rows[f"{NAME}__c002"]["reason"]
+    assert rows[f"{NAME}__c003"]["status"] == "infeasible" and rows[f"{NAME}__c003"]["delay_ps"] == ""
+
+
+def test_missing_lef_stops_the_loop(tmp_path, monkeypatch):
+    print("\nsizing: a front member whose LEF is missing stops the loop with the log path")
+    real = sizing.lef.write
+
+    def no_lef(chosen, gds_dir, out_path, *rest):
+        real(chosen, gds_dir, out_path, *rest)
+        Path(out_path).unlink()
+
+    monkeypatch.setattr(sizing.lef, "write", no_lef)
+    with pytest.raises(SizingError) as caught:
+        run_loop(tmp_path, [1])
+    message = str(caught.value)
+    print(f"  stopped: {message}")
+    assert "drc.log" in message
+    log = Path(message.rsplit("see ", 1)[1])
+    assert log.is_file() and "lef" in log.read_text().lower()
+    assert not (tmp_path / "out" / f"{NAME}.toml").exists()
+
+
+def test_driver_effect(tmp_path, driver):
+    print("\nsizing: delay through the driver against an ideal ramp plus the driver's delay from the kit's Liberty")
+    cell = cells.cell(NAME, CASES)
+    candidate = Candidate(1, f"{NAME}__d001", {"variant": 1}, tmp_path / "d001")
+    sizing.evaluate(cell, candidate, driver, sim.corner(sizing.CORNER))
+    assert candidate.status == "scored", candidate.reason
+    slowest = max(candidate.arcs, key=lambda arc: arc["delay_ps"])
+    assert slowest["delay_ps"] == candidate.delay_ps
+
+    # The kit inverter into the measured pin capacitance, its input at the 96.6 ps ramp
+    groups = liberty.parse(KIT_LIB.read_text(), KIT_LIB)[0][3]
+    inverter = next(group for group in groups if group[0] == "cell" and group[1] == "sg13g2_inv_1")
+    output = next(group for group in inverter[3] if group[0] == "pin" and group[1] == "Y")
+    timing = next(group for group in output[3] if group[0] == "timing")
+    edge = slowest["pin_edge"]
+    pin = candidate.capacitance_fF[slowest["pin"]] / 1000
+    table = {group[0]: group for group in timing[3]}
+    driver_delay = interpolate(table[f"cell_{edge}"], 0.0966, pin) * 1000
+    driver_slew = interpolate(table[f"{edge}_transition"], 0.0966, pin)
+
+    # The cell alone, its pin driven by a ramp of the driver's output slew
+    netlist = ROOT / "build" / "extracted" / f"{candidate.name}.spice"
+    target = scoring.Target(candidate.name, (str(netlist),), ("A", "B"), ("Y",), (("Y", "A ^ B"),))
+    ideal = scoring.score(target, sim.corner(sizing.CORNER), driver, tmp_path / "ideal", driven=False,
+                          slew_ns=driver_slew)
+    same = next(arc for arc in ideal["arcs"] if arc["pin"] == slowest["pin"] and arc["state"] == slowest["state"]
+                and arc["pin_edge"] == edge)
+    expected = same["delay_ps"] + driver_delay
+    print(f"  slowest arc {slowest['pin']} {edge} {slowest['state']}: through the driver {slowest['delay_ps']:.1f} ps; "
+          f"ideal ramp of {driver_slew * 1000:.1f} ps {same['delay_ps']:.1f} ps + driver {driver_delay:.1f} ps "
+          f"= {expected:.1f} ps")
+    assert abs(slowest["delay_ps"] - expected) <= 0.10 * expected
+
+
+def interpolate(table, slew, load):
+    index_1 = [float(value) for value in table[2]["index_1"][0].strip('"').split(",")]
+    index_2 = [float(value) for value in table[2]["index_2"][0].strip('"').split(",")]
+    values = liberty.values_of(table)
+    row = index_1.index(slew)
+    assert index_2[0] <= load <= index_2[-1], f"load {load} pF off the table"
+    column = max(position for position, value in enumerate(index_2[:-1]) if value <= load)
+    share = (load - index_2[column]) / (index_2[column + 1] - index_2[column])
+    return values[row][column] * (1 - share) + values[row][column + 1] * share

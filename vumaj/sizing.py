@@ -1,0 +1,481 @@
+# Sizing loop
+
+import argparse
+import csv
+import dataclasses
+import itertools
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from vumaj import cells, extract, layout, lef, logic, schematic, scoring, sim
+from vumaj.layout import kdb
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN_DIR = ROOT / "build" / "size"
+LIMITS = "signoff/vumaj.limits.toml"
+MAX_CANDIDATES = 64
+CORNER = "typ_1p20V_25C"
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass
+class Candidate:
+    index: int
+    name: str
+    sizes: dict
+    folder: Path
+    status: str = "new"            # scored, infeasible or dropped
+    reason: str = ""
+    delay_ps: float = math.nan
+    energy_fJ: float = math.nan
+    area_um2: float = math.nan
+    schematic_delay_ps: float = math.nan
+    capacitance_fF: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
+    schematic_arcs: list = field(default_factory=list)
+    drc: str = ""                  # clean, or the rules that failed
+    seconds: float = 0.0
+
+    @property
+    def config(self):
+        return self.folder / "size.toml"
+
+
+def objectives(candidate):
+    """The three scores that the front and the choice compare."""
+    return (candidate.delay_ps, candidate.energy_fJ, candidate.area_um2)
+
+
+def dominates(first, second):
+    """First is no worse than second in every score and better in one."""
+    a, b = objectives(first), objectives(second)
+    return all(x <= y for x, y in zip(a, b)) and any(x < y for x, y in zip(a, b))
+
+
+def pareto(candidates):
+    """The candidates that no other beats in all three scores, in their grid order."""
+    return [candidate for candidate in candidates
+            if not any(dominates(other, candidate) for other in candidates if other is not candidate)]
+
+
+def choose(front):
+    """The point of the front with the least product of delay, energy and area."""
+    if not front:
+        raise SizingError("the front is empty, so no size can be chosen")
+    return min(front, key=lambda candidate: math.prod(objectives(candidate)))
+
+
+def read_grid(path):
+    """A grid from a TOML file with a [grid] table of symbol lists."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: cannot be read ({error})") from None
+    if not isinstance(data.get("grid"), dict):
+        raise SizingError(f"{path}: has no [grid] table")
+    return data["grid"]
+
+
+def points(grid, symbols, where):
+    """Every size point of the grid in a fixed order, the first symbol slowest."""
+    missing = [symbol for symbol in symbols if symbol not in grid]
+    unknown = [symbol for symbol in grid if symbol not in symbols]
+    if missing or unknown:
+        raise SizingError(f"{where}: the grid must give exactly the symbols {', '.join(symbols)} "
+                          f"(missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'})")
+    for symbol in symbols:
+        values = grid[symbol]
+        if not isinstance(values, list) or not values or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
+            raise SizingError(f"{where}: grid values of {symbol} are not a list of positive numbers")
+    count = math.prod(len(grid[symbol]) for symbol in symbols)
+    if count > MAX_CANDIDATES:
+        raise SizingError(f"{where}: the grid has {count} candidates, more than {MAX_CANDIDATES}")
+    return [dict(zip(symbols, values)) for values in itertools.product(*(grid[symbol] for symbol in symbols))]
+
+
+def config_text(candidate):
+    folder = cells.shown(candidate.folder)
+    return "\n".join([
+        f"# Sizing candidate {candidate.name}, written by vumaj/sizing.py",
+        f'include = "{LIMITS}"',
+        f'name = "size_{candidate.name}"',
+        "",
+        "[library]",
+        f'cells = ["{candidate.name}"]',
+        f'layout = "{folder}/{{cell}}.gds"',
+        f'schematic = "{folder}/{{cell}}.spice"',
+        f'lef = ["{folder}/{{cell}}.lef"]',
+        "",
+    ])
+
+
+def boundary_area(gds, name):
+    """prBoundary width times height of a drawn cell, in um2."""
+    drawn = db.Layout()
+    drawn.read(str(gds))
+    top = drawn.cell(name)
+    if top is None:
+        raise SizingError(f"{gds}: no cell {name}")
+    box = db.Region(top.shapes(drawn.layer(189, 4))).bbox()
+    if box.empty():
+        raise SizingError(f"{gds}: {name} has no prBoundary")
+    return box.width() * box.height() * drawn.dbu * drawn.dbu
+
+
+def evaluate(cell, candidate, driver, corner):
+    """Draw, extract and score one candidate; a failure makes it infeasible with its reason."""
+    start = time.monotonic()
+    shutil.rmtree(candidate.folder, ignore_errors=True)
+    candidate.folder.mkdir(parents=True)
+    copy = dataclasses.replace(cell, name=candidate.name, sizes=candidate.sizes)
+    try:
+        schematic_path = schematic.write(copy, candidate.folder)
+        gds = layout.draw(cell, candidate.sizes, candidate.folder, candidate.name)
+        lef.write([copy], candidate.folder, candidate.folder / f"{candidate.name}.lef")
+    except (kdb.LayoutError, cells.CellError, lef.LefError) as error:
+        return infeasible(candidate, f"drawing: {error}", start)
+    candidate.config.write_text(config_text(candidate))
+
+    # Extraction and the LVS match
+    try:
+        netlist = extract.extract([candidate.name], cells.shown(candidate.config))[candidate.name]
+    except extract.ExtractError as error:
+        return infeasible(candidate, f"extraction: {error}", start)
+
+    # Scores on the extracted netlist, and the schematic delay beside them
+    try:
+        extracted = scoring.score(scoring.library_target(copy, netlist), corner, driver,
+                                  candidate.folder / "extracted", workers=1)
+        plain = scoring.score(scoring.library_target(copy, schematic_path), corner, driver,
+                              candidate.folder / "schematic", workers=1)
+    except (scoring.ScoringError, sim.SimError) as error:
+        return infeasible(candidate, f"simulation: {error}", start)
+    candidate.delay_ps = extracted["delay_ps"]
+    candidate.energy_fJ = extracted["energy_fJ"]
+    candidate.capacitance_fF = extracted["capacitance_fF"]
+    candidate.arcs = extracted["arcs"]
+    candidate.schematic_delay_ps = plain["delay_ps"]
+    candidate.schematic_arcs = plain["arcs"]
+    candidate.area_um2 = boundary_area(gds, candidate.name)
+    candidate.status = "scored"
+    candidate.seconds = time.monotonic() - start
+    return candidate
+
+
+def infeasible(candidate, reason, start):
+    candidate.status = "infeasible"
+    candidate.reason = " ".join(reason.split())
+    candidate.seconds = time.monotonic() - start
+    return candidate
+
+
+def judge_drc(candidate):
+    """signoff's DRC on one candidate: clean, or dropped with its rules; a run that cannot judge stops the loop."""
+    out = candidate.folder / "drc"
+    log = candidate.folder / "drc.log"
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "run", str(cells.shown(candidate.config)), "--only", "drc", "--out", str(cells.shown(out))]
+    try:
+        process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SizingError("signoff is not on the path") from None
+    log.write_text(process.stdout + process.stderr)
+    report = out / "report.json"
+    if process.returncode == 2 or not report.is_file():
+        raise SizingError(f"{candidate.name}: signoff could not judge DRC (exit {process.returncode}); see {log}")
+    try:
+        items = json.loads(report.read_text())["checks"]["drc"]["items"]
+    except (ValueError, KeyError, TypeError):
+        raise SizingError(f"{candidate.name}: {report} has no drc items; see {log}") from None
+    if not items:
+        raise SizingError(f"{candidate.name}: {report} has no drc items; see {log}")
+    unjudged = [item for item in items if item.get("status") not in ("pass", "fail")]
+    if unjudged:
+        raise SizingError(f"{candidate.name}: signoff could not judge DRC ({unjudged[0].get('text', '')}); see {log}")
+    failed = [item["name"].split("/", 1)[-1] for item in items if item["status"] == "fail"]
+    if failed:
+        candidate.status = "dropped"
+        candidate.drc = " ".join(failed)
+        candidate.reason = f"DRC: {', '.join(failed)}"
+    else:
+        if process.returncode != 0:
+            raise SizingError(f"{candidate.name}: DRC items pass but signoff exited {process.returncode}; see {log}")
+        candidate.drc = "clean"
+    return candidate
+
+
+def clean_front(candidates, workers):
+    """The front after DRC on its members, dropping each with a violation and recomputing until all are clean."""
+    while True:
+        front = pareto([candidate for candidate in candidates if candidate.status == "scored"])
+        unjudged = [candidate for candidate in front if not candidate.drc]
+        if not unjudged:
+            return front
+        with ThreadPoolExecutor(min(workers, len(unjudged))) as pool:
+            list(pool.map(judge_drc, unjudged))
+        for candidate in unjudged:
+            print(f"  drc {candidate.name}: {candidate.drc}", flush=True)
+
+
+def csv_rows(candidates, front, chosen, symbols):
+    arcs = sorted({arc_key(arc) for candidate in candidates for arc in candidate.arcs})
+    header = (["candidate", "status"] + symbols + ["delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2"]
+              + [f"cap_{pin}_fF" for pin in sorted({pin for candidate in candidates for pin in candidate.capacitance_fF})]
+              + [f"delay_{key}_ps" for key in arcs] + ["front", "chosen", "drc", "reason"])
+    rows = [header]
+    pins = sorted({pin for candidate in candidates for pin in candidate.capacitance_fF})
+    for candidate in candidates:
+        by_arc = {arc_key(arc): arc["delay_ps"] for arc in candidate.arcs}
+        rows.append([candidate.name, candidate.status] + [candidate.sizes[symbol] for symbol in symbols]
+                    + [fmt(candidate.delay_ps), fmt(candidate.schematic_delay_ps), fmt(candidate.energy_fJ),
+                       fmt(candidate.area_um2)]
+                    + [fmt(candidate.capacitance_fF.get(pin, math.nan)) for pin in pins]
+                    + [fmt(by_arc.get(key, math.nan)) for key in arcs]
+                    + ["yes" if candidate in front else "", "yes" if candidate is chosen else "", candidate.drc,
+                       candidate.reason])
+    return rows
+
+
+def arc_key(arc):
+    state = "".join(f"{name}{level}" for name, level in arc["state"].items())
+    return f"{arc['pin']}{arc['pin_edge'][0]}_{state}_{arc['output']}{arc['output_edge'][0]}"
+
+
+def fmt(value):
+    return "" if isinstance(value, float) and math.isnan(value) else f"{value:.6g}"
+
+
+def plot(candidates, front, chosen, path, title):
+    """Energy against delay of every scored candidate as SVG, the front filled and the choice ringed."""
+    scored = [candidate for candidate in candidates if not math.isnan(candidate.delay_ps)]
+    width, height, margin = 640, 440, 60
+    delays = [candidate.delay_ps for candidate in scored]
+    energies = [candidate.energy_fJ for candidate in scored]
+    low_x, high_x = min(delays), max(delays)
+    low_y, high_y = min(energies), max(energies)
+    span_x, span_y = (high_x - low_x) or 1.0, (high_y - low_y) or 1.0
+
+    def x(value):
+        return margin + (value - low_x) / span_x * (width - 2 * margin)
+
+    def y(value):
+        return height - margin - (value - low_y) / span_y * (height - 2 * margin)
+
+    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" '
+             'font-size="12">',
+             f'<text x="{width / 2}" y="24" text-anchor="middle">{title}</text>',
+             f'<line x1="{margin}" y1="{height - margin}" x2="{width - margin}" y2="{height - margin}" stroke="black"/>',
+             f'<line x1="{margin}" y1="{margin}" x2="{margin}" y2="{height - margin}" stroke="black"/>',
+             f'<text x="{width / 2}" y="{height - 20}" text-anchor="middle">slowest arc (ps), '
+             f'{low_x:.1f} to {high_x:.1f}</text>',
+             f'<text x="16" y="{height / 2}" transform="rotate(-90 16 {height / 2})" text-anchor="middle">'
+             f'energy (fJ), {low_y:.2f} to {high_y:.2f}</text>']
+    for candidate in scored:
+        fill = "black" if candidate in front else ("red" if candidate.status == "dropped" else "white")
+        lines.append(f'<circle cx="{x(candidate.delay_ps):.1f}" cy="{y(candidate.energy_fJ):.1f}" r="4" '
+                     f'fill="{fill}" stroke="black"><title>{candidate.name}</title></circle>')
+    lines.append(f'<circle cx="{x(chosen.delay_ps):.1f}" cy="{y(chosen.energy_fJ):.1f}" r="9" fill="none" '
+                 'stroke="blue" stroke-width="2"/>')
+    lines.append("</svg>")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if result.returncode != 0:
+        return "unknown"
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def sizes_text(cell, chosen, command):
+    lines = [f"# {cell.name} sizes, chosen by vumaj/sizing.py",
+             "",
+             "[sizes]"]
+    lines += [f"{symbol} = {chosen.sizes[symbol]!r}" for symbol in cell.family.SYMBOLS]
+    lines += ["",
+              "[chosen]",
+              f'candidate = "{chosen.name}"',
+              f'command = "{command}"',
+              f'commit = "{commit()}"',
+              f"delay_ps = {chosen.delay_ps:.6g}",
+              f"energy_fJ = {chosen.energy_fJ:.6g}",
+              f"area_um2 = {chosen.area_um2:.6g}",
+              f"schematic_delay_ps = {chosen.schematic_delay_ps:.6g}",
+              ""]
+    return "\n".join(lines)
+
+
+def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_DIR, workers=None,
+         command="make size"):
+    """Run the loop for one cell and write CELL.toml and CELL.front.csv; returns the candidates and the choice."""
+    start = time.monotonic()
+    cell = cells.cell(name, cells_dir)
+    family = cell.family
+    source = cells.shown(family.SOURCE)
+    if grid is None:
+        if not hasattr(family, "GRID"):
+            raise SizingError(f"{source}: family has no GRID")
+        grid = family.GRID
+    sizes = points(grid, list(family.SYMBOLS), source)
+    workers = workers or os.cpu_count() or 1
+    corner = sim.corner(CORNER)
+    driver = extract.extract([scoring.DRIVER])[scoring.DRIVER]
+    candidates = [Candidate(index, f"{name}__c{index:03d}", point, Path(run_dir) / name / f"c{index:03d}")
+                  for index, point in enumerate(sizes, 1)]
+    print(f"size {name}: {len(candidates)} candidates from {source}, {workers} workers", flush=True)
+
+    # Score every candidate
+    def run(candidate):
+        evaluate(cell, candidate, driver, corner)
+        shown_sizes = " ".join(f"{symbol}={value}" for symbol, value in candidate.sizes.items())
+        if candidate.status == "scored":
+            result = (f"{candidate.delay_ps:.1f} ps, {candidate.energy_fJ:.2f} fJ, {candidate.area_um2:.3f} um2, "
+                      f"schematic {candidate.schematic_delay_ps:.1f} ps")
+        else:
+            result = f"infeasible, {candidate.reason[:160]}"
+        print(f"  {candidate.name} ({candidate.index}/{len(candidates)}) {shown_sizes}: {result}, "
+              f"{candidate.seconds:.1f} s", flush=True)
+        return candidate
+
+    with ThreadPoolExecutor(min(workers, len(candidates))) as pool:
+        list(pool.map(run, candidates))
+    scored = [candidate for candidate in candidates if candidate.status == "scored"]
+    if not scored:
+        raise SizingError(f"{name}: no candidate could be scored; see the reasons above")
+
+    # Front, DRC on its members, choice
+    front = clean_front(candidates, workers)
+    chosen = choose(front)
+    out_dir = Path(out_dir) if out_dir else cell.folder
+    out_dir.mkdir(parents=True, exist_ok=True)
+    sizes_path = out_dir / f"{name}.toml"
+    sizes_path.write_text(sizes_text(cell, chosen, command))
+    front_path = out_dir / f"{name}.front.csv"
+    with open(front_path, "w", newline="") as stream:
+        stream.write(f"# {name} candidates of the last sizing run, written by vumaj/sizing.py ({command})\n")
+        csv.writer(stream, lineterminator="\n").writerows(csv_rows(candidates, front, chosen, list(family.SYMBOLS)))
+    picture = plot(candidates, front, chosen, Path(run_dir) / name / "front.svg",
+                   f"{name}: black on the front, red dropped by DRC, blue ring chosen")
+    seconds = time.monotonic() - start
+    print(f"size {name}: chose {chosen.name} "
+          f"({' '.join(f'{symbol}={value}' for symbol, value in chosen.sizes.items())}): "
+          f"{chosen.delay_ps:.1f} ps, {chosen.energy_fJ:.2f} fJ, {chosen.area_um2:.3f} um2; "
+          f"{len(scored)} scored, {len(front)} on the front", flush=True)
+    print(f"size {name}: {seconds:.1f} s in all, {seconds / len(candidates):.1f} s a candidate; "
+          f"wrote {cells.shown(sizes_path)}, {cells.shown(front_path)} and {cells.shown(picture)}", flush=True)
+    return candidates, front, chosen
+
+
+def read_front(path):
+    """The rows of a committed CELL.front.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no sizing run is committed for this cell")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or "delay_ps" not in rows[0]:
+        raise SizingError(f"{path}: cannot be read as a front file")
+    return rows
+
+
+def report(names, out_path):
+    """reports/sizing.md from the committed sizes and front files of the cells."""
+    lines = ["<!-- reports/sizing.md: written by vumaj/sizing.py (make sizing-report) from the committed "
+             "CELL.toml and CELL.front.csv; do not edit -->",
+             "",
+             "# Sizing",
+             "",
+             "Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the "
+             "family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the "
+             "output loaded by four sg13g2_inv_1 inputs. It keeps the candidates that no other beats in slowest "
+             "arc, switching energy and area, runs signoff's DRC on those, and takes the one with the least "
+             "product of the three. The schematic delay is the same bench on the schematic, recorded and never "
+             "scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.",
+             ""]
+    for name in names:
+        cell = cells.cell(name)
+        symbols = list(cell.family.SYMBOLS)
+        rows = read_front(cell.folder / f"{name}.front.csv")
+        chosen = tomllib.loads((cell.folder / f"{name}.toml").read_text()).get("chosen", {})
+        scored = [row for row in rows if row["delay_ps"]]
+        gaps = [float(row["delay_ps"]) - float(row["schematic_delay_ps"]) for row in scored]
+        grid = cell.family.GRID
+        lines += [f"## {name}", "",
+                  f"Grid of {len(rows)} candidates from `{cells.shown(cell.family.SOURCE)}`, sizes in um:", "",
+                  "| Symbol | Values |", "|---|---|"]
+        lines += [f"| {symbol} | {', '.join(f'{value:g}' for value in grid[symbol])} |" for symbol in symbols]
+        lines += ["",
+                  f"The run `{chosen.get('command', 'unknown')}` at commit {chosen.get('commit', 'unknown')} scored "
+                  f"{len(scored)} candidates. Of the others, "
+                  f"{sum(row['status'] == 'infeasible' for row in rows)} could not be drawn, extracted or simulated, "
+                  f"and {sum(row['status'] == 'dropped' for row in rows)} were dropped by DRC. The front:", "",
+                  "| Candidate | " + " | ".join(symbols) + " | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | "
+                  "Area (um2) | DRC |",
+                  "|---|" + "---|" * (len(symbols) + 5)]
+        for row in rows:
+            if row["front"] == "yes":
+                mark = " (chosen)" if row["chosen"] == "yes" else ""
+                lines.append(f"| {row['candidate']}{mark} | " + " | ".join(row[symbol] for symbol in symbols)
+                             + f" | {float(row['delay_ps']):.1f} | {float(row['schematic_delay_ps']):.1f} | "
+                             f"{float(row['energy_fJ']):.2f} | {float(row['area_um2']):.3f} | {row['drc']} |")
+        mean = sum(gaps) / len(gaps)
+        spread = (min(gaps), max(gaps))
+        picked = next((row for row in rows if row["chosen"] == "yes"), None)
+        if picked:
+            edges = [f"{symbol} at its {'least' if float(picked[symbol]) == min(grid[symbol]) else 'greatest'} "
+                     f"grid value" for symbol in symbols
+                     if float(picked[symbol]) in (min(grid[symbol]), max(grid[symbol]))]
+            if edges:
+                lines += ["", f"The chosen point lies on the edge of the grid ({', '.join(edges)}), so a wider grid "
+                              "might find a smaller product there."]
+        lines += ["",
+                  f"Over the {len(scored)} scored candidates the extracted slowest arc is on average {mean:+.1f} ps "
+                  f"from the schematic one ({spread[0]:+.1f} to {spread[1]:+.1f} ps).", ""]
+    Path(out_path).write_text("\n".join(lines))
+    return out_path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size one cell from its family's grid.")
+    parser.add_argument("cell", help="the cell to size, or 'report' to write reports/sizing.md")
+    parser.add_argument("--grid", help="a TOML file whose [grid] table replaces the family's GRID")
+    parser.add_argument("--cells-dir", default=str(cells.CELLS_DIR))
+    parser.add_argument("--out", help="folder for CELL.toml and CELL.front.csv (default: the family's folder)")
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+    command = "make size CELL=" + args.cell if not (args.grid or args.out) else \
+        "python -m vumaj.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
+    try:
+        if args.cell == "report":
+            names = [cell.name for cell in cells.library() if (cell.folder / f"{cell.name}.front.csv").is_file()]
+            print(cells.shown(report(names, ROOT / "reports" / "sizing.md")))
+            return 0
+        grid = read_grid(args.grid) if args.grid else None
+        size(args.cell, grid, Path(args.cells_dir), args.out, workers=args.workers, command=command)
+    except (SizingError, cells.CellError, extract.ExtractError, sim.SimError, scoring.ScoringError,
+            logic.LogicError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

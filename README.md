@@ -8,32 +8,45 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 
 | Cell | Function | Width | State |
 |---|---|---|---|
-| XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | drawn, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block; every check of `signoff run signoff/vumaj.toml` passes |
-| MAJ3_X1 | Y = AB + AC + BC | | not drawn |
+| XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block |
+| MAJ3_X1 | Y = AB + AC + BC | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at both corners, routed in the showcase block |
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | | not drawn |
 | C2R_X1 | C-element, Q cleared while RESET_B is low | | not drawn |
 
-The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
-
-XOR2_X1 is a NOR2 into an AOI21 with all NMOS 0.64 um and all PMOS 1.00 um wide. These sizes are set in `cells/xor2/XOR2_X1.toml` within the layout bands of the recipe and do not come from the sizing loop yet.
-
-| Pin | Direction | Metal1 along the row |
-|---|---|---|
-| A | input | 0.84 um |
-| B | input | 1.215 um |
-| Y | output | 1.34 um |
-| VDD, VSS | supply | rails 0.44 um wide, centred on the cell edges |
+Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1 and MAJ3_X1. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
 
 ### At the scoring point
 
-Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80 %), and each output is loaded by four sg13g2_inv_1 inputs. Delay runs from the driver's input to the cell's output, energy is the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, and input capacitance is the charge through each pin over a full swing. Both cells are extracted with `signoff extract` and simulated at typ_1p20V_25C.
+Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80 %), and each output is loaded by four sg13g2_inv_1 inputs. Delay runs from the driver's input to the cell's output, energy is the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, and input capacitance is the charge through each pin over a full swing. Every cell is extracted with `signoff extract` and simulated at typ_1p20V_25C. A kit composite is a netlist of extracted kit cells with no wire between them, which favours it.
 
-| Cell | Slowest arc | Energy | Input capacitance |
+| Cell | Sites | Slowest arc | Energy | Input capacitance |
+|---|---|---|---|---|
+| XOR2_X1 | 8 | 178.9 ps (A rise to Y rise) | 19.15 fJ | A 4.72 fF, B 4.83 fF |
+| sg13g2_xor2_1 | 8 | 187.7 ps (B rise to X rise) | 19.51 fJ | A 4.88 fF, B 4.58 fF |
+| MAJ3_X1 | 8 | 193.7 ps (B rise to Y rise) | 20.40 fJ | A 4.86 fF, B 4.73 fF, C 3.02 fF |
+| kit composite (2 sg13g2_nand2_1, sg13g2_o21ai_1) | 13 | 220.7 ps (A fall to Y fall) | 22.27 fJ | A 5.73 fF, B 5.91 fF, C 3.64 fF |
+
+The XOR2 rows come from `.venv/bin/python -m vumaj.scoring XOR2_X1 sg13g2_xor2_1` and the MAJ3 rows from `.venv/bin/python -m vumaj.compare MAJ3_X1`, both after `make`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than the composite, draws 8 % less energy and takes 5 fewer sites.
+
+### Sizes
+
+The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and written to `cells/FAMILY/CELL.toml` with the command and commit that chose them. `reports/sizing.md` gives each grid, front and choice.
+
+| Cell | Symbol | Devices | Width |
 |---|---|---|---|
-| XOR2_X1 | 194.5 ps (A rise to Y rise) | 19.59 fJ | A 4.77 fF, B 5.12 fF |
-| sg13g2_xor2_1 | 187.7 ps (B rise to X rise) | 19.51 fJ | A 4.88 fF, B 4.58 fF |
+| XOR2_X1 | wn_nor, wp_nor | NOR2 NMOS and PMOS | 0.54 um, 1.00 um |
+| XOR2_X1 | wn_out, wp_out | AOI21 NMOS and PMOS | 0.54 um, 1.24 um |
+| MAJ3_X1 | wn1, wp1 | mirror majority NMOS and PMOS | 0.52 um, 0.88 um |
+| MAJ3_X1 | wn2, wp2 | output inverter NMOS and PMOS | 0.56 um, 0.84 um |
 
-The figures come from `.venv/bin/python -m vumaj.scoring XOR2_X1 sg13g2_xor2_1` after `make`. XOR2_X1 is 3.6 % slower than the kit's xor2_1 at equal energy, so it does not yet beat the kit cell. The row `plan:sizing:XOR2_X1` in `signoff/pending` stays until the sizing loop has re-sized it.
+### Pins
+
+| Cell | Inputs | Outputs | Supplies |
+|---|---|---|---|
+| XOR2_X1 | A, B | Y | VDD, VSS |
+| MAJ3_X1 | A, B, C | Y | VDD, VSS |
+
+Every signal pin has a Metal1 pin shape at least 0.71 um long along the row and 0.21 um high, so a Metal2 track crosses it wherever the cell is placed. The rails are 0.44 um wide and centred on the cell's top and bottom edges. `views/vumaj.lef` gives every pin shape.
 
 ## Set-up
 
@@ -54,6 +67,8 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 |---|---|
 | `make layout CELL=XOR2_X1` | rewrites only that cell's schematic and GDS |
 | `make liberty` | rewrites the Liberty files and the Verilog from the characterisation in `build/char/`, without ngspice |
+| `make size CELL=MAJ3_X1` | runs the sizing loop on the family's grid and rewrites `CELL.toml` and `CELL.front.csv` |
+| `make sizing-report` | rewrites `reports/sizing.md` from the committed sizing runs |
 | `make block` | places and routes the showcase block |
 | `signoff run signoff/vumaj.toml --only drc` | the kit's DRC on every cell, through signoff |
 | `make accept` | copies the built template, schematics, LEF, Liberty and Verilog to their committed places |
@@ -61,7 +76,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins and the layout recipe, `CELL.toml` the sizes, and `CELL.spice` the schematic written from them. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.2 s a candidate for XOR2_X1 (79.5 s for 64 candidates) and 1.9 s for MAJ3_X1 (101 s for 54) on 8 cores, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 

@@ -83,7 +83,7 @@ Each time is for one run alone on the 8-core build machine.
 
 ## klayout.db back end
 
-The klayout.db back end (`vumaj/layout/kdb.py`) draws the cell from the family's own recipe on the same measured template: rails centred on the boundary edges, the well ties and implants of the kit's cells, and transistor columns between them. XOR2_X1 is a NOR2 into an AOI21 in five gate columns (B A B A, then the NOR output), with the NMOS in one strip and the PMOS broken once before the last column. The two B gates are joined by a poly loop under the NMOS and the two A gates by one over the PMOS, so both input pins and the output lie along the row on Metal1 (A 0.84 um, B 1.215 um, Y 1.34 um long, each 0.21 um high). At wn = 0.64 um and wp = 1.00 um the cell is 8 sites wide, as wide as sg13g2_xor2_1.
+The klayout.db back end (`vumaj/layout/kdb.py`) draws the cell from the family's own recipe on the same measured template: rails centred on the boundary edges, the well ties and implants of the kit's cells, and transistor columns between them. XOR2_X1 is a NOR2 into an AOI21 in five gate columns (B A B A, then the NOR output), with the NMOS in one strip and the PMOS broken once before the last column. The NOR2 and the AOI21 have widths of their own, so each diffusion strip steps in the contact the two stages share. No poly runs round the diffusion. The B pin runs on a Metal1 track just above the NMOS and the A pin on one above it, and the node between the stages crosses the cell on a track over the PMOS, whose contacts start above it. The output gate jogs at the B track from its NMOS column to its PMOS column past the break. All three signal pins lie along the row on Metal1, 0.21 um high. The NMOS can be as wide as the template's band (0.96 um) and the PMOS likewise (1.24 um), as long as the gate contacts between them keep their distance to both. Every point of the family's grid is 8 sites wide, as wide as sg13g2_xor2_1.
 
 You draw the cell and run signoff's DRC on it with:
 

@@ -5,5 +5,6 @@ Each planted fault is a patch here that signoff applies to a copy of the project
 | Patch | Build in the copy | What must fail |
 |---|---|---|
 | `worst_state.patch` (`worst()` returns the least value) | `make liberty` | signoff `arcs` |
+| `schematic_scoring.patch` (the sizing loop ranks by schematic delay) | none | `tests/test_sizing.py -k extracted_choice` |
 
-The schematic-scoring and C2R_X1 faults of the plan are listed in `signoff/pending` until the parts they break exist.
+The C2R_X1 fault of the plan is listed in `signoff/pending` until C2R_X1 exists.

@@ -1,0 +1,59 @@
+<!-- reports/sizing.md: written by vumaj/sizing.py (make sizing-report) from the committed CELL.toml and CELL.front.csv; do not edit -->
+
+# Sizing
+
+Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the output loaded by four sg13g2_inv_1 inputs. It keeps the candidates that no other beats in slowest arc, switching energy and area, runs signoff's DRC on those, and takes the one with the least product of the three. The schematic delay is the same bench on the schematic, recorded and never scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.
+
+## MAJ3_X1
+
+Grid of 54 candidates from `cells/maj3/maj3.py`, sizes in um:
+
+| Symbol | Values |
+|---|---|
+| wn1 | 0.42, 0.52, 0.64 |
+| wp1 | 0.74, 0.88 |
+| wn2 | 0.42, 0.56, 0.74 |
+| wp2 | 0.64, 0.84, 1.12 |
+
+The run `make size CELL=MAJ3_X1` at commit 31308d3 with uncommitted changes scored 53 candidates. Of the others, 1 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+
+| Candidate | wn1 | wp1 | wn2 | wp2 | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
+|---|---|---|---|---|---|---|---|---|---|
+| MAJ3_X1__c001 | 0.42 | 0.74 | 0.42 | 0.64 | 209.7 | 206.6 | 19.16 | 14.515 | clean |
+| MAJ3_X1__c005 | 0.42 | 0.74 | 0.56 | 0.84 | 201.4 | 202.1 | 19.68 | 14.515 | clean |
+| MAJ3_X1__c022 | 0.52 | 0.74 | 0.56 | 0.64 | 201.3 | 200.8 | 19.77 | 14.515 | clean |
+| MAJ3_X1__c026 | 0.52 | 0.74 | 0.74 | 0.84 | 197.0 | 200.3 | 20.39 | 14.515 | clean |
+| MAJ3_X1__c032 (chosen) | 0.52 | 0.88 | 0.56 | 0.84 | 193.7 | 198.8 | 20.40 | 14.515 | clean |
+| MAJ3_X1__c036 | 0.52 | 0.88 | 0.74 | 1.12 | 189.9 | 197.7 | 21.16 | 14.515 | clean |
+
+The chosen point lies on the edge of the grid (wp1 at its greatest grid value), so a wider grid might find a smaller product there.
+
+Over the 53 scored candidates the extracted slowest arc is on average -3.8 ps from the schematic one (-9.9 to +3.2 ps).
+
+## XOR2_X1
+
+Grid of 64 candidates from `cells/xor2/xor2.py`, sizes in um:
+
+| Symbol | Values |
+|---|---|
+| wn_nor | 0.54, 0.64 |
+| wp_nor | 0.88, 1 |
+| wn_out | 0.34, 0.54, 0.74, 0.84 |
+| wp_out | 0.88, 1, 1.12, 1.24 |
+
+The run `make size CELL=XOR2_X1` at commit 31308d3 with uncommitted changes scored 64 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+
+| Candidate | wn_nor | wp_nor | wn_out | wp_out | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
+|---|---|---|---|---|---|---|---|---|---|
+| XOR2_X1__c001 | 0.54 | 0.88 | 0.34 | 0.88 | 202.3 | 210.7 | 17.62 | 14.515 | clean |
+| XOR2_X1__c005 | 0.54 | 0.88 | 0.54 | 0.88 | 199.3 | 202.0 | 18.22 | 14.515 | clean |
+| XOR2_X1__c006 | 0.54 | 0.88 | 0.54 | 1.0 | 189.9 | 193.4 | 18.50 | 14.515 | clean |
+| XOR2_X1__c007 | 0.54 | 0.88 | 0.54 | 1.12 | 182.7 | 187.1 | 18.76 | 14.515 | clean |
+| XOR2_X1__c024 (chosen) | 0.54 | 1.0 | 0.54 | 1.24 | 178.9 | 185.2 | 19.15 | 14.515 | clean |
+| XOR2_X1__c037 | 0.64 | 0.88 | 0.54 | 0.88 | 195.3 | 198.3 | 18.38 | 14.515 | clean |
+| XOR2_X1__c038 | 0.64 | 0.88 | 0.54 | 1.0 | 185.9 | 189.7 | 18.66 | 14.515 | clean |
+| XOR2_X1__c055 | 0.64 | 1.0 | 0.54 | 1.12 | 180.3 | 185.8 | 19.05 | 14.515 | clean |
+
+The chosen point lies on the edge of the grid (wn_nor at its least grid value, wp_nor at its greatest grid value, wp_out at its greatest grid value), so a wider grid might find a smaller product there.
+
+Over the 64 scored candidates the extracted slowest arc is on average -8.1 ps from the schematic one (-14.9 to -2.7 ps).
