@@ -297,9 +297,12 @@ def plot(candidates, front, chosen, path, title):
     return path
 
 
-def commit():
+def commit(family):
+    """The commit of the run, marked where the code or the family it used differs from it."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    sources = ["vumaj", "template", "signoff/vumaj.limits.toml", str(cells.shown(family.SOURCE))]
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *sources], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
     if result.returncode != 0:
         return "unknown"
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
@@ -314,7 +317,7 @@ def sizes_text(cell, chosen, command):
               "[chosen]",
               f'candidate = "{chosen.name}"',
               f'command = "{command}"',
-              f'commit = "{commit()}"',
+              f'commit = "{commit(cell.family)}"',
               f"delay_ps = {chosen.delay_ps:.6g}",
               f"energy_fJ = {chosen.energy_fJ:.6g}",
               f"area_um2 = {chosen.area_um2:.6g}",

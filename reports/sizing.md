@@ -15,7 +15,7 @@ Grid of 54 candidates from `cells/maj3/maj3.py`, sizes in um:
 | wn2 | 0.42, 0.56, 0.74 |
 | wp2 | 0.64, 0.84, 1.12 |
 
-The run `make size CELL=MAJ3_X1` at commit 31308d3 with uncommitted changes scored 53 candidates. Of the others, 1 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+The run `make size CELL=MAJ3_X1` at commit bf7a83a with uncommitted changes scored 54 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
 
 | Candidate | wn1 | wp1 | wn2 | wp2 | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
 |---|---|---|---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The run `make size CELL=MAJ3_X1` at commit 31308d3 with uncommitted changes scor
 
 The chosen point lies on the edge of the grid (wp1 at its greatest grid value), so a wider grid might find a smaller product there.
 
-Over the 53 scored candidates the extracted slowest arc is on average -3.8 ps from the schematic one (-9.9 to +3.2 ps).
+Over the 54 scored candidates the extracted slowest arc is on average -3.8 ps from the schematic one (-9.9 to +3.2 ps).
 
 ## XOR2_X1
 
@@ -41,7 +41,7 @@ Grid of 64 candidates from `cells/xor2/xor2.py`, sizes in um:
 | wn_out | 0.34, 0.54, 0.74, 0.84 |
 | wp_out | 0.88, 1, 1.12, 1.24 |
 
-The run `make size CELL=XOR2_X1` at commit 31308d3 with uncommitted changes scored 64 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+The run `make size CELL=XOR2_X1` at commit bf7a83a scored 64 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
 
 | Candidate | wn_nor | wp_nor | wn_out | wp_out | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
 |---|---|---|---|---|---|---|---|---|---|
