@@ -76,7 +76,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.2 s a candidate for XOR2_X1 (79.5 s for 64 candidates) and 1.9 s for MAJ3_X1 (101 s for 54) on 8 cores, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.3 s a candidate for XOR2_X1 (85.7 s for 64 candidates) and 1.8 s for MAJ3_X1 (97.9 s for 54) on 8 cores, as `make size` printed them, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 

@@ -15,7 +15,7 @@ Grid of 54 candidates from `cells/maj3/maj3.py`, sizes in um:
 | wn2 | 0.42, 0.56, 0.74 |
 | wp2 | 0.64, 0.84, 1.12 |
 
-The run `make size CELL=MAJ3_X1` at commit bf7a83a with uncommitted changes scored 54 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+The run `make size CELL=MAJ3_X1` at commit 6ba42b4 scored 54 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
 
 | Candidate | wn1 | wp1 | wn2 | wp2 | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
 |---|---|---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Grid of 64 candidates from `cells/xor2/xor2.py`, sizes in um:
 | wn_out | 0.34, 0.54, 0.74, 0.84 |
 | wp_out | 0.88, 1, 1.12, 1.24 |
 
-The run `make size CELL=XOR2_X1` at commit bf7a83a scored 64 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+The run `make size CELL=XOR2_X1` at commit 6ba42b4 scored 64 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
 
 | Candidate | wn_nor | wp_nor | wn_out | wp_out | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
 |---|---|---|---|---|---|---|---|---|---|
