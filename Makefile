@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELL ?=
 
-.PHONY: all test block layout liberty size sizing-report accept clean
+.PHONY: all test block layout liberty size sizing-report compare accept clean
 
 all: $(VENV)/installed
 	$(PY) -m vumaj.build all
@@ -24,6 +24,9 @@ size: | $(VENV)/installed
 	@test -n "$(CELL)" || { echo "make size needs CELL=NAME"; exit 2; }
 	$(PY) -m vumaj.build template
 	$(PY) -m vumaj.sizing $(CELL)
+
+compare: all
+	$(PY) -m vumaj.compare
 
 sizing-report: | $(VENV)/installed
 	$(PY) -m vumaj.sizing report

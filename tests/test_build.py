@@ -196,7 +196,7 @@ def fill_build(build_dir, skip=None):
     return names
 
 
-ACCEPTED = ["template/sg13g2.json", "cells/MAJ3_X1.spice", "cells/XOR2_X1.spice", "views/vumaj.lef",
+ACCEPTED = ["template/sg13g2.json", "cells/FA_X1.spice", "cells/MAJ3_X1.spice", "cells/XOR2_X1.spice", "views/vumaj.lef",
             "views/vumaj.v", "views/vumaj_typ_1p20V_25C.lib", "views/early/vumaj_typ_1p20V_25C_early.lib",
             "views/vumaj_slow_1p08V_125C.lib", "views/early/vumaj_slow_1p08V_125C_early.lib"]
 

@@ -4,6 +4,141 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO FA_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN FA_X1 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.598 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.32 1.96 2.03 2.17 ;
+        RECT 2.03 2.01 6.31 2.17 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.598 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.84 1.57 1.55 1.78 ;
+        RECT 1.55 1.62 6.79 1.78 ;
+    END
+  END B
+  PIN CI
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.745 1.23 2.455 1.44 ;
+        RECT 2.455 1.23 6 1.39 ;
+    END
+  END CI
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.88 2.64 7.295 2.85 ;
+        RECT 7.245 0.55 7.59 0.71 ;
+        RECT 7.295 2.54 7.59 2.85 ;
+        RECT 7.295 2.85 7.455 3.14 ;
+        RECT 7.43 0.71 7.59 2.54 ;
+    END
+  END S
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.09 0.55 0.39 0.71 ;
+        RECT 0.09 0.71 0.25 2.54 ;
+        RECT 0.09 2.54 0.34 2.85 ;
+        RECT 0.18 2.85 0.34 3.14 ;
+        RECT 0.34 2.64 0.8 2.85 ;
+    END
+  END CO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.68 4 ;
+        RECT 0.655 3.07 0.915 3.23 ;
+        RECT 0.705 3.23 0.865 3.56 ;
+        RECT 2.51 3.07 2.77 3.23 ;
+        RECT 2.56 3.23 2.72 3.56 ;
+        RECT 3.53 3.07 3.79 3.23 ;
+        RECT 3.58 3.23 3.74 3.56 ;
+        RECT 4.55 3.07 4.81 3.23 ;
+        RECT 4.6 3.23 4.76 3.56 ;
+        RECT 6.72 3.07 6.98 3.23 ;
+        RECT 6.77 3.23 6.93 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0.655 0.55 0.915 0.71 ;
+        RECT 0.705 0.22 0.865 0.55 ;
+        RECT 2.51 0.55 2.77 0.71 ;
+        RECT 2.56 0.22 2.72 0.55 ;
+        RECT 3.53 0.55 3.79 0.71 ;
+        RECT 3.58 0.22 3.74 0.55 ;
+        RECT 4.55 0.55 4.81 0.71 ;
+        RECT 4.6 0.22 4.76 0.55 ;
+        RECT 6.72 0.55 6.98 0.71 ;
+        RECT 6.77 0.22 6.93 0.55 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.43 0.89 0.59 2.22 ;
+      RECT 0.59 0.89 1.54 1.05 ;
+      RECT 0.59 2.01 1.11 2.17 ;
+      RECT 0.95 2.17 1.11 2.51 ;
+      RECT 1.11 2.35 5.49 2.51 ;
+      RECT 1.54 0.645 1.7 1.05 ;
+      RECT 1.54 2.51 1.7 3.115 ;
+      RECT 2.05 0.645 2.21 0.89 ;
+      RECT 2.05 0.89 3.07 1.05 ;
+      RECT 2.05 2.69 3.07 2.85 ;
+      RECT 2.05 2.85 2.21 3.115 ;
+      RECT 3.07 0.645 3.23 1.05 ;
+      RECT 3.07 2.69 3.23 3.115 ;
+      RECT 4.09 0.5 4.25 0.89 ;
+      RECT 4.09 0.89 5.11 1.05 ;
+      RECT 4.09 2.69 5.11 2.85 ;
+      RECT 4.09 2.85 4.25 3.23 ;
+      RECT 5.11 0.5 5.27 1.05 ;
+      RECT 5.11 2.69 5.27 3.23 ;
+      RECT 5.62 0.5 5.78 1.05 ;
+      RECT 5.62 2.69 5.78 3.23 ;
+      RECT 5.78 0.89 7.04 1.05 ;
+      RECT 5.78 2.69 6.515 2.85 ;
+      RECT 6.515 2.01 7.04 2.17 ;
+      RECT 6.515 2.17 6.675 2.85 ;
+      RECT 7.04 0.89 7.2 2.22 ;
+  END
+END FA_X1
+
 MACRO MAJ3_X1
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -2,6 +2,30 @@
 
 `timescale 1ns/10ps
 `celldefine
+module FA_X1 (A, B, CI, S, CO);
+
+  input A, B, CI;
+  output S, CO;
+
+  // Function
+  assign S = A ^ B ^ CI;
+  assign CO = (A & B) | (A & CI) | (B & CI);
+
+  // Timing
+  specify
+    (A => S) = (0.549794, 0.513659);
+    (B => S) = (0.526639, 0.503489);
+    (CI => S) = (0.52975, 0.522468);
+    (A => CO) = (0.433959, 0.403294);
+    (B => CO) = (0.422483, 0.379569);
+    (CI => CO) = (0.421109, 0.38309);
+  endspecify
+
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 module MAJ3_X1 (A, B, C, Y);
 
   input A, B, C;

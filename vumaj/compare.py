@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from vumaj import cells, extract, logic, scoring, sim
+from vumaj import cells, extract, files, logic, scoring, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "compare"
@@ -78,26 +78,96 @@ def composite_sites(entries):
     return round(sum(sizes[name] for name, _ in entries) / 0.48)
 
 
+def measure(target, sites, corner, driver, folder, carry):
+    """The figures of one row: the scoring point, leakage and, for an adder, its carry stage."""
+    result = scoring.score(target, corner, driver, folder / "score")
+    figures = {
+        "name": target.name,
+        "sites": sites,
+        "area_um2": sites * 0.48 * 3.78,
+        "delay_ps": result["delay_ps"],
+        "slowest": result["slowest"],
+        "energy_fJ": result["energy_fJ"],
+        "capacitance_fF": result["capacitance_fF"],
+        "leakage_pW": scoring.leakage(target, corner, folder / "leakage")["mean_pW"],
+    }
+    if carry:
+        from vumaj import ripple
+        figures["carry_ps"] = ripple.score(target, corner, driver, folder / "ripple")["carry_ps"]
+    return figures
+
+
+def compare(names, out_dir=OUT):
+    """Each library cell beside its kit composite, both extracted and scored alike."""
+    corner = sim.corner("typ_1p20V_25C")
+    driver = extract.extract([scoring.DRIVER])[scoring.DRIVER]
+    pairs = []
+    for name in names:
+        cell = cells.cell(name)
+        kit_target, kit_sites = composite(cell, out_dir)
+        netlist = extract.extract([name])[name]
+        carry = getattr(cell.family, "SCORE", "") == "ripple"
+        ours = measure(scoring.library_target(cell, netlist), cell.family.SITES, corner, driver,
+                       Path(out_dir) / name, carry)
+        theirs = measure(kit_target, kit_sites, corner, driver, Path(out_dir) / kit_target.name, carry)
+        theirs["cells"] = [kit for kit, _ in composite_entries(cell)]
+        pairs.append((cell, ours, theirs))
+        print(f"  {name}: {ours['delay_ps']:.1f} ps, {ours['energy_fJ']:.2f} fJ; kit "
+              f"{theirs['delay_ps']:.1f} ps, {theirs['energy_fJ']:.2f} fJ", flush=True)
+    return pairs
+
+
+def verdict(ours, theirs, key, unit):
+    gain = (theirs[key] - ours[key]) / theirs[key] * 100
+    if abs(gain) < 0.05:
+        return f"equal {unit}"
+    return f"{abs(gain):.1f} % {'less' if gain > 0 else 'more'} {unit}"
+
+
+def report_text(pairs, command, commit):
+    lines = ["<!-- reports/cells.md: written by vumaj/compare.py (make compare); do not edit -->", "",
+             "# Cells against the kit", "",
+             "Each vumaj cell is set beside its nearest kit cell or a composite of kit cells. Both are extracted "
+             "with `signoff extract` and simulated at typ_1p20V_25C at the scoring point: each input driven by a "
+             "sg13g2_inv_1 whose input sees a 96.6 ps ramp, each output loaded by four sg13g2_inv_1 inputs. Delay "
+             "is the slowest arc from a driver's input to an output, energy the mean over every arc and both edges "
+             "of the charge that the cell and its drivers draw from VDD, input capacitance the charge through each "
+             "pin over a full swing, and leakage the mean over the input states of the static power from VDD. A "
+             "composite is a netlist of extracted kit cells with no wire between them, which favours it. The "
+             "carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI.", "",
+             f"Made by `{command}` at commit {commit}.", "",
+             "| Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |",
+             "|---|---|---|---|---|---|---|"]
+    notes = []
+    for cell, ours, theirs in pairs:
+        for figures, label in ((ours, cell.name), (theirs, "kit: " + " + ".join(theirs["cells"]))):
+            slowest = figures["slowest"]
+            pins = ", ".join(f"{pin} {value:.2f}" for pin, value in figures["capacitance_fF"].items())
+            lines.append(f"| {label} | {figures['sites']} | {figures['area_um2']:.3f} | {figures['delay_ps']:.1f} "
+                         f"({slowest['pin']} {slowest['pin_edge']} to {slowest['output']} {slowest['output_edge']}) | "
+                         f"{figures['energy_fJ']:.2f} | {pins} | {figures['leakage_pW']:.1f} |")
+            if "carry_ps" in figures:
+                lines.append(f"| {label}, carry stage | | | {figures['carry_ps']:.1f} (CI to CO) | | | |")
+        notes.append(f"{cell.name} against its kit {'cell' if len(theirs['cells']) == 1 else 'composite'}: "
+                     f"{verdict(ours, theirs, 'delay_ps', 'delay')}, {verdict(ours, theirs, 'energy_fJ', 'energy')}, "
+                     f"{verdict(ours, theirs, 'area_um2', 'area')}, {verdict(ours, theirs, 'leakage_pW', 'leakage')}"
+                     + (f", {verdict(ours, theirs, 'carry_ps', 'carry-stage delay')}" if "carry_ps" in ours else "")
+                     + ".")
+    lines += [""] + [f"- {note}" for note in notes] + [""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Score library cells beside their kit composites.")
-    parser.add_argument("cells", nargs="+")
+    parser = argparse.ArgumentParser(description="Compare library cells with their kit cells or composites.")
+    parser.add_argument("cells", nargs="*", help="default: every cell whose family names a composite")
+    parser.add_argument("--out", default=str(ROOT / "reports" / "cells.md"))
     args = parser.parse_args(argv)
     try:
-        corner = sim.corner("typ_1p20V_25C")
-        driver = extract.extract([scoring.DRIVER])[scoring.DRIVER]
-        print("| Cell | Sites | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) |")
-        print("|---|---|---|---|---|")
-        for name in args.cells:
-            cell = cells.cell(name)
-            netlist = extract.extract([name])[name]
-            kit_target, kit_sites = composite(cell)
-            for target, sites in ((scoring.library_target(cell, netlist), cell.family.SITES),
-                                  (kit_target, kit_sites)):
-                result = scoring.score(target, corner, driver, OUT / "score" / target.name)
-                slowest = result["slowest"]
-                pins = ", ".join(f"{pin} {value:.2f}" for pin, value in result["capacitance_fF"].items())
-                print(f"| {target.name} | {sites} | {result['delay_ps']:.1f} ({slowest['pin']} {slowest['pin_edge']} "
-                      f"to {slowest['output']} {slowest['output_edge']}) | {result['energy_fJ']:.2f} | {pins} |")
+        names = args.cells or [cell.name for cell in cells.library() if getattr(cell.family, "COMPOSITE", None)]
+        pairs = compare(names)
+        command = "make compare" if not args.cells else "python -m vumaj.compare " + " ".join(args.cells)
+        Path(args.out).write_text(report_text(pairs, command, files.commit(["vumaj", "cells", "template"])))
+        print(f"  {cells.shown(args.out)}")
     except (CompareError, cells.CellError, extract.ExtractError, scoring.ScoringError, sim.SimError,
             logic.LogicError) as error:
         print(f"compare: {error}", file=sys.stderr)

@@ -1,9 +1,7 @@
 # LEF view from the cell GDS
 
 import argparse
-import os
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +9,7 @@ import klayout.db as db
 
 from vumaj import template as row_template
 from vumaj.cells import shown
+from vumaj.files import write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_GDS_DIR = ROOT / "build" / "gds"
@@ -262,20 +261,7 @@ def write(cells, gds_dir=DEFAULT_GDS_DIR, out_path=DEFAULT_OUT, template_path=DE
         macros.append(read_macro(gds, cell.name, list(family.PORTS), list(family.INPUTS), list(family.OUTPUTS),
                                  layers, site))
     text = library_text(macros, gds_dir)
-
-    # Write beside the target, then rename
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=out_path.parent, prefix=out_path.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, out_path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-    return out_path
+    return write_atomic(out_path, text)
 
 
 def main(argv=None):

@@ -1,14 +1,13 @@
 # Liberty writer
 
 import argparse
-import os
 import re
 import statistics
 import sys
-import tempfile
 from pathlib import Path
 
 from vumaj import cells, logic, sim
+from vumaj.files import write_atomic
 from vumaj import template as row_template
 from vumaj.characterise import CHAR_DIR, CharacteriseError, load, result_path
 
@@ -243,18 +242,7 @@ def library_text(chosen, corner_name, early=False, char_dir=CHAR_DIR, template_p
 
 
 def write_text(text, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-    return path
+    return write_atomic(path, text)
 
 
 def main_path(corner_name, views=VIEWS):

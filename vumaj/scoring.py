@@ -66,6 +66,12 @@ def transitions(target):
     return found
 
 
+def inverter_line(name, order, a, y, supply):
+    """An instance of the kit inverter, its ports in the order its netlist gives."""
+    nets = {"A": a, "Y": y, "VDD": supply, "VSS": "vss"}
+    return f"{name} {' '.join(nets[port] for port in order)} {DRIVER}"
+
+
 def subcircuit_ports(target):
     """Port order of the target's subcircuit, from whichever of its netlists defines it."""
     for netlist in target.netlists:
@@ -94,8 +100,7 @@ def deck(target, transition, corner, driver_netlist, half_ns=HALF_NS, driven=Tru
     step = end / STEPS
 
     def inverter(name, a, y, supply):
-        nets = {"A": a, "Y": y, "VDD": supply, "VSS": "vss"}
-        return f"{name} {' '.join(nets[port] for port in driver_order)} {DRIVER}"
+        return inverter_line(name, driver_order, a, y, supply)
 
     lines = [f"* {target.name} at the scoring point, {transition.name}, {corner.name}"]
     lines += sim.header(corner, [driver_netlist, *target.netlists])
@@ -221,6 +226,39 @@ def score(target, corner, driver_netlist, folder, workers=None, driven=True, sle
     }
 
 
+def leakage(target, corner, folder):
+    """Static power drawn from VDD in every input state, and their mean, in pW."""
+    vdd = corner.vdd
+    order = subcircuit_ports(target)
+    nets = {"VDD": "vdd", "VSS": "vss"}
+    nets.update({name: f"pin_{name.lower()}" for name in target.inputs})
+    nets.update({name: f"out_{name.lower()}" for name in target.outputs})
+    missing = [port for port in order if port not in nets]
+    if missing:
+        raise ScoringError(f"{target.name}: ports {', '.join(missing)} are neither inputs, outputs nor supplies")
+    states = list(logic.vectors(list(target.inputs)))
+    lines = [f"* {target.name} leakage, {corner.name}"]
+    lines += sim.header(corner, list(target.netlists))
+    levels = " ".join(f"level_{name.lower()}=0" for name in target.inputs)
+    lines += [f".param vdd={vdd:g} {levels}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += [f"v{name.lower()} pin_{name.lower()} 0 {{level_{name.lower()}*vdd}}" for name in target.inputs]
+    lines += [f"xdut {' '.join(nets[port] for port in order)} {target.name}", ".control"]
+    for index, state in enumerate(states):
+        lines += [f"alterparam level_{name.lower()}={level}" for name, level in state.items()]
+        lines += ["reset", "op", "let supply = vdd#branch", f"echo leakage {index} $&supply"]
+    lines += [".endc", ".end"]
+    output = sim.run("\n".join(lines) + "\n", folder)
+    path = Path(folder) / "deck.sp"
+    rows = sim.numbers(output, "leakage", 2, path)
+    if [int(row[0]) for row in rows] != list(range(len(states))):
+        raise ScoringError(f"{path}: printed {len(rows)} of {len(states)} leakage states")
+    powers = [-row[1] * vdd * 1e12 for row in rows]
+    if any(power <= 0 for power in powers):
+        raise ScoringError(f"{path}: a state draws no current from VDD")
+    return {"states": [dict(state, power_pW=power) for state, power in zip(states, powers)],
+            "mean_pW": statistics.fmean(powers)}
+
+
 def kit_liberty():
     return sim.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -261,7 +299,7 @@ def main(argv=None):
     try:
         corner = sim.corner(args.corner)
         netlists = extract.extract(sorted({DRIVER, *args.cells}))
-        print(f"| Cell | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) |")
+        print("| Cell | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) |")
         print("|---|---|---|---|")
         for name in args.cells:
             if name.startswith("sg13g2_"):

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vumaj import cells, extract, layout, lef, logic, schematic, scoring, sim
+from vumaj import cells, extract, files, layout, lef, logic, ripple, schematic, scoring, sim
 from vumaj.layout import kdb
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +48,7 @@ class Candidate:
     arcs: list = field(default_factory=list)
     schematic_arcs: list = field(default_factory=list)
     drc: str = ""                  # clean, or the rules that failed
+    parts: dict = field(default_factory=dict)
     seconds: float = 0.0
 
     @property
@@ -138,6 +139,19 @@ def boundary_area(gds, name):
     return box.width() * box.height() * drawn.dbu * drawn.dbu
 
 
+def scorer(family):
+    """The delay score of a family: the slowest arc, or the ripple path of an adder."""
+    kind = getattr(family, "SCORE", "slowest")
+    if kind == "slowest":
+        return scoring.score
+    if kind == "ripple":
+        return ripple.score
+    raise SizingError(f"{cells.shown(family.SOURCE)}: unknown SCORE {kind!r}")
+
+
+PARTS = ("first_carry_ps", "carry_ps", "sum_ps", "slowest_arc_ps")
+
+
 def evaluate(cell, candidate, driver, corner):
     """Draw, extract and score one candidate; a failure makes it infeasible with its reason."""
     start = time.monotonic()
@@ -160,10 +174,11 @@ def evaluate(cell, candidate, driver, corner):
 
     # Scores on the extracted netlist, and the schematic delay beside them
     try:
-        extracted = scoring.score(scoring.library_target(copy, netlist), corner, driver,
-                                  candidate.folder / "extracted", workers=1)
-        plain = scoring.score(scoring.library_target(copy, schematic_path), corner, driver,
-                              candidate.folder / "schematic", workers=1)
+        score = scorer(cell.family)
+        extracted = score(scoring.library_target(copy, netlist), corner, driver, candidate.folder / "extracted",
+                          workers=1)
+        plain = score(scoring.library_target(copy, schematic_path), corner, driver, candidate.folder / "schematic",
+                      workers=1)
     except (scoring.ScoringError, sim.SimError) as error:
         return infeasible(candidate, f"simulation: {error}", start)
     candidate.delay_ps = extracted["delay_ps"]
@@ -172,6 +187,7 @@ def evaluate(cell, candidate, driver, corner):
     candidate.arcs = extracted["arcs"]
     candidate.schematic_delay_ps = plain["delay_ps"]
     candidate.schematic_arcs = plain["arcs"]
+    candidate.parts = {key: extracted[key] for key in PARTS if key in extracted}
     candidate.area_um2 = boundary_area(gds, candidate.name)
     candidate.status = "scored"
     candidate.seconds = time.monotonic() - start
@@ -235,7 +251,8 @@ def clean_front(candidates, workers):
 
 def csv_rows(candidates, front, chosen, symbols):
     arcs = sorted({arc_key(arc) for candidate in candidates for arc in candidate.arcs})
-    header = (["candidate", "status"] + symbols + ["delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2"]
+    parts = [key for key in PARTS if any(key in candidate.parts for candidate in candidates)]
+    header = (["candidate", "status"] + symbols + ["delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2"] + parts
               + [f"cap_{pin}_fF" for pin in sorted({pin for candidate in candidates for pin in candidate.capacitance_fF})]
               + [f"delay_{key}_ps" for key in arcs] + ["front", "chosen", "drc", "reason"])
     rows = [header]
@@ -244,7 +261,7 @@ def csv_rows(candidates, front, chosen, symbols):
         by_arc = {arc_key(arc): arc["delay_ps"] for arc in candidate.arcs}
         rows.append([candidate.name, candidate.status] + [candidate.sizes[symbol] for symbol in symbols]
                     + [fmt(candidate.delay_ps), fmt(candidate.schematic_delay_ps), fmt(candidate.energy_fJ),
-                       fmt(candidate.area_um2)]
+                       fmt(candidate.area_um2)] + [fmt(candidate.parts.get(key, math.nan)) for key in parts]
                     + [fmt(candidate.capacitance_fF.get(pin, math.nan)) for pin in pins]
                     + [fmt(by_arc.get(key, math.nan)) for key in arcs]
                     + ["yes" if candidate in front else "", "yes" if candidate is chosen else "", candidate.drc,
@@ -297,17 +314,6 @@ def plot(candidates, front, chosen, path, title):
     return path
 
 
-def commit(family):
-    """The commit of the run, marked where the code or the family it used differs from it."""
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    sources = ["vumaj", "template", "signoff/vumaj.limits.toml", str(cells.shown(family.SOURCE))]
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", *sources], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    if result.returncode != 0:
-        return "unknown"
-    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
 def sizes_text(cell, chosen, command):
     lines = [f"# {cell.name} sizes, chosen by vumaj/sizing.py",
              "",
@@ -317,7 +323,7 @@ def sizes_text(cell, chosen, command):
               "[chosen]",
               f'candidate = "{chosen.name}"',
               f'command = "{command}"',
-              f'commit = "{commit(cell.family)}"',
+              f'commit = "{files.commit(["vumaj", "template", LIMITS, cells.shown(cell.family.SOURCE)])}"',
               f"delay_ps = {chosen.delay_ps:.6g}",
               f"energy_fJ = {chosen.energy_fJ:.6g}",
               f"area_um2 = {chosen.area_um2:.6g}",

@@ -6,11 +6,12 @@ import math
 import os
 import re
 import sys
-import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
+
+from vumaj.files import write_atomic
 
 GENERATOR = (
     "vumaj/template.py from the kit's sg13g2_stdcell GDS and LEF, "
@@ -582,20 +583,7 @@ def dumps(template):
 
 
 def write(template, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # Write beside the target, then rename
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(dumps(template))
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-    return path
+    return write_atomic(path, dumps(template))
 
 
 def load(path):

@@ -1,11 +1,11 @@
 # Verilog view of the library
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
+
+from vumaj.files import write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_OUT = ROOT / "build" / "views" / "vumaj.v"
@@ -197,20 +197,7 @@ def shown(path):
 
 def write(cells, out_path=DEFAULT_OUT, liberty_path=None):
     text = library_text(cells, liberty_path)
-
-    # Write beside the target, then rename
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=out_path.parent, prefix=out_path.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, out_path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-    return out_path
+    return write_atomic(out_path, text)
 
 
 def main(argv=None):

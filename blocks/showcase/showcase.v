@@ -1,8 +1,8 @@
 // Showcase block
 
 // Set the stages of a lane and the operand bits they read
-`define SHOWCASE_STAGES 2
-`define SHOWCASE_OPERANDS 6
+`define SHOWCASE_STAGES 3
+`define SHOWCASE_OPERANDS 8
 
 module showcase (clk, rst_n, operands_in, results);
 
@@ -66,5 +66,10 @@ module showcase_lane (operands, links);
   wire maj3_y;
   MAJ3_X1 maj3 (.A(link[1]), .B(operands[3]), .C(operands[4]), .Y(maj3_y));
   sg13g2_nor2_1 maj3_gate (.A(maj3_y), .B(operands[5]), .Y(link[2]));
+
+  // Stage 3: FA_X1 into an XNOR2 of its sum and carry
+  wire fa_s, fa_co;
+  FA_X1 fa (.A(link[2]), .B(operands[6]), .CI(operands[7]), .S(fa_s), .CO(fa_co));
+  sg13g2_xnor2_1 fa_gate (.A(fa_s), .B(fa_co), .Y(link[3]));
 
 endmodule

@@ -1,0 +1,48 @@
+* Three FA_X1 chained CO to CI, the middle one's CI to CO as its CI rises, written apart from vumaj/ripple.py
+* The test runs it from a folder with a .spiceinit for the kit's OSDI models, after signoff extract of
+* FA_X1 and sg13g2_inv_1 into build/extracted. KIT and EXTRACTED are replaced by the test.
+.lib 'KIT/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt
+.include 'EXTRACTED/sg13g2_inv_1.spice'
+.include 'EXTRACTED/FA_X1.spice'
+.option temp=25
+
+vdd vdd 0 1.2
+vdl vdl 0 1.2
+vss vss 0 0
+vone one 0 1.2
+vzero zero 0 0
+
+* First carry in through a kit inverter from a 96.6 ps ramp (20 to 80 %)
+vin in 0 pwl(0 1.2 1n 1.2 1.161n 0 4n 0)
+xdrv ci1 in vdd vss sg13g2_inv_1
+
+* Every stage propagates its carry, with A high and B low
+x1 one zero ci1 s1 co1 vdd vss FA_X1
+x2 one zero co1 s2 co2 vdd vss FA_X1
+x3 one zero co2 s3 co3 vdd vss FA_X1
+
+* Four inverter inputs on every sum and on the last carry out
+xs1a n1a s1 vdl vss sg13g2_inv_1
+xs1b n1b s1 vdl vss sg13g2_inv_1
+xs1c n1c s1 vdl vss sg13g2_inv_1
+xs1d n1d s1 vdl vss sg13g2_inv_1
+xs2a n2a s2 vdl vss sg13g2_inv_1
+xs2b n2b s2 vdl vss sg13g2_inv_1
+xs2c n2c s2 vdl vss sg13g2_inv_1
+xs2d n2d s2 vdl vss sg13g2_inv_1
+xs3a n3a s3 vdl vss sg13g2_inv_1
+xs3b n3b s3 vdl vss sg13g2_inv_1
+xs3c n3c s3 vdl vss sg13g2_inv_1
+xs3d n3d s3 vdl vss sg13g2_inv_1
+xc3a m3a co3 vdl vss sg13g2_inv_1
+xc3b m3b co3 vdl vss sg13g2_inv_1
+xc3c m3c co3 vdl vss sg13g2_inv_1
+xc3d m3d co3 vdl vss sg13g2_inv_1
+
+.control
+set num_threads=1
+tran 0.5p 4n
+meas tran stage trig v(co1) val=0.6 rise=1 targ v(co2) val=0.6 rise=1
+echo plain_stage $&stage
+.endc
+.end

@@ -1,0 +1,120 @@
+"""Kit comparison tests."""
+
+import importlib.util
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vumaj import cells, compare, extract, liberty, scoring, sim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CORNER = "typ_1p20V_25C"
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    return extract.extract(["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_xor2_1"])
+
+
+def case_cell(tmp_path, composite, name="CASEXOR_X1"):
+    """A copy of the XOR2 family under another name with the composite given."""
+    folder = tmp_path / "cells" / "casexor"
+    folder.mkdir(parents=True)
+    source = (ROOT / "cells" / "xor2" / "xor2.py").read_text()
+    source = source.replace('CELLS = ["XOR2_X1"]', f'CELLS = ["{name}"]')
+    start = source.index("COMPOSITE =")
+    end = source.index("\n", start)
+    source = source[:start] + f"COMPOSITE = {composite!r}" + source[end:]
+    (folder / "casexor.py").write_text(source)
+    shutil.copyfile(ROOT / "cells" / "xor2" / "XOR2_X1.toml", folder / f"{name}.toml")
+    return cells.cell(name, tmp_path / "cells")
+
+
+def test_delay_against_plain_deck(netlists, tmp_path):
+    print("\ncompare: the kit xor2_1's A rise with B low against a plain deck written apart")
+    target, sites = compare.composite(cells.cell("XOR2_X1"), tmp_path)
+    result = scoring.score(target, sim.corner(CORNER), netlists["sg13g2_inv_1"], tmp_path / "score")
+    measured = next(arc["delay_ps"] for arc in result["arcs"]
+                    if arc["pin"] == "A" and arc["state"] == {"B": 0} and arc["pin_edge"] == "rise")
+
+    # Run the plain deck from tests/cases with the kit and the extracted netlists filled in
+    run = tmp_path / "plain"
+    run.mkdir()
+    (run / ".spiceinit").write_text(sim.spiceinit())
+    text = (CASES / "compare_xor2_plain.sp").read_text()
+    (run / "deck.sp").write_text(text.replace("KIT", str(KIT)).replace("EXTRACTED", str(ROOT / "build" / "extracted")))
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
+    lines = [line.split() for line in output.stdout.splitlines() if line.startswith("plain_delay")]
+    assert output.returncode == 0 and len(lines) == 1, output.stdout[-2000:] + output.stderr[-2000:]
+    plain = float(lines[0][1]) * 1e12
+    print(f"  comparison {measured:.2f} ps, plain deck {plain:.2f} ps")
+    assert sites == 8
+    assert abs(measured - plain) <= 0.01 * plain
+
+
+def test_energy_against_cv2(netlists, tmp_path):
+    print("\ncompare: energy of a kit inverter with 100 fF on its output against C V^2")
+    load = 100e-15
+    netlist = tmp_path / "caseload.spice"
+    netlist.write_text(f"* case: a kit inverter with {load * 1e15:g} fF on its output\n"
+                       ".subckt CASELOAD A Y VDD VSS\n"
+                       "x1 Y A VDD VSS sg13g2_inv_2\n"
+                       f"cload Y VSS {load:g}\n"
+                       ".ends\n")
+    target = scoring.Target("CASELOAD", (str(netlists["sg13g2_inv_2"]), str(netlist)), ("A",), ("Y",), (("Y", "!A"),))
+    result = scoring.score(target, sim.corner(CORNER), netlists["sg13g2_inv_1"], tmp_path / "score")
+
+    # The supply charges the 100 fF, four load inverters and the inverter's own pin once in two edges
+    groups = {group[1]: group for group in liberty.parse(KIT_LIB.read_text(), KIT_LIB)[0][3] if group[0] == "cell"}
+
+    def pin(name):
+        entry = next(entry for entry in groups[name][3] if entry[0] == "pin" and entry[1] == "A")
+        return float(entry[2]["capacitance"]) * 1e-12
+
+    charged = load + 4 * pin("sg13g2_inv_1") + pin("sg13g2_inv_2")
+    hand = 0.5 * charged * 1.2 ** 2 * 1e15
+    print(f"  C = {charged * 1e15:.2f} fF, C V^2 / 2 = {hand:.2f} fJ; bench {result['energy_fJ']:.2f} fJ")
+    assert abs(result["energy_fJ"] - hand) <= 0.10 * hand
+
+
+def test_cell_without_composite(tmp_path):
+    print("\ncompare: a cell whose family names no composite")
+    cell = case_cell(tmp_path, [])
+    with pytest.raises(compare.CompareError) as caught:
+        compare.composite(cell, tmp_path / "out")
+    print(f"  refused: {caught.value}")
+    assert "CASEXOR_X1" in str(caught.value) and "no kit composite" in str(caught.value)
+
+
+def test_composite_with_unknown_kit_cell(tmp_path):
+    print("\ncompare: a composite that names a cell the kit does not have")
+    cell = case_cell(tmp_path, [("nokit_xor2_1", {"A": "A", "B": "B", "X": "Y"})])
+    with pytest.raises(compare.CompareError) as caught:
+        compare.composite(cell, tmp_path / "out")
+    print(f"  refused: {caught.value}")
+    assert "nokit_xor2_1" in str(caught.value)
+    assert not (tmp_path / "out").exists()
+
+
+def test_composite_leaving_a_pin_open(tmp_path):
+    print("\ncompare: a composite entry that leaves a kit pin unconnected")
+    cell = case_cell(tmp_path, [("sg13g2_xor2_1", {"A": "A", "X": "Y"})])
+    with pytest.raises(compare.CompareError) as caught:
+        compare.composite(cell, tmp_path / "out")
+    print(f"  refused: {caught.value}")
+    assert "sg13g2_xor2_1" in str(caught.value) and "B" in str(caught.value)
+
+
+def test_report_states_a_loss_plainly():
+    print("\ncompare: the report's words for a win and for a loss")
+    ours = {"delay_ps": 110.0, "energy_fJ": 9.0}
+    theirs = {"delay_ps": 100.0, "energy_fJ": 10.0}
+    assert compare.verdict(ours, theirs, "delay_ps", "delay") == "10.0 % more delay"
+    assert compare.verdict(ours, theirs, "energy_fJ", "energy") == "10.0 % less energy"
+    assert compare.verdict(theirs, ours, "delay_ps", "delay") == "9.1 % less delay"

@@ -1,0 +1,188 @@
+"""FA recipe tests."""
+
+import itertools
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vumaj import cells, layout, liberty, logic, scoring
+from vumaj.layout.kdb import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "template" / "sg13g2.json"
+
+# Row and pin figures from the plan, in nm
+WIDTH = 16 * 480
+HEIGHT = 3780
+PIN_LENGTH = 710
+PIN_HEIGHT = 210
+GATE_LENGTH = 130
+PORTS = ["A", "B", "CI", "S", "CO"]
+
+# Drawable band of each size in um, with the others at a reference point that is fixed here
+# because the sizing loop rewrites the committed sizes
+REFERENCE = {"wn_c": 0.56, "wp_c": 0.91, "wn_s": 0.30, "wp_s": 0.40, "wn_o": 0.60, "wp_o": 0.90}
+BANDS = {"wn_c": (0.30, 0.61), "wp_c": (0.30, 0.99), "wn_s": (0.30, 0.61), "wp_s": (0.30, 0.65),
+         "wn_o": (0.30, 0.96), "wp_o": (0.30, 0.99)}
+STEP = 0.005
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+          "NWell": (31, 0), "prBoundary": (189, 4)}
+
+
+@pytest.fixture(scope="module")
+def fa():
+    return cells.cell("FA_X1")
+
+
+def grid_points(family):
+    values = [family.GRID[symbol] for symbol in family.SYMBOLS]
+    return [dict(zip(family.SYMBOLS, point)) for point in itertools.product(*values)]
+
+
+def read(path, name):
+    result = db.Layout()
+    result.read(str(path))
+    top = result.cell(name)
+    assert top is not None, f"{path}: no top cell {name}"
+    return result, top
+
+
+def region(drawn, key):
+    result, top = drawn
+    index = result.find_layer(*LAYERS[key])
+    assert index is not None, f"no {key} layer {LAYERS[key]}"
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def pin_boxes(drawn):
+    """The pin rectangle under each port label."""
+    result, top = drawn
+    pins = region(drawn, "Metal1.pin").merged()
+    found = {}
+    for shape in top.shapes(result.find_layer(*LAYERS["Metal1.text"])).each():
+        if shape.is_text():
+            point = db.Point(shape.text.x, shape.text.y)
+            hits = [polygon for polygon in pins.each() if polygon.inside(point)]
+            assert len(hits) == 1, f"label {shape.text_string} lies on {len(hits)} pin shapes"
+            assert hits[0].is_box(), f"pin {shape.text_string} is not a rectangle"
+            found.setdefault(shape.text_string, []).append(hits[0].bbox())
+    return found
+
+
+def check_drawing(drawn, devices):
+    """Boundary, one label on every port, signal pins by the pin rule, and the gate widths of the devices."""
+    boundary = region(drawn, "prBoundary").merged()
+    assert boundary.count() == 1 and boundary.bbox() == db.Box(0, 0, WIDTH, HEIGHT), f"boundary {boundary.bbox()}"
+
+    pins = pin_boxes(drawn)
+    assert sorted(pins) == sorted(PORTS + ["VDD", "VSS"])
+    metal = region(drawn, "Metal1")
+    for port in PORTS:
+        assert len(pins[port]) == 1, f"port {port} has {len(pins[port])} labels"
+        box = pins[port][0]
+        assert box.width() >= PIN_LENGTH and box.height() >= PIN_HEIGHT, f"pin {port} is {box.width()} x {box.height()} nm"
+        assert (db.Region(box) - metal).is_empty(), f"pin {port} is not covered by Metal1"
+        assert box.left >= 0 and box.right <= WIDTH, f"pin {port} leaves the cell"
+
+    # Split the gates by NWell and compare their widths with the devices
+    gates = (region(drawn, "GatPoly") & region(drawn, "Activ")).merged()
+    nwell = region(drawn, "NWell")
+    found = {"n": [], "p": []}
+    for polygon in gates.each():
+        box = polygon.bbox()
+        assert polygon.is_box() and box.width() == GATE_LENGTH, f"gate at {box}"
+        found["p" if (db.Region(box) - nwell).is_empty() else "n"].append(box.height())
+    for kind in "np":
+        expected = sorted(round(device.width * 1000) for device in devices if device.kind == kind)
+        assert sorted(found[kind]) == expected, f"{kind}MOS gate widths {sorted(found[kind])}, devices {expected}"
+    return pins
+
+
+def test_grid_shape(fa):
+    family = fa.family
+    points = grid_points(family)
+    print(f"\nfa: grid of {len(points)} points over {', '.join(family.SYMBOLS)}")
+    assert sorted(family.GRID) == sorted(family.SYMBOLS)
+    assert 1 < len(points) <= 64
+    assert dict(fa.sizes) in points, "the committed sizes are not a grid point"
+    for symbol, values in family.GRID.items():
+        low, high = BANDS[symbol]
+        print(f"  {symbol}: {values}, band {low} to {high} um")
+        assert values == sorted(set(values))
+        assert low <= values[0] and values[-1] <= high
+
+
+def test_every_grid_point_draws(fa, tmp_path):
+    points = grid_points(fa.family)
+    print(f"\nfa: drawing {len(points)} grid points")
+    for index, sizes in enumerate(points, 1):
+        name = f"FA_X1__g{index:02d}"
+        path = layout.draw(fa, sizes, tmp_path, name, template_path=TEMPLATE)
+        pins = check_drawing(read(path, name), fa.family.devices(sizes))
+        shown = " ".join(f"{symbol}={value}" for symbol, value in sizes.items())
+        lengths = " ".join(f"{port} {pins[port][0].width()}" for port in PORTS)
+        print(f"  {name} {shown}: pins {lengths} nm")
+
+
+def test_reference_pins(fa, tmp_path):
+    print("\nfa: pins at the reference point")
+    path = layout.draw(fa, REFERENCE, tmp_path, "FA_X1", template_path=TEMPLATE)
+    pins = check_drawing(read(path, "FA_X1"), fa.family.devices(REFERENCE))
+    for port in PORTS:
+        box = pins[port][0]
+        print(f"  {port}: {box}, {box.width()} x {box.height()} nm")
+
+    # Keep the rails whole and centred on the cell edges
+    for port, centre in (("VSS", 0), ("VDD", HEIGHT)):
+        box = pins[port][0]
+        assert (box.left, box.right, box.bottom + box.top) == (0, WIDTH, 2 * centre)
+
+
+@pytest.mark.parametrize("symbol", sorted(BANDS))
+def test_band_edges_draw(fa, tmp_path, symbol):
+    for value in BANDS[symbol]:
+        print(f"\nfa: {symbol} = {value} um at the band edge")
+        sizes = {**REFERENCE, symbol: value}
+        path = layout.draw(fa, sizes, tmp_path, "FA_X1", template_path=TEMPLATE)
+        check_drawing(read(path, "FA_X1"), fa.family.devices(sizes))
+
+
+@pytest.mark.parametrize("symbol, side", [(symbol, side) for symbol in sorted(BANDS) for side in ("under", "over")])
+def test_outside_band_refused(fa, tmp_path, symbol, side):
+    low, high = BANDS[symbol]
+    value = round(low - STEP, 3) if side == "under" else round(high + STEP, 3)
+    print(f"\nfa: {symbol} = {value} um, one step {side} the band")
+    with pytest.raises(LayoutError) as caught:
+        layout.draw(fa, {**REFERENCE, symbol: value}, tmp_path, "FA_X1", template_path=TEMPLATE)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "FA_X1" in message and f"{symbol} = {round(value * 1000)} nm" in message
+    assert not (tmp_path / "FA_X1.gds").exists()
+
+
+def test_composite_is_adder(fa):
+    print("\nfa: kit composite against the kit's typical Liberty")
+    family = fa.family
+    path = scoring.kit_liberty()
+    kit = {}
+    for group in liberty.parse(path.read_text(), path)[0][3]:
+        if group[0] == "cell":
+            kit[group[1]] = {entry[1]: entry[2] for entry in group[3] if entry[0] == "pin"}
+
+    # Wire the kit cells up in order, each reading nets that are inputs or already driven
+    for vector in logic.vectors(family.INPUTS):
+        nets = dict(vector)
+        for name, connections in family.COMPOSITE:
+            assert name in kit, f"{name} is not a kit cell"
+            pins = kit[name]
+            assert sorted(connections) == sorted(pin for pin in pins if pins[pin].get("direction") in ("input", "output"))
+            values = {pin: nets[net] for pin, net in connections.items() if pins[pin]["direction"] == "input"}
+            for pin, net in connections.items():
+                if pins[pin]["direction"] == "output":
+                    function = pins[pin]["function"].strip('"').replace("*", "&").replace("+", "|")
+                    nets[net] = logic.evaluate(function, values)
+        print(f"  {vector}: S = {nets['S']}, CO = {nets['CO']}")
+        for output in family.OUTPUTS:
+            assert nets[output] == logic.evaluate(family.FUNCTIONS[output], vector)

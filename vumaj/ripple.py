@@ -1,0 +1,161 @@
+# Ripple-path score of an adder cell
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from vumaj import logic, scoring, sim
+from vumaj.extract import ports
+from vumaj.scoring import DRIVER, LOAD_COUNT, START_NS, STEPS, ScoringError
+
+# A 16-bit ripple adder's carry runs through 14 inner stages between the first CO and the last S
+STAGES = 14
+HALF_NS = 2.0
+
+
+def propagate_states(target, carry_in, carry_out):
+    """States of the other inputs in which the carry output follows the carry input."""
+    function = target.function[carry_out]
+    found = []
+    for state, sense in logic.sensitising_states(function, carry_in, target.inputs):
+        if sense != "positive":
+            raise ScoringError(f"{target.name}: {carry_out} falls as {carry_in} rises in {state}")
+        found.append(state)
+    if not found:
+        raise ScoringError(f"{target.name}: {carry_out} never follows {carry_in}")
+    return found
+
+
+def chain_deck(target, corner, driver_netlist, carry_in, carry_out, first, middle, last, switching, measured):
+    """Three instances chained carry out to carry in; the first's switching input is driven by a kit inverter.
+
+    first, middle and last give the levels of each instance's other inputs. measured is (trigger net,
+    trigger sense, target net) where sense is "positive" when the target follows the trigger.
+    """
+    vdd = corner.vdd
+    order = scoring.subcircuit_ports(target)
+    driver_order = ports(driver_netlist, DRIVER)
+    ramp = scoring.DRIVER_SLEW_NS / 0.6
+    t1 = START_NS + HALF_NS
+    end = t1 + HALF_NS
+    step = end / STEPS
+
+    def inverter(name, a, y, supply):
+        return scoring.inverter_line(name, driver_order, a, y, supply)
+
+    lines = [f"* {target.name} ripple chain, {switching} of the first switching, {corner.name}"]
+    lines += sim.header(corner, [driver_netlist, *target.netlists])
+    lines += [f".param vdd={vdd:g}", "vdd vdd 0 {vdd}", "vloads vloads 0 {vdd}", "vss vss 0 0",
+              f"vsrc src 0 pwl(0 {vdd:g} {START_NS}n {vdd:g} {START_NS + ramp:.6g}n 0 {t1:.6g}n 0 "
+              f"{t1 + ramp:.6g}n {vdd:g})",
+              inverter("xdrive", "src", "driven", "vdd")]
+    for index, levels in enumerate((first, middle, last), 1):
+        nets = {"VDD": "vdd", "VSS": "vss"}
+        for name in target.inputs:
+            nets[name] = f"{name.lower()}{index}"
+        for name in target.outputs:
+            nets[name] = f"{name.lower()}{index}"
+        if index > 1:
+            nets[carry_in] = f"{carry_out.lower()}{index - 1}"
+        for name in target.inputs:
+            if index == 1 and name == switching:
+                nets[name] = "driven"
+            elif not (index > 1 and name == carry_in):
+                lines.append(f"v{name.lower()}{index} {nets[name]} 0 {vdd * levels[name]:g}")
+        missing = [port for port in order if port not in nets]
+        if missing:
+            raise ScoringError(f"{target.name}: ports {', '.join(missing)} are neither inputs, outputs nor supplies")
+        lines.append(f"x{index} {' '.join(nets[port] for port in order)} {target.name}")
+
+        # Load every output that no later instance takes
+        for name in target.outputs:
+            if index < 3 and name == carry_out:
+                continue
+            for load in range(LOAD_COUNT):
+                lines.append(inverter(f"xload_{nets[name]}_{load}", nets[name], f"sink_{nets[name]}_{load}", "vloads"))
+
+    # Measures of both edges of the switching input
+    trigger, sense, target_net = measured
+    mid = vdd / 2
+    lines += [".control", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n"]
+    printed = []
+    for tag, (start, stop, pin_edge) in enumerate(((0, t1, "rise"), (t1, end, "fall"))):
+        trigger_edge = {"src": "fall" if pin_edge == "rise" else "rise"}.get(trigger, pin_edge)
+        if trigger != "src" and sense != "positive":
+            raise ScoringError(f"{target.name}: a chained trigger must follow the switching input")
+        edge = pin_edge if sense == "positive" else ("fall" if pin_edge == "rise" else "rise")
+        lines.append(f"meas tran d{tag} trig v({trigger}) val={mid:g} td={start:.6g}n {trigger_edge}=1 "
+                     f"targ v({target_net}) val={mid:g} td={start:.6g}n {edge}=1")
+        lines.append(f"meas tran v{tag} find v({target_net}) at={stop - step:.6g}n")
+        printed += [f"d{tag}", f"v{tag}"]
+    lines.append("echo chain " + " ".join(f"$&{name}" for name in printed))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", printed
+
+
+def run_chain(arguments):
+    target, corner, driver_netlist, folder, deck_arguments, final_senses = arguments
+    text, printed = chain_deck(target, corner, driver_netlist, *deck_arguments)
+    lines = sim.run(text, folder)
+    path = Path(folder) / "deck.sp"
+    rows = sim.numbers(lines, "chain", len(printed), path)
+    if len(rows) != 1:
+        raise ScoringError(f"{path}: printed {len(rows)} chain lines, not 1")
+    values = dict(zip(printed, rows[0]))
+    delays = []
+    for tag, final in enumerate(final_senses):
+        level = final * corner.vdd
+        if abs(values[f"v{tag}"] - level) > scoring.SETTLED * corner.vdd:
+            raise ScoringError(f"{path}: the measured output ends at {values[f'v{tag}']:.3f} V, not {level:g} V")
+        if values[f"d{tag}"] <= 0:
+            raise ScoringError(f"{path}: delay {values[f'd{tag}']:g} s is not positive")
+        delays.append(values[f"d{tag}"] * 1e12)
+    return {"deck": str(path), "delays_ps": delays}
+
+
+def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", carry_out="CO", sum_output="S"):
+    """First carry out through the driver, plus the inner carry stage 14 times, plus the slowest sum arc."""
+    folder = Path(folder)
+    states = propagate_states(target, carry_in, carry_out)
+    through = states[0]
+    jobs = []
+
+    # First carry out: every input of the first instance that moves its carry out, through the driver
+    for transition in scoring.transitions(target):
+        moved = dict(transition.sensitised)
+        if carry_out not in moved:
+            continue
+        sense = moved[carry_out]
+        first = {**dict(transition.state), transition.pin: 0}
+        finals = [1 if sense == "positive" else 0, 0 if sense == "positive" else 1]
+        jobs.append(("first", f"first_{transition.name}",
+                     (carry_in, carry_out, first, through, through, transition.pin,
+                      ("src", sense, f"{carry_out.lower()}1")), finals))
+
+    # Carry stage: the middle instance's carry in to carry out, in every propagating state
+    for state in states:
+        name = "carry" + "".join(f"_{key}{value}" for key, value in state.items())
+        jobs.append(("carry", name, (carry_in, carry_out, {**through, carry_in: 0}, state, through, carry_in,
+                                      (f"{carry_out.lower()}1", "positive", f"{carry_out.lower()}2")), [1, 0]))
+
+    work = [(target, corner, driver_netlist, folder / name, deck_arguments, finals)
+            for _, name, deck_arguments, finals in jobs]
+    workers = min(workers or os.cpu_count() or 1, len(work))
+    if workers == 1:
+        results = [run_chain(job) for job in work]
+    else:
+        with ThreadPoolExecutor(workers) as pool:
+            results = list(pool.map(run_chain, work))
+    first = max(delay for (kind, *_), result in zip(jobs, results) if kind == "first" for delay in result["delays_ps"])
+    carry = max(delay for (kind, *_), result in zip(jobs, results) if kind == "carry" for delay in result["delays_ps"])
+
+    # Sum: the single-instance bench, its slowest arc into the sum output
+    single = scoring.score(target, corner, driver_netlist, folder / "single", workers=workers)
+    sums = [arc for arc in single["arcs"] if arc["output"] == sum_output]
+    if not sums:
+        raise ScoringError(f"{target.name}: no arc reaches {sum_output}")
+    last = max(arc["delay_ps"] for arc in sums)
+    chain = [{"kind": kind, "name": name, "delays_ps": result["delays_ps"]}
+             for (kind, name, *_), result in zip(jobs, results)]
+    return dict(single, first_carry_ps=first, carry_ps=carry, sum_ps=last, slowest_arc_ps=single["delay_ps"],
+                delay_ps=first + STAGES * carry + last, chain=chain)

@@ -10,7 +10,7 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 |---|---|---|---|
 | XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block |
 | MAJ3_X1 | Y = AB + AC + BC | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at both corners, routed in the showcase block |
-| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | | not drawn |
+| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 16 sites (7.68 um, 29.030 um2) | drawn at starting sizes that the sizing loop has not chosen, characterised at both corners |
 | C2R_X1 | C-element, Q cleared while RESET_B is low | | not drawn |
 
 Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1 and MAJ3_X1. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
@@ -45,6 +45,7 @@ The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and
 |---|---|---|---|
 | XOR2_X1 | A, B | Y | VDD, VSS |
 | MAJ3_X1 | A, B, C | Y | VDD, VSS |
+| FA_X1 | A, B, CI | S, CO | VDD, VSS |
 
 Every signal pin has a Metal1 pin shape at least 0.71 um long along the row and 0.21 um high, so a Metal2 track crosses it wherever the cell is placed. The rails are 0.44 um wide and centred on the cell's top and bottom edges. `views/vumaj.lef` gives every pin shape.
 

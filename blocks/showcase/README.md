@@ -1,13 +1,13 @@
 # Showcase block
 
-The showcase block places the vumaj cells among kit cells on the CoreSite rows and routes them with OpenROAD-flow-scripts, so that signoff can run the kit's DRC and LVS on a routed GDS. The block has eight lanes. Each lane is a chain of vumaj cells with a kit gate after each one. Registers launch the operands and capture every link of the chain on the same clock, so each stage lies on a timed register-to-register path. Today a lane holds two stages, XOR2_X1 into a sg13g2_nand2_1 and MAJ3_X1 into a sg13g2_nor2_1, and synthesis picks the kit's flip-flops.
+The showcase block places the vumaj cells among kit cells on the CoreSite rows and routes them with OpenROAD-flow-scripts, so that signoff can run the kit's DRC and LVS on a routed GDS. The block has eight lanes. Each lane is a chain of vumaj cells with a kit gate after each one. Registers launch the operands and capture every link of the chain on the same clock, so each stage lies on a timed register-to-register path. Today a lane holds three stages, XOR2_X1 into a sg13g2_nand2_1, MAJ3_X1 into a sg13g2_nor2_1 and FA_X1 into a sg13g2_xnor2_1 of its S and CO, and synthesis picks the kit's flip-flops.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | clk | input | 1 | clock, 2.0 ns period in `constraint.sdc` |
 | rst_n | input | 1 | asynchronous reset of every register, active low |
-| operands_in | input | 48 | six operand bits for each lane |
-| results | output | 16 | the registered links, one for each lane and stage |
+| operands_in | input | 64 | eight operand bits for each lane |
+| results | output | 24 | the registered links, one for each lane and stage |
 
 ## Building the block
 
