@@ -153,6 +153,27 @@ def test_extracted_choice(tmp_path, driver):
     assert written["sizes"] == next(candidate.sizes for candidate in candidates if candidate.name == expected)
 
 
+def test_adder_picked_by_ripple_path(tmp_path):
+    print("\nsizing: two adders that rank one way by slowest arc and the other way by ripple path")
+    candidates, front, chosen = sizing.size("FACASE_X1", {"variant": [1, 2]}, CASES, tmp_path / "out", tmp_path / "run",
+                                            workers=8, command="tests/test_sizing.py")
+    for candidate in candidates:
+        print(f"  {candidate.name}: ripple {candidate.delay_ps:.1f} ps, slowest arc "
+              f"{candidate.parts['slowest_arc_ps']:.1f} ps, {candidate.energy_fJ:.2f} fJ")
+    first, second = candidates
+    by_ripple = sorted(candidates, key=lambda candidate: candidate.delay_ps)
+    by_arc = sorted(candidates, key=lambda candidate: candidate.parts["slowest_arc_ps"])
+    assert names(by_ripple) != names(by_arc), "the case no longer ranks the pair differently"
+
+    # The choice follows the ripple path, and the slowest arc would have chosen the other
+    ripple_choice = min(candidates, key=lambda candidate: candidate.delay_ps * candidate.energy_fJ * candidate.area_um2)
+    arc_choice = min(candidates, key=lambda candidate: candidate.parts["slowest_arc_ps"] * candidate.energy_fJ
+                     * candidate.area_um2)
+    print(f"  chose {chosen.name}; by ripple path {ripple_choice.name}, by slowest arc {arc_choice.name}")
+    assert ripple_choice is not arc_choice
+    assert chosen is ripple_choice
+
+
 def test_infeasible_and_dropped(tmp_path):
     print("\nsizing: a candidate whose extraction fails, and one with a Metal1 spacing error")
     candidates, front, chosen = run_loop(tmp_path, [1, 2, 3])

@@ -152,7 +152,7 @@ def scorer(family):
 PARTS = ("first_carry_ps", "carry_ps", "sum_ps", "slowest_arc_ps")
 
 
-def evaluate(cell, candidate, driver, corner):
+def evaluate(cell, candidate, driver, corner, workers=1):
     """Draw, extract and score one candidate; a failure makes it infeasible with its reason."""
     start = time.monotonic()
     shutil.rmtree(candidate.folder, ignore_errors=True)
@@ -176,9 +176,9 @@ def evaluate(cell, candidate, driver, corner):
     try:
         score = scorer(cell.family)
         extracted = score(scoring.library_target(copy, netlist), corner, driver, candidate.folder / "extracted",
-                          workers=1)
+                          workers=workers)
         plain = score(scoring.library_target(copy, schematic_path), corner, driver, candidate.folder / "schematic",
-                      workers=1)
+                      workers=workers)
     except (scoring.ScoringError, sim.SimError) as error:
         return infeasible(candidate, f"simulation: {error}", start)
     candidate.delay_ps = extracted["delay_ps"]
@@ -351,9 +351,11 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
                   for index, point in enumerate(sizes, 1)]
     print(f"size {name}: {len(candidates)} candidates from {source}, {workers} workers", flush=True)
 
-    # Score every candidate
+    # Score every candidate, sharing the workers out where there are fewer candidates than workers
+    inner = max(1, workers // len(candidates))
+
     def run(candidate):
-        evaluate(cell, candidate, driver, corner)
+        evaluate(cell, candidate, driver, corner, inner)
         shown_sizes = " ".join(f"{symbol}={value}" for symbol, value in candidate.sizes.items())
         if candidate.status == "scored":
             result = (f"{candidate.delay_ps:.1f} ps, {candidate.energy_fJ:.2f} fJ, {candidate.area_um2:.3f} um2, "

@@ -16,10 +16,10 @@ vzero zero 0 0
 vin in 0 pwl(0 1.2 1n 1.2 1.161n 0 4n 0)
 xdrv ci1 in vdd vss sg13g2_inv_1
 
-* Every stage propagates its carry, with A high and B low
-x1 one zero ci1 s1 co1 vdd vss FA_X1
+* Every stage propagates its carry: the middle one with A high and B low, the others the other way
+x1 zero one ci1 s1 co1 vdd vss FA_X1
 x2 one zero co1 s2 co2 vdd vss FA_X1
-x3 one zero co2 s3 co3 vdd vss FA_X1
+x3 zero one co2 s3 co3 vdd vss FA_X1
 
 * Four inverter inputs on every sum and on the last carry out
 xs1a n1a s1 vdl vss sg13g2_inv_1
