@@ -93,7 +93,9 @@ def measure(target, sites, corner, driver, folder, carry):
     }
     if carry:
         from vumaj import ripple
-        figures["carry_ps"] = ripple.score(target, corner, driver, folder / "ripple")["carry_ps"]
+        chain = ripple.score(target, corner, driver, folder / "ripple")
+        figures["carry_ps"] = chain["carry_ps"]
+        figures["ripple_ps"] = chain["delay_ps"]
     return figures
 
 
@@ -134,7 +136,9 @@ def report_text(pairs, command, commit):
              "of the charge that the cell and its drivers draw from VDD, input capacitance the charge through each "
              "pin over a full swing, and leakage the mean over the input states of the static power from VDD. A "
              "composite is a netlist of extracted kit cells with no wire between them, which favours it. The "
-             "carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI.", "",
+             "carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI, and its "
+             "ripple path that of a 16-bit ripple adder: the first CO through the driver, 14 carry stages and the "
+             "slowest arc into S.", "",
              f"Made by `{command}` at commit {commit}.", "",
              "| Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |",
              "|---|---|---|---|---|---|---|"]
@@ -147,11 +151,13 @@ def report_text(pairs, command, commit):
                          f"({slowest['pin']} {slowest['pin_edge']} to {slowest['output']} {slowest['output_edge']}) | "
                          f"{figures['energy_fJ']:.2f} | {pins} | {figures['leakage_pW']:.1f} |")
             if "carry_ps" in figures:
-                lines.append(f"| {label}, carry stage | | | {figures['carry_ps']:.1f} (CI to CO) | | | |")
+                lines.append(f"| {label}, carry stage | | | {figures['carry_ps']:.1f} (CI to CO); ripple path of 16 bits "
+                             f"{figures['ripple_ps']:.1f} | | | |")
         notes.append(f"{cell.name} against its kit {'cell' if len(theirs['cells']) == 1 else 'composite'}: "
                      f"{verdict(ours, theirs, 'delay_ps', 'delay')}, {verdict(ours, theirs, 'energy_fJ', 'energy')}, "
                      f"{verdict(ours, theirs, 'area_um2', 'area')}, {verdict(ours, theirs, 'leakage_pW', 'leakage')}"
-                     + (f", {verdict(ours, theirs, 'carry_ps', 'carry-stage delay')}" if "carry_ps" in ours else "")
+                     + (f", {verdict(ours, theirs, 'carry_ps', 'carry-stage delay')}, "
+                        f"{verdict(ours, theirs, 'ripple_ps', 'ripple-path delay')}" if "carry_ps" in ours else "")
                      + ".")
     lines += [""] + [f"- {note}" for note in notes] + [""]
     return "\n".join(lines)
