@@ -416,8 +416,10 @@ def report(names, out_path):
              "",
              "Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the "
              "family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the "
-             "output loaded by four sg13g2_inv_1 inputs. It keeps the candidates that no other beats in slowest "
-             "arc, switching energy and area, runs signoff's DRC on those, and takes the one with the least "
+             "output loaded by four sg13g2_inv_1 inputs. Its delay score is the slowest arc, or for an adder the "
+             "ripple path of a 16-bit ripple adder (three instances chained CO to CI: the first CO, 14 times the "
+             "middle one's CI to CO, and the slowest arc into S). It keeps the candidates that no other beats in "
+             "delay score, switching energy and area, runs signoff's DRC on those, and takes the one with the least "
              "product of the three. The schematic delay is the same bench on the schematic, recorded and never "
              "scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.",
              ""]
@@ -438,7 +440,7 @@ def report(names, out_path):
                   f"{len(scored)} candidates. Of the others, "
                   f"{sum(row['status'] == 'infeasible' for row in rows)} could not be drawn, extracted or simulated, "
                   f"and {sum(row['status'] == 'dropped' for row in rows)} were dropped by DRC. The front:", "",
-                  "| Candidate | " + " | ".join(symbols) + " | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | "
+                  "| Candidate | " + " | ".join(symbols) + " | Delay score (ps) | Schematic (ps) | Energy (fJ) | "
                   "Area (um2) | DRC |",
                   "|---|" + "---|" * (len(symbols) + 5)]
         for row in rows:
@@ -453,12 +455,12 @@ def report(names, out_path):
         if picked:
             edges = [f"{symbol} at its {'least' if float(picked[symbol]) == min(grid[symbol]) else 'greatest'} "
                      f"grid value" for symbol in symbols
-                     if float(picked[symbol]) in (min(grid[symbol]), max(grid[symbol]))]
+                     if len(grid[symbol]) > 1 and float(picked[symbol]) in (min(grid[symbol]), max(grid[symbol]))]
             if edges:
                 lines += ["", f"The chosen point lies on the edge of the grid ({', '.join(edges)}), so a wider grid "
-                              "might find a smaller product there."]
+                              "might find a smaller product there, where the recipe can draw it."]
         lines += ["",
-                  f"Over the {len(scored)} scored candidates the extracted slowest arc is on average {mean:+.1f} ps "
+                  f"Over the {len(scored)} scored candidates the extracted delay score is on average {mean:+.1f} ps "
                   f"from the schematic one ({spread[0]:+.1f} to {spread[1]:+.1f} ps).", ""]
     Path(out_path).write_text("\n".join(lines))
     return out_path

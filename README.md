@@ -10,12 +10,12 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 |---|---|---|---|
 | XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block |
 | MAJ3_X1 | Y = AB + AC + BC | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at both corners, routed in the showcase block |
-| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 16 sites (7.68 um, 29.030 um2) | drawn at starting sizes that the sizing loop has not chosen, characterised at both corners |
+| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 16 sites (7.68 um, 29.030 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
 | C2R_X1 | C-element, Q cleared while RESET_B is low | | not drawn |
 
-Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1 and MAJ3_X1. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
+Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1, MAJ3_X1 and FA_X1. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
 
-### At the scoring point
+### Against the kit
 
 Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80 %), and each output is loaded by four sg13g2_inv_1 inputs. Delay runs from the driver's input to the cell's output, energy is the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, and input capacitance is the charge through each pin over a full swing. Every cell is extracted with `signoff extract` and simulated at typ_1p20V_25C. A kit composite is a netlist of extracted kit cells with no wire between them, which favours it.
 
@@ -25,8 +25,17 @@ Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80
 | sg13g2_xor2_1 | 8 | 187.7 ps (B rise to X rise) | 19.51 fJ | A 4.88 fF, B 4.58 fF |
 | MAJ3_X1 | 8 | 193.7 ps (B rise to Y rise) | 20.40 fJ | A 4.86 fF, B 4.73 fF, C 3.02 fF |
 | kit composite (2 sg13g2_nand2_1, sg13g2_o21ai_1) | 13 | 220.7 ps (A fall to Y fall) | 22.27 fJ | A 5.73 fF, B 5.91 fF, C 3.64 fF |
+| FA_X1 | 16 | 357.9 ps (A rise to S fall) | 31.95 fJ | A 8.92 fF, B 8.59 fF, CI 6.02 fF |
+| kit composite (2 sg13g2_xor2_1 and the MAJ3 composite) | 29 | 329.3 ps (B rise to S rise) | 38.59 fJ | A 10.46 fF, B 10.19 fF, CI 7.89 fF |
 
-The XOR2 rows come from `.venv/bin/python -m vumaj.scoring XOR2_X1 sg13g2_xor2_1` and the MAJ3 rows from `.venv/bin/python -m vumaj.compare MAJ3_X1`, both after `make`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than the composite, draws 8 % less energy and takes 5 fewer sites.
+An adder is also scored on the ripple path of a 16-bit ripple adder: three instances are chained CO to CI, and the first CO through the driver, 14 times the middle one's CI to CO and the slowest arc into S are added.
+
+| Cell | Sites | Area | Carry stage (CI to CO) | Ripple path of 16 bits |
+|---|---|---|---|---|
+| FA_X1 | 16 | 29.030 um2 | 139.8 ps | 2538.5 ps |
+| kit composite | 29 | 52.618 um2 | 119.7 ps | 2230.6 ps |
+
+All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 8.7 % and its ripple path 13.8 % slower than the composite's, although it takes 13 fewer sites and 17 % less energy. Most of the carry stage's loss is the wiring of its internal carry node, which couples 3.19 fF to other nets. `signoff/pending` holds the row until FA_X1 beats the composite.
 
 ### Sizes
 
@@ -38,6 +47,11 @@ The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and
 | XOR2_X1 | wn_out, wp_out | AOI21 NMOS and PMOS | 0.54 um, 1.24 um |
 | MAJ3_X1 | wn1, wp1 | mirror majority NMOS and PMOS | 0.52 um, 0.88 um |
 | MAJ3_X1 | wn2, wp2 | output inverter NMOS and PMOS | 0.56 um, 0.84 um |
+| FA_X1 | wn_c, wp_c | carry stage NMOS and PMOS | 0.61 um, 0.99 um |
+| FA_X1 | wn_s, wp_s | sum stage NMOS and PMOS | 0.30 um, 0.40 um |
+| FA_X1 | wn_o, wp_o | both output inverters, NMOS and PMOS | 0.74 um, 0.99 um |
+
+The FA_X1 choice takes the widest carry stage and output inverters that its recipe draws, so the recipe, not the grid, bounds its speed.
 
 ### Pins
 
@@ -70,6 +84,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 | `make liberty` | rewrites the Liberty files and the Verilog from the characterisation in `build/char/`, without ngspice |
 | `make size CELL=MAJ3_X1` | runs the sizing loop on the family's grid and rewrites `CELL.toml` and `CELL.front.csv` |
 | `make sizing-report` | rewrites `reports/sizing.md` from the committed sizing runs |
+| `make compare` | scores every cell beside its kit cell or composite and writes `reports/cells.md` |
 | `make block` | places and routes the showcase block |
 | `signoff run signoff/vumaj.toml --only drc` | the kit's DRC on every cell, through signoff |
 | `make accept` | copies the built template, schematics, LEF, Liberty and Verilog to their committed places |
@@ -77,7 +92,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.3 s a candidate for XOR2_X1 (85.7 s for 64 candidates) and 1.8 s for MAJ3_X1 (97.9 s for 54) on 8 cores, as `make size` printed them, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.3 s a candidate for XOR2_X1 (85.7 s for 64 candidates), 1.8 s for MAJ3_X1 (97.9 s for 54) and 10.4 s for FA_X1 (663 s for 64, on the ripple path) on 8 cores, as `make size` printed them, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 

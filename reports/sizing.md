@@ -2,7 +2,39 @@
 
 # Sizing
 
-Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the output loaded by four sg13g2_inv_1 inputs. It keeps the candidates that no other beats in slowest arc, switching energy and area, runs signoff's DRC on those, and takes the one with the least product of the three. The schematic delay is the same bench on the schematic, recorded and never scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.
+Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the output loaded by four sg13g2_inv_1 inputs. Its delay score is the slowest arc, or for an adder the ripple path of a 16-bit ripple adder (three instances chained CO to CI: the first CO, 14 times the middle one's CI to CO, and the slowest arc into S). It keeps the candidates that no other beats in delay score, switching energy and area, runs signoff's DRC on those, and takes the one with the least product of the three. The schematic delay is the same bench on the schematic, recorded and never scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.
+
+## FA_X1
+
+Grid of 64 candidates from `cells/fa/fa.py`, sizes in um:
+
+| Symbol | Values |
+|---|---|
+| wn_c | 0.46, 0.51, 0.56, 0.61 |
+| wp_c | 0.75, 0.83, 0.91, 0.99 |
+| wn_s | 0.3 |
+| wp_s | 0.4 |
+| wn_o | 0.56, 0.74 |
+| wp_o | 0.8, 0.99 |
+
+The run `make size CELL=FA_X1` at commit 104d7ef scored 64 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+
+| Candidate | wn_c | wp_c | wn_s | wp_s | wn_o | wp_o | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| FA_X1__c001 | 0.46 | 0.75 | 0.3 | 0.4 | 0.56 | 0.8 | 2927.6 | 2405.8 | 30.29 | 29.030 | clean |
+| FA_X1__c005 | 0.46 | 0.83 | 0.3 | 0.4 | 0.56 | 0.8 | 2828.3 | 2351.9 | 30.43 | 29.030 | clean |
+| FA_X1__c021 | 0.51 | 0.83 | 0.3 | 0.4 | 0.56 | 0.8 | 2812.2 | 2358.5 | 30.55 | 29.030 | clean |
+| FA_X1__c025 | 0.51 | 0.91 | 0.3 | 0.4 | 0.56 | 0.8 | 2720.7 | 2306.5 | 30.68 | 29.030 | clean |
+| FA_X1__c041 | 0.56 | 0.91 | 0.3 | 0.4 | 0.56 | 0.8 | 2717.3 | 2322.2 | 30.80 | 29.030 | clean |
+| FA_X1__c045 | 0.56 | 0.99 | 0.3 | 0.4 | 0.56 | 0.8 | 2633.1 | 2271.2 | 30.94 | 29.030 | clean |
+| FA_X1__c048 | 0.56 | 0.99 | 0.3 | 0.4 | 0.74 | 0.99 | 2556.4 | 2278.6 | 31.82 | 29.030 | clean |
+| FA_X1__c059 | 0.61 | 0.91 | 0.3 | 0.4 | 0.74 | 0.8 | 2590.0 | 2277.1 | 31.43 | 29.030 | clean |
+| FA_X1__c063 | 0.61 | 0.99 | 0.3 | 0.4 | 0.74 | 0.8 | 2576.9 | 2258.5 | 31.56 | 29.030 | clean |
+| FA_X1__c064 (chosen) | 0.61 | 0.99 | 0.3 | 0.4 | 0.74 | 0.99 | 2538.5 | 2283.6 | 31.95 | 29.030 | clean |
+
+The chosen point lies on the edge of the grid (wn_c at its greatest grid value, wp_c at its greatest grid value, wn_o at its greatest grid value, wp_o at its greatest grid value), so a wider grid might find a smaller product there, where the recipe can draw it.
+
+Over the 64 scored candidates the extracted delay score is on average +385.0 ps from the schematic one (+254.8 to +521.7 ps).
 
 ## MAJ3_X1
 
@@ -17,7 +49,7 @@ Grid of 54 candidates from `cells/maj3/maj3.py`, sizes in um:
 
 The run `make size CELL=MAJ3_X1` at commit 6ba42b4 scored 54 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
 
-| Candidate | wn1 | wp1 | wn2 | wp2 | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
+| Candidate | wn1 | wp1 | wn2 | wp2 | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
 |---|---|---|---|---|---|---|---|---|---|
 | MAJ3_X1__c001 | 0.42 | 0.74 | 0.42 | 0.64 | 209.7 | 206.6 | 19.16 | 14.515 | clean |
 | MAJ3_X1__c005 | 0.42 | 0.74 | 0.56 | 0.84 | 201.4 | 202.1 | 19.68 | 14.515 | clean |
@@ -26,9 +58,9 @@ The run `make size CELL=MAJ3_X1` at commit 6ba42b4 scored 54 candidates. Of the 
 | MAJ3_X1__c032 (chosen) | 0.52 | 0.88 | 0.56 | 0.84 | 193.7 | 198.8 | 20.40 | 14.515 | clean |
 | MAJ3_X1__c036 | 0.52 | 0.88 | 0.74 | 1.12 | 189.9 | 197.7 | 21.16 | 14.515 | clean |
 
-The chosen point lies on the edge of the grid (wp1 at its greatest grid value), so a wider grid might find a smaller product there.
+The chosen point lies on the edge of the grid (wp1 at its greatest grid value), so a wider grid might find a smaller product there, where the recipe can draw it.
 
-Over the 54 scored candidates the extracted slowest arc is on average -3.8 ps from the schematic one (-9.9 to +3.2 ps).
+Over the 54 scored candidates the extracted delay score is on average -3.8 ps from the schematic one (-9.9 to +3.2 ps).
 
 ## XOR2_X1
 
@@ -43,7 +75,7 @@ Grid of 64 candidates from `cells/xor2/xor2.py`, sizes in um:
 
 The run `make size CELL=XOR2_X1` at commit 6ba42b4 scored 64 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
 
-| Candidate | wn_nor | wp_nor | wn_out | wp_out | Slowest arc (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
+| Candidate | wn_nor | wp_nor | wn_out | wp_out | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
 |---|---|---|---|---|---|---|---|---|---|
 | XOR2_X1__c001 | 0.54 | 0.88 | 0.34 | 0.88 | 202.3 | 210.7 | 17.62 | 14.515 | clean |
 | XOR2_X1__c005 | 0.54 | 0.88 | 0.54 | 0.88 | 199.3 | 202.0 | 18.22 | 14.515 | clean |
@@ -54,6 +86,6 @@ The run `make size CELL=XOR2_X1` at commit 6ba42b4 scored 64 candidates. Of the 
 | XOR2_X1__c038 | 0.64 | 0.88 | 0.54 | 1.0 | 185.9 | 189.7 | 18.66 | 14.515 | clean |
 | XOR2_X1__c055 | 0.64 | 1.0 | 0.54 | 1.12 | 180.3 | 185.8 | 19.05 | 14.515 | clean |
 
-The chosen point lies on the edge of the grid (wn_nor at its least grid value, wp_nor at its greatest grid value, wp_out at its greatest grid value), so a wider grid might find a smaller product there.
+The chosen point lies on the edge of the grid (wn_nor at its least grid value, wp_nor at its greatest grid value, wp_out at its greatest grid value), so a wider grid might find a smaller product there, where the recipe can draw it.
 
-Over the 64 scored candidates the extracted slowest arc is on average -8.1 ps from the schematic one (-14.9 to -2.7 ps).
+Over the 64 scored candidates the extracted delay score is on average -8.1 ps from the schematic one (-14.9 to -2.7 ps).
