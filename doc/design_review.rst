@@ -98,11 +98,11 @@ Three more cases stand against the plan. Each concerns a part that is not built 
    * - 2
      - Sizing and the kit comparison drive each input with an ideal ramp and count only the cell's own supply charge, so input capacitance costs nothing and the loop favours wide input devices.
      - Sizing and comparison drive each input through a fixed kit inverter, measure delay from that inverter's input, include its supply energy, and report input capacitance beside the other figures.
-     - built in the sizing scores (``vumaj/scoring.py``, ``tests/test_sizing.py::test_driver_effect``); the kit comparison is not built (``plan:review2:2``)
+     - built in the sizing scores and in ``make compare`` (``vumaj/scoring.py``, ``vumaj/compare.py``, ``tests/test_sizing.py::test_driver_effect``, ``tests/test_compare.py``)
    * - 3
      - FA_X1 scored on its slowest arc ignores the carry delay that sets the speed of a ripple adder.
      - FA_X1 is scored on a ripple path (CI to CO loaded by its own CI pin, times a stated stage count, plus the slowest end arcs), and CI to CO is reported on its own in the kit comparison.
-     - FA_X1 not built (``plan:review2:3``)
+     - built: ``vumaj/ripple.py`` and the carry-stage row of ``reports/cells.md``
 
 Review of the change after the first landing
 --------------------------------------------
@@ -127,7 +127,7 @@ After XOR2_X1 landed, the plan gained an early Liberty file for minimum delay, s
      - An inverter driver on every carry stage of the FA_X1 ripple score adds about 36 ps fourteen times and charges the CI pin twice, so a candidate with a faster carry and a larger CI pin scores worse although it builds the faster adder.
      - medium
      - The carry stage is measured in the middle of three chained instances, CO to CI, so its CI is driven by a real CO and its CO loaded by a real CI.
-     - not built: the FA_X1 sizing test on a two-candidate case whose orders by slowest arc and by ripple path differ (``plan:review:15``)
+     - ``vumaj/ripple.py`` scores the carry stage in the middle of three chained instances; ``tests/test_sizing.py::test_adder_picked_by_ripple_path`` runs the loop on two FA_X1 grid points (``tests/cases/sizing/facase``) whose orders by slowest arc and by ripple path differ, and the loop picks by ripple path; ``tests/test_ripple.py`` compares the carry stage with a plain deck within 1 %
    * - 16
      - HA_X1 has no carry input, so a CI to CO score or comparison row cannot be measured for it.
      - medium
