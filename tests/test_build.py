@@ -22,6 +22,8 @@ COMMITTED = [
     ROOT / "template" / "sg13g2.json",
     ROOT / "cells" / "maj3" / "MAJ3_X1.spice",
     ROOT / "cells" / "xor2" / "XOR2_X1.spice",
+    ROOT / "cells" / "fa" / "FA_X1.spice",
+    ROOT / "cells" / "c2" / "C2R_X1.spice",
     ROOT / "views" / "vumaj.lef",
     ROOT / "views" / "vumaj.v",
     ROOT / "views" / "vumaj_typ_1p20V_25C.lib",
@@ -196,7 +198,8 @@ def fill_build(build_dir, skip=None):
     return names
 
 
-ACCEPTED = ["template/sg13g2.json", "cells/FA_X1.spice", "cells/MAJ3_X1.spice", "cells/XOR2_X1.spice", "views/vumaj.lef",
+ACCEPTED = ["template/sg13g2.json", "cells/FA_X1.spice", "cells/C2R_X1.spice", "cells/MAJ3_X1.spice",
+            "cells/XOR2_X1.spice", "views/vumaj.lef",
             "views/vumaj.v", "views/vumaj_typ_1p20V_25C.lib", "views/early/vumaj_typ_1p20V_25C_early.lib",
             "views/vumaj_slow_1p08V_125C.lib", "views/early/vumaj_slow_1p08V_125C_early.lib"]
 

@@ -125,7 +125,8 @@ def bench_text(cells):
 
 
 def test_every_vector_matches_the_function(tmp_path):
-    cells = library_cells() + case_cells(tmp_path)
+    combinational = [cell for cell in library_cells() if not getattr(cell.family, "STATE", None)]
+    cells = combinational + case_cells(tmp_path)
     print(f"\nverilog: every vector of {', '.join(cell.name for cell in cells)}")
     models = verilog.write(cells, tmp_path / "models.v")
     bench = tmp_path / "testbench.v"
@@ -147,6 +148,34 @@ def test_every_vector_matches_the_function(tmp_path):
     printed = [line for line in output.splitlines() if line.split(" ", 1)[0] in {cell.name for cell in cells}]
     print(f"  {len(printed)} vectors simulated, {len(expected)} expected")
     assert printed == expected
+
+
+C_ELEMENT_STEPS = [
+    # A, B, RESET_B, then Q expected
+    (0, 0, 0, 0), (0, 0, 1, 0), (1, 0, 1, 0), (1, 1, 1, 1), (0, 1, 1, 1), (0, 0, 1, 0), (1, 1, 1, 1),
+    (1, 1, 0, 0), (1, 0, 0, 0), (1, 0, 1, 0), (1, 1, 1, 1), (1, 0, 1, 1), (1, 1, 0, 0), (1, 1, 1, 1),
+]
+
+
+def test_c_element_model(tmp_path):
+    print("\nverilog: the C2R_X1 model through the tile's test sequence, resets and releases")
+    cell = next(cell for cell in library_cells() if cell.name == "C2R_X1")
+    models = verilog.write([cell], tmp_path / "models.v")
+    lines = ["`timescale 1ns/10ps", "module testbench;", "  reg a, b, reset_b;", "  wire q;",
+             "  C2R_X1 dut (.A(a), .B(b), .RESET_B(reset_b), .Q(q));", "  initial begin"]
+    for a, b, reset_b, _ in C_ELEMENT_STEPS:
+        lines += [f"    a = {a}; b = {b}; reset_b = {reset_b};", "    #5;", '    $display("step %b", q);']
+    lines += ["    $finish;", "  end", "endmodule"]
+    bench = tmp_path / "testbench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    result, output = run([tool("iverilog"), "-Wall", "-o", tmp_path / "sim.vvp", bench, models], tmp_path)
+    assert result.returncode == 0 and not output.strip(), output
+    result, output = run([tool("vvp"), "-n", tmp_path / "sim.vvp"], tmp_path)
+    assert result.returncode == 0, output
+    found = [line.split()[1] for line in output.splitlines() if line.startswith("step")]
+    expected = [str(q) for *_, q in C_ELEMENT_STEPS]
+    print(f"  Q: {' '.join(found)}")
+    assert found == expected
 
 
 def test_python_value_follows_verilog_precedence():

@@ -4,6 +4,97 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO C2R_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN C2R_X1 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.04 1.9 3.235 2.11 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.94 1.51 3.745 1.72 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1495 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.15 1.9 1.86 2.11 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.493 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.195 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.37 0.625 0.53 3.15 ;
+        RECT 0.53 1.51 2.76 1.72 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 0.89 2.87 1.05 3.56 ;
+        RECT 2.26 2.71 2.42 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0.89 0.22 1.05 0.885 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.71 1.17 2.26 1.33 ;
+      RECT 0.71 1.9 0.97 2.06 ;
+      RECT 0.76 2.06 0.92 2.45 ;
+      RECT 0.92 2.29 3.28 2.45 ;
+      RECT 1.425 0.44 3.28 0.6 ;
+      RECT 1.425 0.6 1.585 0.875 ;
+      RECT 1.425 2.45 1.585 3.015 ;
+      RECT 2.26 0.82 2.42 1.33 ;
+      RECT 2.77 0.82 2.93 1.17 ;
+      RECT 2.77 1.17 3.79 1.33 ;
+      RECT 2.77 2.71 2.93 3.18 ;
+      RECT 2.77 3.18 3.79 3.34 ;
+      RECT 3.28 0.44 3.44 0.875 ;
+      RECT 3.28 2.29 3.44 2.925 ;
+      RECT 3.79 0.51 3.95 1.33 ;
+      RECT 3.79 2.35 3.95 3.34 ;
+  END
+END C2R_X1
+
 MACRO FA_X1
   CLASS CORE ;
   ORIGIN 0 0 ;

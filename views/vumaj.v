@@ -2,6 +2,32 @@
 
 `timescale 1ns/10ps
 `celldefine
+module C2R_X1 (A, B, RESET_B, Q);
+
+  input A, B, RESET_B;
+  output reg Q;
+
+  // Function
+  always @(A or B or RESET_B)
+    if (!RESET_B)
+      Q = 1'b0;
+    else if (A & B)
+      Q = 1'b1;
+    else if (!A & !B)
+      Q = 1'b0;
+
+  // Timing
+  specify
+    (A => Q) = (0.449513, 0.482728);
+    (B => Q) = (0.455611, 0.491318);
+    (RESET_B => Q) = (0.476905, 0.479626);
+  endspecify
+
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 module FA_X1 (A, B, CI, S, CO);
 
   input A, B, CI;

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vumaj import cells, logic, sim
+from vumaj import cells, logic, sequential, sim
 from vumaj.extract import ExtractError, ports
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,12 +52,18 @@ class Job:
     ports: tuple = ()
     inputs: tuple = ()
     states: tuple = field(default=())   # leakage: every input vector
+    sequence: tuple = ()                # state-holding cells: input vectors, the last one measured
+    held: int = 0                       # state-holding cells: the output before the measured edge
 
     @property
     def name(self):
         if self.kind == "leakage":
             return "leakage"
         side = "".join(f"_{name}{level}" for name, level in self.state)
+        if self.kind == "held":
+            return "leakage_held"
+        if self.kind == "sequence":
+            return f"{self.pin}_{self.output}{side}_q{self.held}"
         return f"{self.pin}_{self.output}{side}"
 
     @property
@@ -76,6 +82,9 @@ def arc_jobs(cell, corner_name, netlist):
     """One job per input, output and sensitising state of the other inputs."""
     family = cell.family
     order = tuple(ports(netlist, cell.name))
+    state = sequential.spec(cell)
+    if state:
+        return held_jobs(cell, corner_name, order, state)
     jobs = []
     for output in family.OUTPUTS:
         for pin in family.INPUTS:
@@ -84,6 +93,24 @@ def arc_jobs(cell, corner_name, netlist):
                                 order, tuple(family.INPUTS)))
     jobs.append(Job(cell.name, corner_name, "leakage", ports=order, inputs=tuple(family.INPUTS),
                     states=tuple(tuple(vector.items()) for vector in logic.vectors(family.INPUTS))))
+    return jobs
+
+
+def held_jobs(cell, corner_name, order, state):
+    """A state-holding cell: one job per edge that moves the output from a held state, and one per leakage state."""
+    jobs = []
+    for arc in sequential.arcs(state):
+        levels = dict(arc.levels)
+        sequence = sequential.setting_sequence(state, levels, arc.held)
+        measured = dict(levels, **{arc.pin: 1 - levels[arc.pin]})
+        side = tuple((name, level) for name, level in arc.levels if name != arc.pin)
+        sense = "positive" if (arc.pin_edge == arc.output_edge) else "negative"
+        jobs.append(Job(cell.name, corner_name, "sequence", arc.pin, state.output, side, sense, order,
+                        tuple(state.inputs), sequence=tuple(tuple(vector.items()) for vector in [*sequence, measured]),
+                        held=arc.held))
+    held = tuple((tuple(levels.items()), output) for levels, output in sequential.stable_states(state))
+    jobs.append(Job(cell.name, corner_name, "held", output=state.output, ports=order, inputs=tuple(state.inputs),
+                    states=held))
     return jobs
 
 
@@ -243,17 +270,162 @@ def run_leakage(job, corner, netlist):
     return {"leakage": found, "deck": str(cells.shown(path))}
 
 
+def sequence_sources(job, nets, vdd, measured_ramp="ramp"):
+    """A PWL source on each input that steps through the job's vectors at the times t1, t2 and so on."""
+    vectors = [dict(vector) for vector in job.sequence]
+    lines = []
+    for name in job.inputs:
+        points = [f"0 {vdd * vectors[0][name]:g}"]
+        for index in range(1, len(vectors)):
+            if vectors[index][name] != vectors[index - 1][name]:
+                ramp = measured_ramp if (index == len(vectors) - 1 and job.kind == "sequence") else "fast"
+                points += [f"{{t{index}}} {vdd * vectors[index - 1][name]:g}",
+                           f"{{t{index}+{ramp}}} {vdd * vectors[index][name]:g}"]
+        lines.append(f"v{nets[name]} {nets[name]} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def phase_times(count, slew_ns, load_pf):
+    """Start of each phase after the first, and the end, in ns: set-up phases at the fastest ramp, then the measured one."""
+    setup = window(SLEWS_NS[0], load_pf)[1]
+    starts = [START_NS + setup * index for index in range(1, count)]
+    return starts, starts[-1] + window(slew_ns, load_pf)[1]
+
+
+def sequence_deck(job, corner, netlist, points=POINTS):
+    """One edge of a state-holding cell from one held state, after the vectors that set that state up."""
+    points = list(points)
+    if not points or any(point not in POINTS for point in points):
+        raise CharacteriseError(f"{job.cell}: table points {points} are not on the 7 x 7 table")
+    vdd = corner.vdd
+    nets = {port: port.lower() for port in job.ports}
+    nets.update(VDD="vdd", VSS="vss")
+    pin, out = nets[job.pin], nets[job.output]
+    vectors = [dict(vector) for vector in job.sequence]
+    count = len(vectors)
+    times = " ".join(f"t{index}=1n" for index in range(1, count))
+    lines = [f"* {job.cell} {job.pin} to {job.output}, {job.name}, {corner.name}"]
+    lines += sim.header(corner, [netlist])
+    lines += [f".param vdd={vdd:g} fast={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):.6g}n ramp=0.1n cload=1f {times}",
+              "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += sequence_sources(job, nets, vdd)
+    lines += [dut_line(job, nets), f"cload {out} 0 {{cload}}", ".control"]
+    mid, low, high = DELAY_LEVEL * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    pin_edge = "rise" if vectors[-1][job.pin] else "fall"
+    output_edge = pin_edge if job.sense == "positive" else ("fall" if pin_edge == "rise" else "rise")
+    first, last = (low, high) if output_edge == "rise" else (high, low)
+    for row, column in points:
+        slew_ns, load_pf = SLEWS_NS[row], LOADS_PF[column]
+        starts, end = phase_times(count, slew_ns, load_pf)
+        measured = starts[-1]
+        step = end / STEPS
+        lines += [f"alterparam t{index}={start:.6g}n" for index, start in enumerate(starts, 1)]
+        lines += [f"alterparam ramp={slew_ns / (SLEW_HIGH - SLEW_LOW):.6g}n", f"alterparam cload={load_pf:.6g}p",
+                  "reset", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
+                  f"meas tran delay trig v({pin}) val={mid:g} td={measured:.6g}n {pin_edge}=1 "
+                  f"targ v({out}) val={mid:g} td={measured:.6g}n {output_edge}=1",
+                  f"meas tran slew trig v({out}) val={first:g} td={measured:.6g}n {output_edge}=1 "
+                  f"targ v({out}) val={last:g} td={measured:.6g}n {output_edge}=1",
+                  f"meas tran supplied integ i(vdd) from={measured:.6g}n to={end:.6g}n",
+                  f"meas tran pulled integ i(v{pin}) from={measured:.6g}n to={end:.6g}n",
+                  f"meas tran settled find v({out}) at={end - step:.6g}n",
+                  f"meas tran static find i(vdd) at={end - step:.6g}n",
+                  f"meas tran before find v({out}) at={measured - step:.6g}n",
+                  f"echo point {row} {column} $&delay $&slew $&supplied $&pulled $&settled $&static $&before"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_sequence(job, corner, netlist):
+    deck = sequence_deck(job, corner, netlist)
+    lines = sim.run(deck, job.folder)
+    path = job.folder / "deck.sp"
+    rows = sim.numbers(lines, "point", 9, path)
+    if [(int(values[0]), int(values[1])) for values in rows] != list(POINTS):
+        raise CharacteriseError(f"{path}: printed {len(rows)} of {len(POINTS)} table points")
+    vdd = corner.vdd
+    vectors = [dict(vector) for vector in job.sequence]
+    input_edge = "rise" if vectors[-1][job.pin] else "fall"
+    output_edge = input_edge if job.sense == "positive" else ("fall" if input_edge == "rise" else "rise")
+    shape = (len(SLEWS_NS), len(LOADS_PF))
+    delay, slew, energy, capacitance = (grid(shape) for _ in range(4))
+    for values in rows:
+        row, column = int(values[0]), int(values[1])
+        d, s, q, c, v, leak, before = values[2:]
+        where = f"point {row} {column} of {sequential.describe(dict(job.state), job.held)}"
+        if abs(before - vdd * job.held) > SETTLED * vdd:
+            raise CharacteriseError(f"{path}: {job.output} is at {before:.3f} V before the edge, not "
+                                    f"{vdd * job.held:g} V, at {where}")
+        final = vdd if output_edge == "rise" else 0.0
+        if abs(v - final) > SETTLED * vdd:
+            raise CharacteriseError(f"{path}: {job.output} ends at {v:.3f} V, not {final:g} V, at {where}")
+        if d <= 0 or s <= 0:
+            raise CharacteriseError(f"{path}: delay {d:g} s or slew {s:g} s is not positive at {where}")
+        load = LOADS_PF[column] * 1e-12
+        half = window(SLEWS_NS[row], LOADS_PF[column])[1]
+        pulled = -c if input_edge == "rise" else c
+        if pulled <= 0:
+            raise CharacteriseError(f"{path}: the input drew {pulled:g} C on its {input_edge} edge at {where}")
+        charged = load * vdd * vdd if output_edge == "rise" else 0.0
+        delay[row][column] = d * 1e9
+        slew[row][column] = s * 1e9
+        energy[row][column] = (-q * vdd - (-leak * vdd * half * 1e-9) - charged) * 1e12
+        capacitance[row][column] = pulled / vdd * 1e12
+    edge = {"input": input_edge, "output": output_edge, "delay_ns": delay, "slew_ns": slew, "energy_pJ": energy,
+            "input_capacitance_pF": capacitance}
+    return {"pin": job.pin, "output": job.output, "state": dict(job.state, **{job.output: job.held}),
+            "sense": job.sense, "deck": str(cells.shown(path)), "edges": [edge]}
+
+
+def run_held(job, corner, netlist):
+    """Static supply power in every held state, with the output held at its level by a source."""
+    vdd = corner.vdd
+    nets = {port: port.lower() for port in job.ports}
+    nets.update(VDD="vdd", VSS="vss")
+    out = nets[job.output]
+    levels = " ".join(f"level_{nets[name]}=0" for name in job.inputs)
+    lines = [f"* {job.cell} leakage in its held states, {corner.name}"]
+    lines += sim.header(corner, [netlist])
+    lines += [f".param vdd={vdd:g} {levels} level_held=0", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += [f"v{nets[name]} {nets[name]} 0 {{level_{nets[name]}*vdd}}" for name in job.inputs]
+    lines += [f"vhold {out} 0 {{level_held*vdd}}", dut_line(job, nets), ".control"]
+    for index, (state, held) in enumerate(job.states):
+        lines += [f"alterparam level_{nets[name]}={level}" for name, level in state]
+        lines += [f"alterparam level_held={held}", "reset", "op", "let supply = vdd#branch",
+                  "let holding = vhold#branch", f"echo held {index} $&supply $&holding"]
+    lines += [".endc", ".end"]
+    output = sim.run("\n".join(lines) + "\n", job.folder)
+    path = job.folder / "deck.sp"
+    rows = sim.numbers(output, "held", 3, path)
+    if [int(row[0]) for row in rows] != list(range(len(job.states))):
+        raise CharacteriseError(f"{path}: printed {len(rows)} of {len(job.states)} held states")
+    found = []
+    for (index, supply, holding), (state, held) in zip(rows, job.states):
+        where = sequential.describe(dict(state), held)
+        try:
+            power = sequential.held_power(vdd, supply, holding, held)
+        except sequential.StateError as error:
+            raise CharacteriseError(f"{path}: {error} in {where}") from None
+        found.append({"state": dict(state, **{job.output: held}), "power_pW": power})
+    return {"leakage": found, "deck": str(cells.shown(path))}
+
+
 def run_job(arguments):
     job, corner, netlist = arguments
     if job.kind == "arc":
         return run_arc(job, corner, netlist)
+    if job.kind == "sequence":
+        return run_sequence(job, corner, netlist)
+    if job.kind == "held":
+        return run_held(job, corner, netlist)
     return run_leakage(job, corner, netlist)
 
 
 def fingerprint(cell, corner, netlist):
     """Hash of everything a result depends on, so an unchanged cell is not simulated again."""
     digest = hashlib.sha256()
-    for path in (Path(__file__), Path(sim.__file__), Path(logic.__file__), cell.family.SOURCE, netlist):
+    for path in (Path(__file__), Path(sim.__file__), Path(logic.__file__), Path(sequential.__file__),
+                 cell.family.SOURCE, netlist):
         digest.update(Path(path).read_bytes())
     digest.update(repr(corner).encode())
     return digest.hexdigest()
@@ -296,8 +468,7 @@ def characterise(chosen, corner_list=None, extracted=EXTRACTED, out_dir=CHAR_DIR
 
     work = [(job, corner, netlist) for cell, corner, netlist, key, path, jobs in plans for job in jobs]
     summary.decks = len(work)
-    summary.points = sum(len(SLEWS_NS) * len(LOADS_PF) if job.kind == "arc" else len(job.states)
-                         for job, _, _ in work)
+    summary.points = sum(len(POINTS) if job.kind in ("arc", "sequence") else len(job.states) for job, _, _ in work)
     workers = workers or os.cpu_count() or 1
     if work:
         with ThreadPoolExecutor(min(workers, len(work))) as pool:
@@ -352,7 +523,8 @@ def main(argv=None):
     try:
         chosen = [cells.cell(name) for name in args.cells] if args.cells else cells.library()
         summary = characterise(chosen, force=args.force)
-    except (CharacteriseError, sim.SimError, cells.CellError, ExtractError, logic.LogicError) as error:
+    except (CharacteriseError, sim.SimError, cells.CellError, ExtractError, logic.LogicError,
+            sequential.StateError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: {summary.decks} decks, {summary.points} points, {summary.reused} reused, "

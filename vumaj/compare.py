@@ -65,6 +65,32 @@ def composite(cell, out_dir=OUT):
                           tuple((output, cell.family.FUNCTIONS[output]) for output in cell.family.OUTPUTS)), sites
 
 
+def tile(cell, path):
+    """A hand-written netlist of kit cells with the cell's ports (tests/cases/tiles), as a target and its sites."""
+    path = ROOT / path
+    if not path.is_file():
+        raise CompareError(f"{cell.name}: the construction {path} is missing")
+    subcircuits = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
+    if len(subcircuits) != 1:
+        raise CompareError(f"{path}: holds {len(subcircuits)} subcircuits, not 1")
+    name, order = subcircuits[0][1], subcircuits[0][2:]
+    if sorted(order) != sorted(cell.family.PORTS):
+        raise CompareError(f"{path}: {name} has ports {' '.join(order)}, not those of {cell.name}")
+    used = sorted({line.split()[-1] for line in path.read_text().splitlines() if line[:1].lower() == "x"})
+    known = kit_cells()
+    unknown = [kit for kit in used if kit not in known]
+    if unknown:
+        raise CompareError(f"{path}: names {', '.join(unknown)}, which the kit does not have")
+    netlists = extract.extract(used)
+    state = getattr(cell.family, "STATE", None) or {}
+    target = scoring.Target(name, tuple(str(netlists[kit]) for kit in used) + (str(path),),
+                            tuple(cell.family.INPUTS), tuple(cell.family.OUTPUTS),
+                            tuple((output, cell.family.FUNCTIONS[output]) for output in cell.family.OUTPUTS
+                                  if output in cell.family.FUNCTIONS), tuple(state.items()))
+    return target, composite_sites([(kit, {}) for line in path.read_text().splitlines() if line[:1].lower() == "x"
+                                    for kit in [line.split()[-1]]])
+
+
 def composite_sites(entries):
     """Total width of the composite's kit cells in sites, from the kit's cell LEF."""
     path = sim.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
@@ -91,6 +117,13 @@ def measure(target, sites, corner, driver, folder, carry):
         "capacitance_fF": result["capacitance_fF"],
         "leakage_pW": scoring.leakage(target, corner, folder / "leakage")["mean_pW"],
     }
+    if target.state:
+        by_pin = {}
+        for arc in result["arcs"]:
+            by_pin[arc["pin"]] = max(by_pin.get(arc["pin"], 0.0), arc["delay_ps"])
+        figures["pin_delay_ps"] = by_pin
+        figures["reset_ps"] = {edge: max(arc["delay_ps"] for arc in result["reset_arcs"] if arc["output_edge"] == edge)
+                               for edge in ("rise", "fall")}
     if carry:
         from vumaj import ripple
         chain = ripple.score(target, corner, driver, folder / "ripple")
@@ -106,8 +139,19 @@ def compare(names, out_dir=OUT):
     pairs = []
     for name in names:
         cell = cells.cell(name)
-        kit_target, kit_sites = composite(cell, out_dir)
         netlist = extract.extract([name])[name]
+        if getattr(cell.family, "TILES", None):
+            ours = measure(scoring.library_target(cell, netlist), cell.family.SITES, corner, driver,
+                           Path(out_dir) / name, False)
+            for path in cell.family.TILES:
+                target, sites = tile(cell, path)
+                theirs = measure(target, sites, corner, driver, Path(out_dir) / target.name, False)
+                theirs["cells"] = [target.name]
+                pairs.append((cell, ours, theirs))
+                print(f"  {name}: {ours['delay_ps']:.1f} ps, {ours['energy_fJ']:.2f} fJ; {target.name} "
+                      f"{theirs['delay_ps']:.1f} ps, {theirs['energy_fJ']:.2f} fJ", flush=True)
+            continue
+        kit_target, kit_sites = composite(cell, out_dir)
         carry = getattr(cell.family, "SCORE", "") == "ripple"
         ours = measure(scoring.library_target(cell, netlist), cell.family.SITES, corner, driver,
                        Path(out_dir) / name, carry)
@@ -143,6 +187,8 @@ def report_text(pairs, command, commit):
              "| Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |",
              "|---|---|---|---|---|---|---|"]
     notes = []
+    held = [(cell, ours, theirs) for cell, ours, theirs in pairs if "reset_ps" in ours]
+    pairs = [(cell, ours, theirs) for cell, ours, theirs in pairs if "reset_ps" not in ours]
     for cell, ours, theirs in pairs:
         for figures, label in ((ours, cell.name), (theirs, "kit: " + " + ".join(theirs["cells"]))):
             slowest = figures["slowest"]
@@ -160,7 +206,35 @@ def report_text(pairs, command, commit):
                         f"{verdict(ours, theirs, 'ripple_ps', 'ripple-path delay')}" if "carry_ps" in ours else "")
                      + ".")
     lines += [""] + [f"- {note}" for note in notes] + [""]
+    if held:
+        lines += held_section(held)
     return "\n".join(lines)
+
+
+def held_section(held):
+    """The C-elements against the tile constructions of kit cells."""
+    lines = ["## C-elements", "",
+             "Each C-element is set beside the three C-elements of the Chisel Async Test tile (section C Elements), "
+             "each built of extracted kit cells from a netlist in `tests/cases/tiles/` with the reset gate that its "
+             "first lines name. The delay of A or B to Q is taken with the other input already at the new level; "
+             "RESET_B to Q falls from every state that holds Q high and rises on release with A and B high.", "",
+             "| Cell | Sites | A to Q (ps) | B to Q (ps) | RESET_B to Q, rise and fall (ps) | Energy (fJ) | "
+             "Input capacitance (fF) | Leakage (pW) |",
+             "|---|---|---|---|---|---|---|---|"]
+    seen = set()
+    notes = []
+    for cell, ours, theirs in held:
+        for figures in ([ours] if cell.name not in seen else []) + [theirs]:
+            pins = ", ".join(f"{pin} {value:.2f}" for pin, value in figures["capacitance_fF"].items())
+            delays = figures["pin_delay_ps"]
+            lines.append(f"| {figures['name']} | {figures['sites']} | {delays.get('A', 0):.1f} | {delays.get('B', 0):.1f} "
+                         f"| {figures['reset_ps']['rise']:.1f}, {figures['reset_ps']['fall']:.1f} | "
+                         f"{figures['energy_fJ']:.2f} | {pins} | {figures['leakage_pW']:.1f} |")
+        seen.add(cell.name)
+        notes.append(f"{cell.name} against {theirs['name']}: {verdict(ours, theirs, 'delay_ps', 'delay')}, "
+                     f"{verdict(ours, theirs, 'energy_fJ', 'energy')}, {verdict(ours, theirs, 'area_um2', 'area')}, "
+                     f"{verdict(ours, theirs, 'leakage_pW', 'leakage')}.")
+    return lines + [""] + [f"- {note}" for note in notes] + [""]
 
 
 def main(argv=None):
@@ -169,7 +243,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "reports" / "cells.md"))
     args = parser.parse_args(argv)
     try:
-        names = args.cells or [cell.name for cell in cells.library() if getattr(cell.family, "COMPOSITE", None)]
+        names = args.cells or [cell.name for cell in cells.library()
+                               if getattr(cell.family, "COMPOSITE", None) or getattr(cell.family, "TILES", None)]
         pairs = compare(names)
         command = "make compare" if not args.cells else "python -m vumaj.compare " + " ".join(args.cells)
         Path(args.out).write_text(report_text(pairs, command, files.commit(["vumaj", "cells", "template"])))

@@ -6,7 +6,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from vumaj import cells, logic, sim
+from vumaj import cells, logic, sequential, sim
 from vumaj.files import write_atomic
 from vumaj import template as row_template
 from vumaj.characterise import CHAR_DIR, CharacteriseError, load, result_path
@@ -101,11 +101,24 @@ def cell_lines(cell, data, area, pick):
         lines += ["    leakage_power () {", f"      value : {number(state['power_pW'])};",
                   f'      when : "{condition(state["state"])}";', "    }"]
 
+    # State table of a state-holding cell, on its internal node
+    state = sequential.spec(cell)
+    if state:
+        lines += [f'    statetable ("{" ".join(state.inputs)}", "{state.node}") {{']
+        rows = sequential.statetable(state)
+        lines += [f'      table : "{rows[0]}, \\'] + [f"               {row}, \\" for row in rows[1:-1]] + \
+                 [f'               {rows[-1]}";', "    }",
+                  f"    pin ({state.node}) {{", '      direction : "internal";', f'      internal_node : "{state.node}";',
+                  "    }"]
+
     # Outputs with their timing and energy
     for output in family.OUTPUTS:
-        lines += [f"    pin ({output}) {{", '      direction : "output";',
-                  f'      function : "{logic.liberty_function(family.FUNCTIONS[output])}";',
-                  f"      max_capacitance : {number(MAX_CAPACITANCE)};"]
+        if state and output == state.output:
+            behaviour = [f'      state_function : "{state.node}";', f'      internal_node : "{state.node}";']
+        else:
+            behaviour = [f'      function : "{logic.liberty_function(family.FUNCTIONS[output])}";']
+        lines += [f"    pin ({output}) {{", '      direction : "output";'] + behaviour + \
+                 [f"      max_capacitance : {number(MAX_CAPACITANCE)};"]
         for pin in family.INPUTS:
             arcs = [arc for arc in data["arcs"] if arc["pin"] == pin and arc["output"] == output]
             if not arcs:
@@ -234,6 +247,8 @@ def library_text(chosen, corner_name, early=False, char_dir=CHAR_DIR, template_p
             lines += cell_lines(cell, data, cell_area(cell, template), pick)
         except LibertyError as error:
             raise LibertyError(f"{source}: {cell.name}: {error}") from None
+        except sequential.StateError as error:
+            raise LibertyError(f"{source}: {error}") from None
         except (KeyError, TypeError, IndexError, ValueError) as error:
             raise LibertyError(f"{source}: {cell.name} at {corner_name}: the characterisation is incomplete "
                                f"({error!r})") from None

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from vumaj import logic, sim
+from vumaj import logic, sequential, sim
 from vumaj.extract import ExtractError, ports
 
 DRIVER = "sg13g2_inv_1"
@@ -32,10 +32,20 @@ class Target:
     inputs: tuple
     outputs: tuple
     functions: tuple          # ((output, function), ...)
+    state: tuple = ()         # ((key, value), ...) of a state-holding cell's STATE
 
     @property
     def function(self):
         return dict(self.functions)
+
+    @property
+    def spec(self):
+        if not self.state:
+            return None
+        try:
+            return sequential.spec_of(self.name, self.inputs, self.outputs, dict(self.state))
+        except sequential.StateError as error:
+            raise ScoringError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -198,6 +208,8 @@ def run_transition(arguments):
 
 def score(target, corner, driver_netlist, folder, workers=None, driven=True, slew_ns=DRIVER_SLEW_NS):
     """Slowest arc, mean switching energy and each pin's capacitance at the scoring point."""
+    if target.state:
+        return held_score(target, corner, driver_netlist, folder, workers)
     jobs = [(target, transition, corner, driver_netlist, Path(folder) / transition.name, driven, slew_ns)
             for transition in transitions(target)]
     if not jobs:
@@ -226,6 +238,126 @@ def score(target, corner, driver_netlist, folder, workers=None, driven=True, sle
     }
 
 
+# State-holding cells: each edge that moves the output, after the vectors that set its held state up
+SETUP_NS = 2.0
+
+
+def held_deck(target, state, arc, corner, driver_netlist):
+    """One edge of a state-holding cell through the kit inverter drivers, after its setting vectors."""
+    vdd = corner.vdd
+    order = subcircuit_ports(target)
+    driver_order = ports(driver_netlist, DRIVER)
+    levels = dict(arc.levels)
+    vectors = sequential.setting_sequence(state, levels, arc.held) + [dict(levels, **{arc.pin: 1 - levels[arc.pin]})]
+    fast = 0.0186 / 0.6
+    ramp = DRIVER_SLEW_NS / 0.6
+    starts = [START_NS + SETUP_NS * index for index in range(1, len(vectors))]
+    measured = starts[-1]
+    end = measured + HALF_NS
+    step = end / (STEPS * len(vectors) / 2)
+
+    lines = [f"* {target.name} at the scoring point, {arc.name}, {corner.name}"]
+    lines += sim.header(corner, [driver_netlist, *target.netlists])
+    lines += [f".param vdd={vdd:g}", "vdd vdd 0 {vdd}", "vloads vloads 0 {vdd}", "vss vss 0 0"]
+    nets = {"VDD": "vdd", "VSS": "vss"}
+    for name in target.inputs:
+        nets[name] = f"pin_{name.lower()}"
+
+        # Drive the inverter's input with the complement of each vector
+        points = [f"0 {vdd * (1 - vectors[0][name]):g}"]
+        for index in range(1, len(vectors)):
+            if vectors[index][name] != vectors[index - 1][name]:
+                edge = ramp if index == len(vectors) - 1 else fast
+                points += [f"{starts[index - 1]:.6g}n {vdd * (1 - vectors[index - 1][name]):g}",
+                           f"{starts[index - 1] + edge:.6g}n {vdd * (1 - vectors[index][name]):g}"]
+        lines.append(f"vsrc_{name.lower()} src_{name.lower()} 0 pwl({' '.join(points)})")
+        lines.append(inverter_line(f"xdrive_{name.lower()}", driver_order, f"src_{name.lower()}",
+                                   f"drive_{name.lower()}", "vdd"))
+        lines.append(f"vsense_{name.lower()} drive_{name.lower()} {nets[name]} 0")
+    for name in target.outputs:
+        nets[name] = f"out_{name.lower()}"
+        for index in range(LOAD_COUNT):
+            lines.append(inverter_line(f"xload_{name.lower()}{index}", driver_order, nets[name],
+                                       f"sink_{name.lower()}{index}", "vloads"))
+    missing = [port for port in order if port not in nets]
+    if missing:
+        raise ScoringError(f"{target.name}: ports {', '.join(missing)} are neither inputs, outputs nor supplies")
+    lines.append(f"xdut {' '.join(nets[port] for port in order)} {target.name}")
+
+    source = f"src_{arc.pin.lower()}"
+    source_edge = "fall" if arc.pin_edge == "rise" else "rise"
+    out = nets[state.output]
+    mid = vdd / 2
+    lines += [".control", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
+              f"meas tran delay trig v({source}) val={mid:g} td={measured:.6g}n {source_edge}=1 "
+              f"targ v({out}) val={mid:g} td={measured:.6g}n {arc.output_edge}=1",
+              f"meas tran before find v({out}) at={measured - step:.6g}n",
+              f"meas tran settled find v({out}) at={end - step:.6g}n",
+              f"meas tran supplied integ i(vdd) from={measured:.6g}n to={end:.6g}n",
+              f"meas tran pulled integ i(vsense_{arc.pin.lower()}) from={measured:.6g}n to={end:.6g}n",
+              f"meas tran static find i(vdd) at={end - step:.6g}n",
+              "echo score $&delay $&before $&settled $&supplied $&pulled $&static", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_held(arguments):
+    target, state, arc, corner, driver_netlist, folder = arguments
+    lines = sim.run(held_deck(target, state, arc, corner, driver_netlist), folder)
+    path = Path(folder) / "deck.sp"
+    rows = sim.numbers(lines, "score", 6, path)
+    if len(rows) != 1:
+        raise ScoringError(f"{path}: printed {len(rows)} score lines, not 1")
+    delay, before, settled, supplied, pulled, static = rows[0]
+    vdd = corner.vdd
+    final = vdd if arc.output_edge == "rise" else 0.0
+    if abs(before - vdd * arc.held) > SETTLED * vdd or abs(settled - final) > SETTLED * vdd:
+        raise ScoringError(f"{path}: {state.output} is at {before:.3f} V before the edge and {settled:.3f} V after, "
+                           f"not {vdd * arc.held:g} V and {final:g} V")
+    if delay <= 0:
+        raise ScoringError(f"{path}: delay {delay:g} s is not positive")
+    charge = pulled if arc.pin_edge == "rise" else -pulled
+    if charge <= 0:
+        raise ScoringError(f"{path}: {arc.pin} drew {charge:g} C on its {arc.pin_edge} edge")
+    return {"arc": {"pin": arc.pin, "output": state.output,
+                    "state": {name: level for name, level in arc.levels if name != arc.pin} | {state.output: arc.held},
+                    "pin_edge": arc.pin_edge, "output_edge": arc.output_edge, "delay_ps": delay * 1e12},
+            "energy_fJ": (-supplied * vdd - (-static * vdd * HALF_NS * 1e-9)) * 1e15,
+            "capacitance_fF": charge / vdd * 1e15, "deck": str(path)}
+
+
+def held_score(target, corner, driver_netlist, folder, workers=None):
+    """The data arcs (each with the other data inputs already at the new level) score; reset arcs are reported."""
+    state = target.spec
+    found = sequential.arcs(state)
+    jobs = [(target, state, arc, corner, driver_netlist, Path(folder) / arc.name) for arc in found]
+    workers = min(workers or os.cpu_count() or 1, len(jobs))
+    if workers == 1:
+        results = [run_held(job) for job in jobs]
+    else:
+        with ThreadPoolExecutor(workers) as pool:
+            results = list(pool.map(run_held, jobs))
+    data = [result for result in results if result["arc"]["pin"] != state.reset]
+    resets = [result["arc"] for result in results if result["arc"]["pin"] == state.reset]
+    if not data:
+        raise ScoringError(f"{target.name}: no data input moves {state.output}")
+    capacitance = {}
+    for result in results:
+        capacitance.setdefault(result["arc"]["pin"], []).append(result["capacitance_fF"])
+    slowest = max((result["arc"] for result in data), key=lambda arc: arc["delay_ps"])
+    return {
+        "target": target.name,
+        "corner": corner.name,
+        "delay_ps": slowest["delay_ps"],
+        "slowest": slowest,
+        "energy_fJ": statistics.fmean(result["energy_fJ"] for result in data),
+        "capacitance_fF": {pin: statistics.fmean(values) for pin, values in capacitance.items()},
+        "arcs": [result["arc"] for result in data],
+        "reset_arcs": resets,
+        "energies": [{"pin": result["arc"]["pin"], "state": result["arc"]["state"],
+                      "pin_edge": result["arc"]["pin_edge"], "energy_fJ": result["energy_fJ"]} for result in data],
+    }
+
+
 def leakage(target, corner, folder):
     """Static power drawn from VDD in every input state, and their mean, in pW."""
     vdd = corner.vdd
@@ -236,26 +368,39 @@ def leakage(target, corner, folder):
     missing = [port for port in order if port not in nets]
     if missing:
         raise ScoringError(f"{target.name}: ports {', '.join(missing)} are neither inputs, outputs nor supplies")
-    states = list(logic.vectors(list(target.inputs)))
+    # A state-holding cell has its output held at each level by a source
+    spec = target.spec
+    if spec:
+        states = [(levels, held) for levels, held in sequential.stable_states(spec)]
+    else:
+        states = [(levels, None) for levels in logic.vectors(list(target.inputs))]
     lines = [f"* {target.name} leakage, {corner.name}"]
     lines += sim.header(corner, list(target.netlists))
     levels = " ".join(f"level_{name.lower()}=0" for name in target.inputs)
-    lines += [f".param vdd={vdd:g} {levels}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += [f".param vdd={vdd:g} {levels} level_held=0", "vdd vdd 0 {vdd}", "vss vss 0 0"]
     lines += [f"v{name.lower()} pin_{name.lower()} 0 {{level_{name.lower()}*vdd}}" for name in target.inputs]
+    if spec:
+        lines.append(f"vhold {nets[spec.output]} 0 {{level_held*vdd}}")
     lines += [f"xdut {' '.join(nets[port] for port in order)} {target.name}", ".control"]
-    for index, state in enumerate(states):
+    for index, (state, held) in enumerate(states):
         lines += [f"alterparam level_{name.lower()}={level}" for name, level in state.items()]
-        lines += ["reset", "op", "let supply = vdd#branch", f"echo leakage {index} $&supply"]
+        if held is not None:
+            lines.append(f"alterparam level_held={held}")
+        holding = ["let holding = vhold#branch"] if spec else ["let holding = 0"]
+        lines += ["reset", "op", "let supply = vdd#branch", *holding, f"echo leakage {index} $&supply $&holding"]
     lines += [".endc", ".end"]
     output = sim.run("\n".join(lines) + "\n", folder)
     path = Path(folder) / "deck.sp"
-    rows = sim.numbers(output, "leakage", 2, path)
+    rows = sim.numbers(output, "leakage", 3, path)
     if [int(row[0]) for row in rows] != list(range(len(states))):
         raise ScoringError(f"{path}: printed {len(rows)} of {len(states)} leakage states")
-    powers = [-row[1] * vdd * 1e12 for row in rows]
-    if any(power <= 0 for power in powers):
-        raise ScoringError(f"{path}: a state draws no current from VDD")
-    return {"states": [dict(state, power_pW=power) for state, power in zip(states, powers)],
+    powers = []
+    for row, (state, held) in zip(rows, states):
+        try:
+            powers.append(sequential.held_power(vdd, row[1], row[2], held or 0))
+        except sequential.StateError as error:
+            raise ScoringError(f"{path}: {error} in {state}") from None
+    return {"states": [dict(state, power_pW=power) for (state, _), power in zip(states, powers)],
             "mean_pW": statistics.fmean(powers)}
 
 
@@ -282,8 +427,10 @@ def kit_target(name, netlist):
 
 def library_target(cell, netlist):
     family = cell.family
+    state = getattr(family, "STATE", None) or {}
     return Target(cell.name, (str(netlist),), tuple(family.INPUTS), tuple(family.OUTPUTS),
-                  tuple((output, family.FUNCTIONS[output]) for output in family.OUTPUTS))
+                  tuple((output, family.FUNCTIONS[output]) for output in family.OUTPUTS if output in family.FUNCTIONS),
+                  tuple(state.items()))
 
 
 def main(argv=None):

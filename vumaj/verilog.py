@@ -126,22 +126,47 @@ def functions(family):
     return result
 
 
+def state_lines(cell):
+    """A behavioural block for a state-holding output: reset first, then set, then clear, else hold."""
+    from vumaj import sequential
+
+    try:
+        state = sequential.spec(cell)
+    except sequential.StateError as error:
+        raise VerilogError(str(error)) from None
+    for text in (state.set_when, state.clear_when):
+        Expression(text, f"{cell.family.SOURCE}: STATE of {cell.name}")
+    lines = [f"  always @({' or '.join(state.inputs)})"]
+    if state.reset:
+        lines += [f"    if (!{state.reset})", f"      {state.output} = 1'b0;", f"    else if ({state.set_when})"]
+    else:
+        lines += [f"    if ({state.set_when})"]
+    lines += [f"      {state.output} = 1'b1;", f"    else if ({state.clear_when})", f"      {state.output} = 1'b0;"]
+    return state, lines
+
+
 def module_text(cell, specify=None):
     """One cell model, with the lines of a specify block placed after the function when given."""
     family = cell.family
     ports = signal_ports(family)
-    assigns = functions(family)
+    state = None
+    if getattr(family, "STATE", None):
+        state, behaviour = state_lines(cell)
+    outputs = [f"reg {name}" if state and name == state.output else name for name in family.OUTPUTS]
     lines = [
         TIMESCALE,
         "`celldefine",
         f"module {cell.name} ({', '.join(ports)});",
         "",
         f"  input {', '.join(family.INPUTS)};",
-        f"  output {', '.join(family.OUTPUTS)};",
+        f"  output {', '.join(outputs)};",
         "",
         "  // Function",
     ]
-    lines += [f"  assign {output} = {expression};" for output, expression in assigns.items()]
+    if state:
+        lines += behaviour
+    else:
+        lines += [f"  assign {output} = {expression};" for output, expression in functions(family).items()]
     if specify:
         lines += ["", "  // Timing"] + [f"  {line}" if line else "" for line in specify]
     lines += ["", "endmodule", "`endcelldefine"]

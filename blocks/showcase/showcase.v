@@ -1,8 +1,8 @@
 // Showcase block
 
 // Set the stages of a lane and the operand bits they read
-`define SHOWCASE_STAGES 3
-`define SHOWCASE_OPERANDS 8
+`define SHOWCASE_STAGES 4
+`define SHOWCASE_OPERANDS 10
 
 module showcase (clk, rst_n, operands_in, results);
 
@@ -25,14 +25,14 @@ module showcase (clk, rst_n, operands_in, results);
       operands <= operands_in;
 
   // Place the lanes
-  showcase_lane lane0 (.operands(operands[0*OPERANDS +: OPERANDS]), .links(links[0*STAGES +: STAGES]));
-  showcase_lane lane1 (.operands(operands[1*OPERANDS +: OPERANDS]), .links(links[1*STAGES +: STAGES]));
-  showcase_lane lane2 (.operands(operands[2*OPERANDS +: OPERANDS]), .links(links[2*STAGES +: STAGES]));
-  showcase_lane lane3 (.operands(operands[3*OPERANDS +: OPERANDS]), .links(links[3*STAGES +: STAGES]));
-  showcase_lane lane4 (.operands(operands[4*OPERANDS +: OPERANDS]), .links(links[4*STAGES +: STAGES]));
-  showcase_lane lane5 (.operands(operands[5*OPERANDS +: OPERANDS]), .links(links[5*STAGES +: STAGES]));
-  showcase_lane lane6 (.operands(operands[6*OPERANDS +: OPERANDS]), .links(links[6*STAGES +: STAGES]));
-  showcase_lane lane7 (.operands(operands[7*OPERANDS +: OPERANDS]), .links(links[7*STAGES +: STAGES]));
+  showcase_lane lane0 (.rst_n(rst_n), .operands(operands[0*OPERANDS +: OPERANDS]), .links(links[0*STAGES +: STAGES]));
+  showcase_lane lane1 (.rst_n(rst_n), .operands(operands[1*OPERANDS +: OPERANDS]), .links(links[1*STAGES +: STAGES]));
+  showcase_lane lane2 (.rst_n(rst_n), .operands(operands[2*OPERANDS +: OPERANDS]), .links(links[2*STAGES +: STAGES]));
+  showcase_lane lane3 (.rst_n(rst_n), .operands(operands[3*OPERANDS +: OPERANDS]), .links(links[3*STAGES +: STAGES]));
+  showcase_lane lane4 (.rst_n(rst_n), .operands(operands[4*OPERANDS +: OPERANDS]), .links(links[4*STAGES +: STAGES]));
+  showcase_lane lane5 (.rst_n(rst_n), .operands(operands[5*OPERANDS +: OPERANDS]), .links(links[5*STAGES +: STAGES]));
+  showcase_lane lane6 (.rst_n(rst_n), .operands(operands[6*OPERANDS +: OPERANDS]), .links(links[6*STAGES +: STAGES]));
+  showcase_lane lane7 (.rst_n(rst_n), .operands(operands[7*OPERANDS +: OPERANDS]), .links(links[7*STAGES +: STAGES]));
 
   // Capture every link
   always @(posedge clk or negedge rst_n)
@@ -47,8 +47,9 @@ endmodule
 // reads link[N-1] and fresh operand bits and drives link[N], which is
 // also captured. A new cell adds one stage below and raises the two
 // counts at the top of this file.
-module showcase_lane (operands, links);
+module showcase_lane (rst_n, operands, links);
 
+  input rst_n;
   input [`SHOWCASE_OPERANDS-1:0] operands;
   output [`SHOWCASE_STAGES-1:0] links;
 
@@ -71,5 +72,10 @@ module showcase_lane (operands, links);
   wire fa_s, fa_co;
   FA_X1 fa (.A(link[2]), .B(operands[6]), .CI(operands[7]), .S(fa_s), .CO(fa_co));
   sg13g2_xnor2_1 fa_gate (.A(fa_s), .B(fa_co), .Y(link[3]));
+
+  // Stage 4: C2R_X1, cleared by the block's reset, into a NAND2
+  wire c2_q;
+  C2R_X1 c2 (.A(link[3]), .B(operands[8]), .RESET_B(rst_n), .Q(c2_q));
+  sg13g2_nand2_1 c2_gate (.A(c2_q), .B(operands[9]), .Y(link[4]));
 
 endmodule

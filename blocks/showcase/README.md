@@ -1,13 +1,13 @@
 # Showcase block
 
-The showcase block places the vumaj cells among kit cells on the CoreSite rows and routes them with OpenROAD-flow-scripts, so that signoff can run the kit's DRC and LVS on a routed GDS. The block has eight lanes. Each lane is a chain of vumaj cells with a kit gate after each one. Registers launch the operands and capture every link of the chain on the same clock, so each stage lies on a timed register-to-register path. Today a lane holds three stages, XOR2_X1 into a sg13g2_nand2_1, MAJ3_X1 into a sg13g2_nor2_1 and FA_X1 into a sg13g2_xnor2_1 of its S and CO, and synthesis picks the kit's flip-flops.
+The showcase block places the vumaj cells among kit cells on the CoreSite rows and routes them with OpenROAD-flow-scripts, so that signoff can run the kit's DRC and LVS on a routed GDS. The block has eight lanes. Each lane is a chain of vumaj cells with a kit gate after each one. Registers launch the operands and capture every link of the chain on the same clock, so each stage lies on a timed register-to-register path. Today a lane holds four stages, XOR2_X1 into a sg13g2_nand2_1, MAJ3_X1 into a sg13g2_nor2_1, FA_X1 into a sg13g2_xnor2_1 of its S and CO, and C2R_X1 into a sg13g2_nand2_1, and synthesis picks the kit's flip-flops. The RESET_B pin of every C2R_X1 takes the block's `rst_n`, so the C-elements are cleared with the registers.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | clk | input | 1 | clock, 2.0 ns period in `constraint.sdc` |
-| rst_n | input | 1 | asynchronous reset of every register, active low |
-| operands_in | input | 64 | eight operand bits for each lane |
-| results | output | 24 | the registered links, one for each lane and stage |
+| rst_n | input | 1 | asynchronous reset of every register and every C2R_X1, active low |
+| operands_in | input | 80 | ten operand bits for each lane |
+| results | output | 32 | the registered links, one for each lane and stage |
 
 ## Building the block
 
@@ -55,6 +55,6 @@ A new cell adds one stage to `showcase_lane` in `showcase.v`: a wire for its out
   sg13g2_nor2_1 maj3_gate (.A(maj3_y), .B(operands[5]), .Y(link[2]));
 ```
 
-You then raise `SHOWCASE_STAGES` by one and `SHOWCASE_OPERANDS` by the operand bits that the stage reads, both at the top of the file. FA_X1 has two outputs, so its kit gate should take both S and CO (a sg13g2_xnor2_1, for example) to keep both on a timed path. The RESET_B pin of C2R_X1 takes `rst_n`, which you add as a port of `showcase_lane` and connect in the eight lane instances.
+You then raise `SHOWCASE_STAGES` by one and `SHOWCASE_OPERANDS` by the operand bits that the stage reads, both at the top of the file. FA_X1 has two outputs, so its kit gate should take both S and CO (a sg13g2_xnor2_1, for example) to keep both on a timed path. A cell with a reset takes `rst_n`, which every lane receives, as C2R_X1 does.
 
 `config.mk` does not change, because the driver copies the GDS of every cell in the library and the LEF and Liberty files hold every cell. A cell of the library that the block does not use stops the driver, and signoff's `routed` check fails on it too.
