@@ -15,7 +15,7 @@ MACRO C2R_X1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3692 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.04 1.9 3.235 2.11 ;
@@ -25,7 +25,7 @@ MACRO C2R_X1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3692 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.94 1.51 3.745 1.72 ;
@@ -44,12 +44,12 @@ MACRO C2R_X1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.493 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4386 LAYER Metal1 ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.195 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.37 0.625 0.53 3.15 ;
+        RECT 0.37 0.625 0.53 3.23 ;
         RECT 0.53 1.51 2.76 1.72 ;
     END
   END Q
@@ -83,14 +83,14 @@ MACRO C2R_X1
       RECT 1.425 0.44 3.28 0.6 ;
       RECT 1.425 0.6 1.585 0.875 ;
       RECT 1.425 2.45 1.585 3.015 ;
-      RECT 2.26 0.82 2.42 1.33 ;
-      RECT 2.77 0.82 2.93 1.17 ;
+      RECT 2.26 0.78 2.42 1.33 ;
+      RECT 2.77 0.78 2.93 1.17 ;
       RECT 2.77 1.17 3.79 1.33 ;
       RECT 2.77 2.71 2.93 3.18 ;
       RECT 2.77 3.18 3.79 3.34 ;
       RECT 3.28 0.44 3.44 0.875 ;
       RECT 3.28 2.29 3.44 2.925 ;
-      RECT 3.79 0.51 3.95 1.33 ;
+      RECT 3.79 0.64 3.95 1.33 ;
       RECT 3.79 2.35 3.95 3.34 ;
   END
 END C2R_X1
