@@ -124,6 +124,7 @@ def measure(target, sites, corner, driver, folder, carry):
         figures["pin_delay_ps"] = by_pin
         figures["reset_ps"] = {edge: max(arc["delay_ps"] for arc in result["reset_arcs"] if arc["output_edge"] == edge)
                                for edge in ("rise", "fall")}
+        figures["reset_worst_ps"] = max(figures["reset_ps"].values())
     if carry:
         from vumaj import ripple
         chain = ripple.score(target, corner, driver, folder / "ripple")
@@ -232,6 +233,7 @@ def held_section(held):
                          f"{figures['energy_fJ']:.2f} | {pins} | {figures['leakage_pW']:.1f} |")
         seen.add(cell.name)
         notes.append(f"{cell.name} against {theirs['name']}: {verdict(ours, theirs, 'delay_ps', 'delay')}, "
+                     f"{verdict(ours, theirs, 'reset_worst_ps', 'RESET_B to Q delay')}, "
                      f"{verdict(ours, theirs, 'energy_fJ', 'energy')}, {verdict(ours, theirs, 'area_um2', 'area')}, "
                      f"{verdict(ours, theirs, 'leakage_pW', 'leakage')}.")
     return lines + [""] + [f"- {note}" for note in notes] + [""]

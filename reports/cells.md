@@ -4,7 +4,7 @@
 
 Each vumaj cell is set beside its nearest kit cell or a composite of kit cells. Both are extracted with `signoff extract` and simulated at typ_1p20V_25C at the scoring point: each input driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp, each output loaded by four sg13g2_inv_1 inputs. Delay is the slowest arc from a driver's input to an output, energy the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, input capacitance the charge through each pin over a full swing, and leakage the mean over the input states of the static power from VDD. A composite is a netlist of extracted kit cells with no wire between them, which favours it. The carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI, and its ripple path that of a 16-bit ripple adder: the first CO through the driver, 14 carry stages and the slowest arc into S.
 
-Made by `make compare` at commit 6e0ce5b.
+Made by `make compare` at commit 929219b.
 
 | Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |
 |---|---|---|---|---|---|---|
@@ -20,3 +20,18 @@ Made by `make compare` at commit 6e0ce5b.
 - FA_X1 against its kit composite: 8.7 % more delay, 17.2 % less energy, 44.8 % less area, 51.8 % less leakage, 16.8 % more carry-stage delay, 13.8 % more ripple-path delay.
 - MAJ3_X1 against its kit composite: 12.3 % less delay, 8.4 % less energy, 38.5 % less area, 45.4 % less leakage.
 - XOR2_X1 against its kit cell: 4.7 % less delay, 1.8 % less energy, equal area, 1.6 % less leakage.
+
+## C-elements
+
+Each C-element is set beside the three C-elements of the Chisel Async Test tile (section C Elements), each built of extracted kit cells from a netlist in `tests/cases/tiles/` with the reset gate that its first lines name. The delay of A or B to Q is taken with the other input already at the new level; RESET_B to Q falls from every state that holds Q high and rises on release with A and B high.
+
+| Cell | Sites | A to Q (ps) | B to Q (ps) | RESET_B to Q, rise and fall (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| C2R_X1 | 9 | 263.4 | 253.8 | 245.5, 213.6 | 25.59 | A 4.91, B 4.92, RESET_B 2.45 | 122.1 |
+| C2_TILE_AO | 16 | 266.4 | 257.5 | 183.6, 127.8 | 31.22 | A 6.05, B 4.77, RESET_B 2.65 | 309.3 |
+| C2_TILE_MUX | 25 | 348.3 | 343.7 | 155.2, 135.4 | 46.89 | A 4.56, B 4.56, RESET_B 2.65 | 531.0 |
+| C2_TILE_NOR | 18 | 272.1 | 273.7 | 187.3, 141.2 | 31.91 | A 5.41, B 5.27, RESET_B 3.64 | 328.0 |
+
+- C2R_X1 against C2_TILE_AO: 1.1 % less delay, 18.0 % less energy, 43.7 % less area, 60.5 % less leakage.
+- C2R_X1 against C2_TILE_MUX: 24.4 % less delay, 45.4 % less energy, 64.0 % less area, 77.0 % less leakage.
+- C2R_X1 against C2_TILE_NOR: 3.8 % less delay, 19.8 % less energy, 50.0 % less area, 62.8 % less leakage.

@@ -4,6 +4,34 @@
 
 Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the output loaded by four sg13g2_inv_1 inputs. Its delay score is the slowest arc, or for an adder the ripple path of a 16-bit ripple adder (three instances chained CO to CI: the first CO, 14 times the middle one's CI to CO, and the slowest arc into S). It keeps the candidates that no other beats in delay score, switching energy and area, runs signoff's DRC on those, and takes the one with the least product of the three. The schematic delay is the same bench on the schematic, recorded and never scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.
 
+## C2R_X1
+
+Grid of 54 candidates from `cells/c2/c2.py`, sizes in um:
+
+| Symbol | Values |
+|---|---|
+| wn1 | 0.58, 0.66, 0.74 |
+| wp1 | 0.64, 0.74, 0.84 |
+| wn2 | 0.46, 0.55 |
+| wp2 | 0.74, 0.9, 1.06 |
+| wn_r | 0.55 |
+| wp_r | 0.6 |
+
+The run `make size CELL=C2R_X1` at commit b131361 scored 54 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC. The front:
+
+| Candidate | wn1 | wp1 | wn2 | wp2 | wn_r | wp_r | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| C2R_X1__c001 | 0.58 | 0.64 | 0.46 | 0.74 | 0.55 | 0.6 | 298.5 | 295.6 | 24.41 | 16.330 | clean |
+| C2R_X1__c004 | 0.58 | 0.64 | 0.55 | 0.74 | 0.55 | 0.6 | 288.2 | 286.6 | 24.57 | 16.330 | clean |
+| C2R_X1__c007 | 0.58 | 0.74 | 0.46 | 0.74 | 0.55 | 0.6 | 284.3 | 285.3 | 24.94 | 16.330 | clean |
+| C2R_X1__c010 | 0.58 | 0.74 | 0.55 | 0.74 | 0.55 | 0.6 | 274.0 | 276.0 | 25.10 | 16.330 | clean |
+| C2R_X1__c013 | 0.58 | 0.84 | 0.46 | 0.74 | 0.55 | 0.6 | 273.8 | 278.0 | 25.44 | 16.330 | clean |
+| C2R_X1__c016 (chosen) | 0.58 | 0.84 | 0.55 | 0.74 | 0.55 | 0.6 | 263.4 | 268.5 | 25.59 | 16.330 | clean |
+
+The chosen point lies on the edge of the grid (wn1 at its least grid value, wp1 at its greatest grid value, wn2 at its greatest grid value, wp2 at its least grid value), so a wider grid might find a smaller product there, where the recipe can draw it.
+
+Over the 54 scored candidates the extracted delay score is on average -5.7 ps from the schematic one (-12.9 to +2.9 ps).
+
 ## FA_X1
 
 Grid of 64 candidates from `cells/fa/fa.py`, sizes in um:
