@@ -36,7 +36,7 @@ The faults below were found in the plan before design work began, in ordinary op
      - C2R_X1 has RESET_B only as a clear arc, so releasing RESET_B with A and B high, which raises Q, has no arc.
      - high
      - The RESET_B arc is positive unate with both edges.
-     - not built: C2R_X1 and its release case (``plan:review:5``)
+     - signoff ``liberty`` and ``arcs`` on C2R_X1, whose RESET_B arc has both edges; ``tests/test_characterise_c2.py`` releases RESET_B with A high and B low (Q stays low) and with both high (Q rises), and compares one point of the RESET_B rise table with its own run
    * - 6
      - The sizing fault test compares a record with itself and cannot see a loop that scores the schematic delay.
      - high
@@ -46,7 +46,7 @@ The faults below were found in the plan before design work began, in ordinary op
      - The C2R fault built with ``make`` re-characterises and crashes, so no catch is counted.
      - medium
      - The fault build is ``make layout CELL=C2R_X1``, which rewrites only that schematic and GDS. The target exists.
-     - not built: the c2r_swap fault (``plan:review:7``)
+     - the ``c2r_swap`` fault in ``signoff/vumaj.toml`` (build ``make layout CELL=C2R_X1``, fails ``logic``)
    * - 8
      - Fault builds that re-characterise add up to 46 min to a sign-off run.
      - high

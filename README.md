@@ -11,9 +11,9 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 | XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block |
 | MAJ3_X1 | Y = AB + AC + BC | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at both corners, routed in the showcase block |
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 16 sites (7.68 um, 29.030 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
-| C2R_X1 | C-element, Q cleared while RESET_B is low | | not drawn |
+| C2R_X1 | C-element, Q cleared while RESET_B is low | 9 sites (4.32 um, 16.330 um2) | sized by the loop, characterised at both corners with a statetable, routed in the showcase block |
 
-Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1, MAJ3_X1 and FA_X1. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
+Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1, with the three planted faults caught. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
 
 ### Against the kit
 
@@ -35,7 +35,16 @@ An adder is also scored on the ripple path of a 16-bit ripple adder: three insta
 | FA_X1 | 16 | 29.030 um2 | 139.8 ps | 2538.5 ps |
 | kit composite | 29 | 52.618 um2 | 119.7 ps | 2230.6 ps |
 
-All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 8.7 % and its ripple path 13.8 % slower than the composite's, although it takes 13 fewer sites and 17 % less energy. Most of the carry stage's loss is the wiring of its internal carry node, which couples 3.19 fF to other nets. `signoff/pending` holds the row until FA_X1 beats the composite.
+C2R_X1 is set beside the three C-elements of the Chisel Async Test tile (section C Elements), each built of kit cells with a reset gate added (`tests/cases/tiles/`). The delay of A or B to Q is taken with the other input already at the new level.
+
+| Cell | Sites | A to Q | B to Q | RESET_B to Q, rise and fall | Energy |
+|---|---|---|---|---|---|
+| C2R_X1 | 9 | 263.4 ps | 253.8 ps | 245.5 ps, 213.6 ps | 25.59 fJ |
+| AOI with feedback, sg13g2_nor2b_1 reset | 16 | 266.4 ps | 257.5 ps | 183.6 ps, 127.8 ps | 31.22 fJ |
+| 2:1 mux with feedback, sg13g2_and2_1 reset | 25 | 348.3 ps | 343.7 ps | 155.2 ps, 135.4 ps | 46.89 fJ |
+| NOR SR latch, sg13g2_o21ai_1 reset | 18 | 272.1 ps | 273.7 ps | 187.3 ps, 141.2 ps | 31.91 fJ |
+
+All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 8.7 % and its ripple path 13.8 % slower than the composite's, although it takes 13 fewer sites and 17 % less energy. Most of the carry stage's loss is the wiring of its internal carry node, which couples 3.19 fF to other nets. `signoff/pending` holds the row until FA_X1 beats the composite. C2R_X1 is faster on its data arcs than every tile construction and takes less energy and area, but its reset is slower: RESET_B to Q takes 31 to 58 % longer than in the tile constructions, whose reset gate sits at their output.
 
 ### Sizes
 
@@ -50,6 +59,9 @@ The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and
 | FA_X1 | wn_c, wp_c | carry stage NMOS and PMOS | 0.61 um, 0.99 um |
 | FA_X1 | wn_s, wp_s | sum stage NMOS and PMOS | 0.30 um, 0.40 um |
 | FA_X1 | wn_o, wp_o | both output inverters, NMOS and PMOS | 0.74 um, 0.99 um |
+| C2R_X1 | wn1, wp1 | majority stage NMOS and PMOS | 0.58 um, 0.84 um |
+| C2R_X1 | wn2, wp2 | output inverter NMOS and PMOS | 0.55 um, 0.74 um |
+| C2R_X1 | wn_r, wp_r | reset NMOS and PMOS | 0.55 um, 0.60 um |
 
 The FA_X1 choice takes the widest carry stage and output inverters that its recipe draws, so the recipe, not the grid, bounds its speed.
 
@@ -60,6 +72,7 @@ The FA_X1 choice takes the widest carry stage and output inverters that its reci
 | XOR2_X1 | A, B | Y | VDD, VSS |
 | MAJ3_X1 | A, B, C | Y | VDD, VSS |
 | FA_X1 | A, B, CI | S, CO | VDD, VSS |
+| C2R_X1 | A, B, RESET_B | Q | VDD, VSS |
 
 Every signal pin has a Metal1 pin shape at least 0.71 um long along the row and 0.21 um high, so a Metal2 track crosses it wherever the cell is placed. The rails are 0.44 um wide and centred on the cell's top and bottom edges. `views/vumaj.lef` gives every pin shape.
 
@@ -92,7 +105,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.3 s a candidate for XOR2_X1 (85.7 s for 64 candidates), 1.8 s for MAJ3_X1 (97.9 s for 54) and 10.4 s for FA_X1 (663 s for 64, on the ripple path) on 8 cores, as `make size` printed them, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.3 s a candidate for XOR2_X1 (85.7 s for 64 candidates), 1.8 s for MAJ3_X1 (97.9 s for 54), 10.4 s for FA_X1 (663 s for 64, on the ripple path) and 4.6 s for C2R_X1 (249 s for 54) on 8 cores, as `make size` printed them, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 
@@ -108,6 +121,8 @@ read_liberty -min views/early/vumaj_typ_1p20V_25C_early.lib
 Read first, or with a plain `read_liberty`, an early file replaces the main file's tables without a warning. You must therefore name the main files one by one in a flow, never by a pattern such as `vumaj_*.lib`.
 
 The Verilog models in `views/vumaj.v` carry a `specify` block whose delays are those of the typical main file at the middle input slew (0.3294 ns) and the middle load (0.0648 pF).
+
+C2R_X1 holds its state, so its Liberty cell carries a `statetable` on the internal node IQ, and Q follows IQ. Its arcs from A and B to Q are positive unate, each measured with the other input already at the new level. The arc from RESET_B to Q has both edges: the fall is the slowest of the three states that hold Q high, and the rise is the release of RESET_B with A and B high. Its Verilog model is a behavioural `always` block, which Yosys and Verilator read.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|

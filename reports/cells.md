@@ -4,7 +4,7 @@
 
 Each vumaj cell is set beside its nearest kit cell or a composite of kit cells. Both are extracted with `signoff extract` and simulated at typ_1p20V_25C at the scoring point: each input driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp, each output loaded by four sg13g2_inv_1 inputs. Delay is the slowest arc from a driver's input to an output, energy the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, input capacitance the charge through each pin over a full swing, and leakage the mean over the input states of the static power from VDD. A composite is a netlist of extracted kit cells with no wire between them, which favours it. The carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI, and its ripple path that of a 16-bit ripple adder: the first CO through the driver, 14 carry stages and the slowest arc into S.
 
-Made by `make compare` at commit 929219b.
+Made by `make compare` at commit 8a0cf59.
 
 | Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |
 |---|---|---|---|---|---|---|
@@ -32,6 +32,6 @@ Each C-element is set beside the three C-elements of the Chisel Async Test tile 
 | C2_TILE_MUX | 25 | 348.3 | 343.7 | 155.2, 135.4 | 46.89 | A 4.56, B 4.56, RESET_B 2.65 | 531.0 |
 | C2_TILE_NOR | 18 | 272.1 | 273.7 | 187.3, 141.2 | 31.91 | A 5.41, B 5.27, RESET_B 3.64 | 328.0 |
 
-- C2R_X1 against C2_TILE_AO: 1.1 % less delay, 18.0 % less energy, 43.7 % less area, 60.5 % less leakage.
-- C2R_X1 against C2_TILE_MUX: 24.4 % less delay, 45.4 % less energy, 64.0 % less area, 77.0 % less leakage.
-- C2R_X1 against C2_TILE_NOR: 3.8 % less delay, 19.8 % less energy, 50.0 % less area, 62.8 % less leakage.
+- C2R_X1 against C2_TILE_AO: 1.1 % less delay, 33.7 % more RESET_B to Q delay, 18.0 % less energy, 43.7 % less area, 60.5 % less leakage.
+- C2R_X1 against C2_TILE_MUX: 24.4 % less delay, 58.2 % more RESET_B to Q delay, 45.4 % less energy, 64.0 % less area, 77.0 % less leakage.
+- C2R_X1 against C2_TILE_NOR: 3.8 % less delay, 31.1 % more RESET_B to Q delay, 19.8 % less energy, 50.0 % less area, 62.8 % less leakage.

@@ -6,5 +6,4 @@ Each planted fault is a patch here that signoff applies to a copy of the project
 |---|---|---|
 | `worst_state.patch` (`worst()` returns the least value) | `make liberty` | signoff `arcs` |
 | `schematic_scoring.patch` (the sizing loop ranks by schematic delay) | none | `tests/test_sizing.py -k extracted_choice` |
-
-The C2R_X1 fault of the plan is listed in `signoff/pending` until C2R_X1 exists.
+| `c2r_swap.patch` (RESET_B and A exchanged in the C2R_X1 topology and at its pins) | `make layout CELL=C2R_X1` | signoff `logic` |
