@@ -118,3 +118,41 @@ def test_report_states_a_loss_plainly():
     assert compare.verdict(ours, theirs, "delay_ps", "delay") == "10.0 % more delay"
     assert compare.verdict(ours, theirs, "energy_fJ", "energy") == "10.0 % less energy"
     assert compare.verdict(theirs, ours, "delay_ps", "delay") == "9.1 % less delay"
+
+
+def test_c_element_against_plain_deck(tmp_path):
+    print("\ncompare: C2R_X1's A rise with B high against a plain deck written apart")
+    netlists = extract.extract(["C2R_X1", "sg13g2_inv_1"])
+    assert extract.ports(netlists["C2R_X1"], "C2R_X1") == ["A", "B", "RESET_B", "Q", "VDD", "VSS"]
+    target = scoring.library_target(cells.cell("C2R_X1"), netlists["C2R_X1"])
+    result = scoring.score(target, sim.corner(CORNER), netlists["sg13g2_inv_1"], tmp_path / "score")
+    measured = next(arc["delay_ps"] for arc in result["arcs"] if arc["pin"] == "A" and arc["pin_edge"] == "rise")
+
+    run = tmp_path / "plain"
+    run.mkdir()
+    (run / ".spiceinit").write_text(sim.spiceinit())
+    text = (CASES / "c2r_plain.sp").read_text()
+    (run / "deck.sp").write_text(text.replace("KIT", str(KIT)).replace("EXTRACTED", str(ROOT / "build" / "extracted")))
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
+    lines = [line.split() for line in output.stdout.splitlines() if line.startswith("plain_c2")]
+    assert output.returncode == 0 and len(lines) == 1, output.stdout[-2000:] + output.stderr[-2000:]
+    before, plain = float(lines[0][1]), float(lines[0][2]) * 1e12
+    print(f"  Q before the edge {before:.3f} V; comparison {measured:.2f} ps, plain deck {plain:.2f} ps")
+    assert before < 0.06
+    assert abs(measured - plain) <= 0.01 * plain
+
+
+@pytest.mark.parametrize("case", ["missing", "unknown_cell", "wrong_ports"])
+def test_bad_tile(tmp_path, monkeypatch, case):
+    print(f"\ncompare: a tile construction that is {case.replace('_', ' ')}")
+    cell = cells.cell("C2R_X1")
+    path = tmp_path / "tile.spice"
+    if case == "unknown_cell":
+        path.write_text(".subckt CASE_TILE A B RESET_B Q VDD VSS\nx1 Q A B RESET_B VDD VSS nokit_c2_1\n.ends\n")
+    elif case == "wrong_ports":
+        path.write_text(".subckt CASE_TILE A B Q VDD VSS\nx1 Q A B VDD VSS sg13g2_and2_1\n.ends\n")
+    with pytest.raises(compare.CompareError) as caught:
+        compare.tile(cell, path)
+    print(f"  refused: {caught.value}")
+    words = {"missing": "missing", "unknown_cell": "nokit_c2_1", "wrong_ports": "ports"}[case]
+    assert words in str(caught.value)
