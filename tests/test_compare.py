@@ -1,17 +1,16 @@
 """Kit comparison tests."""
 
-import importlib.util
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from vumaj import cells, compare, extract, liberty, scoring, sim
 
+from plain import run as run_plain
+
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CORNER = "typ_1p20V_25C"
@@ -44,15 +43,7 @@ def test_delay_against_plain_deck(netlists, tmp_path):
                     if arc["pin"] == "A" and arc["state"] == {"B": 0} and arc["pin_edge"] == "rise")
 
     # Run the plain deck from tests/cases with the kit and the extracted netlists filled in
-    run = tmp_path / "plain"
-    run.mkdir()
-    (run / ".spiceinit").write_text(sim.spiceinit())
-    text = (CASES / "compare_xor2_plain.sp").read_text()
-    (run / "deck.sp").write_text(text.replace("KIT", str(KIT)).replace("EXTRACTED", str(ROOT / "build" / "extracted")))
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    lines = [line.split() for line in output.stdout.splitlines() if line.startswith("plain_delay")]
-    assert output.returncode == 0 and len(lines) == 1, output.stdout[-2000:] + output.stderr[-2000:]
-    plain = float(lines[0][1]) * 1e12
+    plain = run_plain("compare_xor2_plain.sp", tmp_path / "plain", "plain_delay", 1)[0] * 1e12
     print(f"  comparison {measured:.2f} ps, plain deck {plain:.2f} ps")
     assert sites == 8
     assert abs(measured - plain) <= 0.01 * plain
@@ -128,15 +119,8 @@ def test_c_element_against_plain_deck(tmp_path):
     result = scoring.score(target, sim.corner(CORNER), netlists["sg13g2_inv_1"], tmp_path / "score")
     measured = next(arc["delay_ps"] for arc in result["arcs"] if arc["pin"] == "A" and arc["pin_edge"] == "rise")
 
-    run = tmp_path / "plain"
-    run.mkdir()
-    (run / ".spiceinit").write_text(sim.spiceinit())
-    text = (CASES / "c2r_plain.sp").read_text()
-    (run / "deck.sp").write_text(text.replace("KIT", str(KIT)).replace("EXTRACTED", str(ROOT / "build" / "extracted")))
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    lines = [line.split() for line in output.stdout.splitlines() if line.startswith("plain_c2")]
-    assert output.returncode == 0 and len(lines) == 1, output.stdout[-2000:] + output.stderr[-2000:]
-    before, plain = float(lines[0][1]), float(lines[0][2]) * 1e12
+    before, plain = run_plain("c2r_plain.sp", tmp_path / "plain", "plain_c2", 2)
+    plain *= 1e12
     print(f"  Q before the edge {before:.3f} V; comparison {measured:.2f} ps, plain deck {plain:.2f} ps")
     assert before < 0.06
     assert abs(measured - plain) <= 0.01 * plain

@@ -1,15 +1,11 @@
 """Ripple-path score tests."""
 
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from vumaj import extract, ripple, scoring, sim
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+from plain import run as run_plain
+
 ADDER = (("S", "A ^ B ^ CI"), ("CO", "(A & B) | (A & CI) | (B & CI)"))
 
 
@@ -22,15 +18,7 @@ def test_carry_stage_against_plain_deck(tmp_path):
     stage = next(entry for entry in result["chain"] if entry["name"] == "carry_A1_B0")["delays_ps"][0]
 
     # Run the plain deck with the kit and the extracted netlists filled in
-    run = tmp_path / "plain"
-    run.mkdir()
-    (run / ".spiceinit").write_text(sim.spiceinit())
-    text = (ROOT / "tests" / "cases" / "ripple_fa_plain.sp").read_text()
-    (run / "deck.sp").write_text(text.replace("KIT", str(KIT)).replace("EXTRACTED", str(ROOT / "build" / "extracted")))
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    lines = [line.split() for line in output.stdout.splitlines() if line.startswith("plain_stage")]
-    assert output.returncode == 0 and len(lines) == 1, output.stdout[-2000:] + output.stderr[-2000:]
-    plain = float(lines[0][1]) * 1e12
+    plain = run_plain("ripple_fa_plain.sp", tmp_path / "plain", "plain_stage", 1)[0] * 1e12
     print(f"  ripple bench {stage:.2f} ps, plain deck {plain:.2f} ps; carry stage score {result['carry_ps']:.2f} ps, "
           f"ripple path {result['delay_ps']:.1f} ps")
     assert abs(stage - plain) <= 0.01 * plain

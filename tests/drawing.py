@@ -1,0 +1,76 @@
+"""Checks that the family layout tests share."""
+
+import itertools
+
+import klayout.db as db
+
+HEIGHT = 3780
+PIN_LENGTH = 710
+PIN_HEIGHT = 210
+GATE_LENGTH = 130
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+          "NWell": (31, 0), "prBoundary": (189, 4)}
+
+
+def grid_points(family):
+    values = [family.GRID[symbol] for symbol in family.SYMBOLS]
+    return [dict(zip(family.SYMBOLS, point)) for point in itertools.product(*values)]
+
+
+def read(path, name):
+    result = db.Layout()
+    result.read(str(path))
+    top = result.cell(name)
+    assert top is not None, f"{path}: no top cell {name}"
+    return result, top
+
+
+def region(drawn, key):
+    result, top = drawn
+    index = result.find_layer(*LAYERS[key])
+    assert index is not None, f"no {key} layer {LAYERS[key]}"
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def pin_boxes(drawn):
+    """The pin rectangle under each port label."""
+    result, top = drawn
+    pins = region(drawn, "Metal1.pin").merged()
+    found = {}
+    for shape in top.shapes(result.find_layer(*LAYERS["Metal1.text"])).each():
+        if shape.is_text():
+            point = db.Point(shape.text.x, shape.text.y)
+            hits = [polygon for polygon in pins.each() if polygon.inside(point)]
+            assert len(hits) == 1, f"label {shape.text_string} lies on {len(hits)} pin shapes"
+            assert hits[0].is_box(), f"pin {shape.text_string} is not a rectangle"
+            found.setdefault(shape.text_string, []).append(hits[0].bbox())
+    return found
+
+
+def check_drawing(drawn, devices, signals, width):
+    """Boundary, one label on every port, signal pins by the pin rule inside the cell, and the devices' gate widths."""
+    boundary = region(drawn, "prBoundary").merged()
+    assert boundary.count() == 1 and boundary.bbox() == db.Box(0, 0, width, HEIGHT), f"boundary {boundary.bbox()}"
+
+    pins = pin_boxes(drawn)
+    assert sorted(pins) == sorted(list(signals) + ["VDD", "VSS"])
+    metal = region(drawn, "Metal1")
+    for port in signals:
+        assert len(pins[port]) == 1, f"port {port} has {len(pins[port])} labels"
+        box = pins[port][0]
+        assert box.width() >= PIN_LENGTH and box.height() >= PIN_HEIGHT, f"pin {port} is {box.width()} x {box.height()} nm"
+        assert box.left >= 0 and box.right <= width, f"pin {port} leaves the cell"
+        assert (db.Region(box) - metal).is_empty(), f"pin {port} is not covered by Metal1"
+
+    # Split the gates by NWell and compare their widths with the devices
+    gates = (region(drawn, "GatPoly") & region(drawn, "Activ")).merged()
+    nwell = region(drawn, "NWell")
+    found = {"n": [], "p": []}
+    for polygon in gates.each():
+        box = polygon.bbox()
+        assert polygon.is_box() and box.width() == GATE_LENGTH, f"gate at {box}"
+        found["p" if (db.Region(box) - nwell).is_empty() else "n"].append(box.height())
+    for kind in "np":
+        expected = sorted(round(device.width * 1000) for device in devices if device.kind == kind)
+        assert sorted(found[kind]) == expected, f"{kind}MOS gate widths {sorted(found[kind])}, devices {expected}"
+    return pins
