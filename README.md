@@ -89,6 +89,17 @@ make test
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every item of the plan is built, the run ends with `SIGNOFF OPEN`, which means that everything that failed is listed in `signoff/pending` with its reason. `make test` fails on any other ending.
 
+### Time on two cores
+
+`.ci/run` on a clean clone with an empty HOME, held to two cores of the build machine with `taskset -c 6,7`, took 19 min 19 s at commit 0dcb6a1, including the package installs. The stages as `make test` printed them:
+
+| Stage | Count | Time |
+|---|---|---|
+| Characterisation | 80 decks, 3588 table points, 4 cells at 2 corners | 591 s |
+| Showcase block through the flow | 1 flow | 168 s |
+| Project tests | 396 tests | 246 s |
+| `signoff run signoff/vumaj.toml` | 4 cells, 15 checks, 3 planted faults | 124 s |
+
 ## Working on a cell
 
 | Command | What it does |
