@@ -1,8 +1,10 @@
-"""Checks that the family layout tests share."""
+"""Checks that the family tests share."""
 
 import itertools
 
 import klayout.db as db
+
+from vumaj import liberty, logic, scoring
 
 HEIGHT = 3780
 PIN_LENGTH = 710
@@ -74,3 +76,25 @@ def check_drawing(drawn, devices, signals, width):
         expected = sorted(round(device.width * 1000) for device in devices if device.kind == kind)
         assert sorted(found[kind]) == expected, f"{kind}MOS gate widths {sorted(found[kind])}, devices {expected}"
     return pins
+
+
+def composite_outputs(family, vector):
+    """The nets of the family's kit composite for one input vector, each kit cell by its Liberty function."""
+    path = scoring.kit_liberty()
+    kit = {}
+    for group in liberty.parse(path.read_text(), path)[0][3]:
+        if group[0] == "cell":
+            kit[group[1]] = {entry[1]: entry[2] for entry in group[3] if entry[0] == "pin"}
+
+    # Wire the kit cells up in order, each reading nets that are inputs or already driven
+    nets = dict(vector)
+    for name, connections in family.COMPOSITE:
+        assert name in kit, f"{name} is not a kit cell"
+        pins = kit[name]
+        assert sorted(connections) == sorted(pin for pin in pins if pins[pin].get("direction") in ("input", "output"))
+        values = {pin: nets[net] for pin, net in connections.items() if pins[pin]["direction"] == "input"}
+        for pin, net in connections.items():
+            if pins[pin]["direction"] == "output":
+                function = pins[pin]["function"].strip('"').replace("*", "&").replace("+", "|")
+                nets[net] = logic.evaluate(function, values)
+    return nets

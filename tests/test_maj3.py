@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from vumaj import cells, layout, liberty, logic, scoring
+from vumaj import cells, layout, logic
 from vumaj.layout.kdb import LayoutError
 
-from drawing import HEIGHT, check_drawing, grid_points, read
+from drawing import HEIGHT, check_drawing, composite_outputs, grid_points, read
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sg13g2.json"
@@ -93,24 +93,8 @@ def test_outside_band_refused(maj3, tmp_path, symbol, side):
 def test_composite_is_majority(maj3):
     print("\nmaj3: kit composite against the kit's typical Liberty")
     family = maj3.family
-    path = scoring.kit_liberty()
-    kit = {}
-    for group in liberty.parse(path.read_text(), path)[0][3]:
-        if group[0] == "cell":
-            kit[group[1]] = {entry[1]: entry[2] for entry in group[3] if entry[0] == "pin"}
-
-    # Wire the kit cells up in order, each reading nets that are inputs or already driven
     for vector in logic.vectors(family.INPUTS):
-        nets = dict(vector)
-        for name, connections in family.COMPOSITE:
-            assert name in kit, f"{name} is not a kit cell"
-            pins = kit[name]
-            assert sorted(connections) == sorted(pin for pin in pins if pins[pin].get("direction") in ("input", "output"))
-            values = {pin: nets[net] for pin, net in connections.items() if pins[pin]["direction"] == "input"}
-            for pin, net in connections.items():
-                if pins[pin]["direction"] == "output":
-                    function = pins[pin]["function"].strip('"').replace("*", "&").replace("+", "|")
-                    nets[net] = logic.evaluate(function, values)
+        nets = composite_outputs(family, vector)
         expected = logic.evaluate(family.FUNCTIONS["Y"], vector)
         print(f"  {vector}: Y = {nets['Y']}")
         assert nets["Y"] == expected

@@ -3,10 +3,8 @@
 import argparse
 import hashlib
 import json
-import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -469,12 +467,7 @@ def characterise(chosen, corner_list=None, extracted=EXTRACTED, out_dir=CHAR_DIR
     work = [(job, corner, netlist) for cell, corner, netlist, key, path, jobs in plans for job in jobs]
     summary.decks = len(work)
     summary.points = sum(len(POINTS) if job.kind in ("arc", "sequence") else len(job.states) for job, _, _ in work)
-    workers = workers or os.cpu_count() or 1
-    if work:
-        with ThreadPoolExecutor(min(workers, len(work))) as pool:
-            results = list(pool.map(run_job, work))
-    else:
-        results = []
+    results = sim.run_all(run_job, work, workers)
 
     position = 0
     for cell, corner, netlist, key, path, jobs in plans:

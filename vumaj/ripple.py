@@ -1,7 +1,5 @@
 # Ripple-path score of an adder cell
 
-import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from vumaj import logic, scoring, sim
@@ -98,10 +96,7 @@ def run_chain(arguments):
     text, printed = chain_deck(target, corner, driver_netlist, *deck_arguments)
     lines = sim.run(text, folder)
     path = Path(folder) / "deck.sp"
-    rows = sim.numbers(lines, "chain", len(printed), path)
-    if len(rows) != 1:
-        raise ScoringError(f"{path}: printed {len(rows)} chain lines, not 1")
-    values = dict(zip(printed, rows[0]))
+    values = dict(zip(printed, sim.one_row(lines, "chain", len(printed), path)))
     delays = []
     for tag, final in enumerate(final_senses):
         level = final * corner.vdd
@@ -140,12 +135,7 @@ def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", c
 
     work = [(target, corner, driver_netlist, folder / name, deck_arguments, finals)
             for _, name, deck_arguments, finals in jobs]
-    workers = min(workers or os.cpu_count() or 1, len(work))
-    if workers == 1:
-        results = [run_chain(job) for job in work]
-    else:
-        with ThreadPoolExecutor(workers) as pool:
-            results = list(pool.map(run_chain, work))
+    results = sim.run_all(run_chain, work, workers)
     first = max(delay for (kind, *_), result in zip(jobs, results) if kind == "first" for delay in result["delays_ps"])
     carry = max(delay for (kind, *_), result in zip(jobs, results) if kind == "carry" for delay in result["delays_ps"])
 

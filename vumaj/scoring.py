@@ -1,8 +1,6 @@
 # Scoring-point bench
 
-import os
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -175,10 +173,7 @@ def run_transition(arguments):
     text, printed = deck(target, transition, corner, driver_netlist, driven=driven, slew_ns=slew_ns)
     lines = sim.run(text, folder)
     path = Path(folder) / "deck.sp"
-    rows = sim.numbers(lines, "score", len(printed), path)
-    if len(rows) != 1:
-        raise ScoringError(f"{path}: printed {len(rows)} score lines, not 1")
-    values = dict(zip(printed, rows[0]))
+    values = dict(zip(printed, sim.one_row(lines, "score", len(printed), path)))
     vdd = corner.vdd
     arcs, energies, charges = [], [], []
     for tag, pin_edge in ((0, "rise"), (1, "fall")):
@@ -214,12 +209,7 @@ def score(target, corner, driver_netlist, folder, workers=None, driven=True, sle
             for transition in transitions(target)]
     if not jobs:
         raise ScoringError(f"{target.name}: no input moves an output")
-    workers = min(workers or os.cpu_count() or 1, len(jobs))
-    if workers == 1:
-        results = [run_transition(job) for job in jobs]
-    else:
-        with ThreadPoolExecutor(workers) as pool:
-            results = list(pool.map(run_transition, jobs))
+    results = sim.run_all(run_transition, jobs, workers)
     arcs = [arc for result in results for arc in result["arcs"]]
     energies = [entry for result in results for entry in result["energies"]]
     capacitance = {}
@@ -304,10 +294,7 @@ def run_held(arguments):
     target, state, arc, corner, driver_netlist, folder = arguments
     lines = sim.run(held_deck(target, state, arc, corner, driver_netlist), folder)
     path = Path(folder) / "deck.sp"
-    rows = sim.numbers(lines, "score", 6, path)
-    if len(rows) != 1:
-        raise ScoringError(f"{path}: printed {len(rows)} score lines, not 1")
-    delay, before, settled, supplied, pulled, static = rows[0]
+    delay, before, settled, supplied, pulled, static = sim.one_row(lines, "score", 6, path)
     vdd = corner.vdd
     final = vdd if arc.output_edge == "rise" else 0.0
     if abs(before - vdd * arc.held) > SETTLED * vdd or abs(settled - final) > SETTLED * vdd:
@@ -330,12 +317,7 @@ def held_score(target, corner, driver_netlist, folder, workers=None):
     state = target.spec
     found = sequential.arcs(state)
     jobs = [(target, state, arc, corner, driver_netlist, Path(folder) / arc.name) for arc in found]
-    workers = min(workers or os.cpu_count() or 1, len(jobs))
-    if workers == 1:
-        results = [run_held(job) for job in jobs]
-    else:
-        with ThreadPoolExecutor(workers) as pool:
-            results = list(pool.map(run_held, jobs))
+    results = sim.run_all(run_held, jobs, workers)
     data = [result for result in results if result["arc"]["pin"] != state.reset]
     resets = [result["arc"] for result in results if result["arc"]["pin"] == state.reset]
     if not data:

@@ -2,6 +2,7 @@
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -138,3 +139,21 @@ def numbers(lines, tag, count, deck):
             raise SimError(f"{deck}: cannot read the line {line.strip()!r}")
         rows.append([float(value) for value in values])
     return rows
+
+
+def one_row(lines, tag, count, deck):
+    """The one row a deck prints under TAG."""
+    rows = numbers(lines, tag, count, deck)
+    if len(rows) != 1:
+        raise SimError(f"{deck}: printed {len(rows)} {tag} lines, not 1")
+    return rows[0]
+
+
+def run_all(function, jobs, workers=None):
+    """function over the jobs in their order, on threads, because each job waits on its own ngspice process."""
+    jobs = list(jobs)
+    workers = min(workers or os.cpu_count() or 1, len(jobs) or 1)
+    if workers == 1:
+        return [function(job) for job in jobs]
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(function, jobs))

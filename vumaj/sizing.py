@@ -12,7 +12,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -243,8 +242,7 @@ def clean_front(candidates, workers):
         unjudged = [candidate for candidate in front if not candidate.drc]
         if not unjudged:
             return front
-        with ThreadPoolExecutor(min(workers, len(unjudged))) as pool:
-            list(pool.map(judge_drc, unjudged))
+        sim.run_all(judge_drc, unjudged, workers)
         for candidate in unjudged:
             print(f"  drc {candidate.name}: {candidate.drc}", flush=True)
 
@@ -366,8 +364,7 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
               f"{candidate.seconds:.1f} s", flush=True)
         return candidate
 
-    with ThreadPoolExecutor(min(workers, len(candidates))) as pool:
-        list(pool.map(run, candidates))
+    sim.run_all(run, candidates, workers)
     scored = [candidate for candidate in candidates if candidate.status == "scored"]
     if not scored:
         raise SizingError(f"{name}: no candidate could be scored; see the reasons above")

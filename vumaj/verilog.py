@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from vumaj import logic
 from vumaj.files import write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,8 +15,6 @@ SUPPLIES = ("VDD", "VSS")
 
 # Same time units as the kit's cell models
 TIMESCALE = "`timescale 1ns/10ps"
-
-TOKEN = re.compile(r"\s*(?:(1'b[01])|([A-Za-z_][A-Za-z0-9_]*)|([~!&|^()]))")
 
 
 class VerilogError(Exception):
@@ -28,15 +27,10 @@ class Expression:
     def __init__(self, text, where):
         self.text = text
         self.where = where
-        self.tokens = []
-        position = 0
-        text = text.rstrip()
-        while position < len(text):
-            match = TOKEN.match(text, position)
-            if not match:
-                raise VerilogError(f"{where}: cannot read {text[position:].strip()!r}")
-            self.tokens.append(match.group(match.lastindex))
-            position = match.end()
+        try:
+            self.tokens = logic.tokens(text)
+        except logic.LogicError as error:
+            raise VerilogError(f"{where}: {error}") from None
         self.names = set()
         self.position = 0
         if not self.tokens:
