@@ -6,9 +6,14 @@ from vumaj import logic, scoring, sim
 from vumaj.extract import ports
 from vumaj.scoring import DRIVER, LOAD_COUNT, START_NS, STEPS, ScoringError
 
-# A 16-bit ripple adder's carry runs through 14 inner stages between the first CO and the last S
+# A 16-bit ripple adder's carry runs through 14 inner stages between the first CO and the last CI
 STAGES = 14
 HALF_NS = 2.0
+EDGES = ("rise", "fall")
+
+
+def flipped(edge):
+    return "fall" if edge == "rise" else "rise"
 
 
 def propagate_states(target, carry_in, carry_out):
@@ -28,7 +33,8 @@ def chain_deck(target, corner, driver_netlist, carry_in, carry_out, first, middl
     """Three instances chained carry out to carry in; the first's switching input is driven by a kit inverter.
 
     first, middle and last give the levels of each instance's other inputs. measured is (trigger net,
-    trigger sense, target net) where sense is "positive" when the target follows the trigger.
+    trigger sense, target net, target sense), each sense "positive" where that net moves with the
+    switching input and "negative" where it moves against it.
     """
     vdd = corner.vdd
     order = scoring.subcircuit_ports(target)
@@ -72,16 +78,14 @@ def chain_deck(target, corner, driver_netlist, carry_in, carry_out, first, middl
             for load in range(LOAD_COUNT):
                 lines.append(inverter(f"xload_{nets[name]}_{load}", nets[name], f"sink_{nets[name]}_{load}", "vloads"))
 
-    # Measures of both edges of the switching input
-    trigger, sense, target_net = measured
+    # Measure both edges of the switching input
+    trigger, trigger_sense, target_net, target_sense = measured
     mid = vdd / 2
     lines += [".control", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n"]
     printed = []
     for tag, (start, stop, pin_edge) in enumerate(((0, t1, "rise"), (t1, end, "fall"))):
-        trigger_edge = {"src": "fall" if pin_edge == "rise" else "rise"}.get(trigger, pin_edge)
-        if trigger != "src" and sense != "positive":
-            raise ScoringError(f"{target.name}: a chained trigger must follow the switching input")
-        edge = pin_edge if sense == "positive" else ("fall" if pin_edge == "rise" else "rise")
+        trigger_edge = pin_edge if trigger_sense == "positive" else flipped(pin_edge)
+        edge = pin_edge if target_sense == "positive" else flipped(pin_edge)
         lines.append(f"meas tran d{tag} trig v({trigger}) val={mid:g} td={start:.6g}n {trigger_edge}=1 "
                      f"targ v({target_net}) val={mid:g} td={start:.6g}n {edge}=1")
         lines.append(f"meas tran v{tag} find v({target_net}) at={stop - step:.6g}n")
@@ -108,11 +112,16 @@ def run_chain(arguments):
     return {"deck": str(path), "delays_ps": delays}
 
 
-def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", carry_out="CO", sum_output="S"):
-    """First carry out through the driver, plus the inner carry stage 14 times, plus the slowest sum arc."""
-    folder = Path(folder)
+def chain_jobs(target, carry_in="CI", carry_out="CO", sum_output="S"):
+    """Every chain deck of the score as (term, name, deck arguments, final levels, carry edge of each pin edge).
+
+    The carry edge is the edge of the rippling carry while the first instance's switching input
+    rises and then falls, so the terms of one path edge can be added up.
+    """
     states = propagate_states(target, carry_in, carry_out)
     through = states[0]
+    first_carry = f"{carry_out.lower()}1"
+    second_carry = f"{carry_out.lower()}2"
     jobs = []
 
     # First carry out: every input of the first instance that moves its carry out, through the driver
@@ -122,30 +131,69 @@ def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", c
             continue
         sense = moved[carry_out]
         first = {**dict(transition.state), transition.pin: 0}
-        finals = [1 if sense == "positive" else 0, 0 if sense == "positive" else 1]
+        carries = EDGES if sense == "positive" else tuple(flipped(edge) for edge in EDGES)
         jobs.append(("first", f"first_{transition.name}",
                      (carry_in, carry_out, first, through, through, transition.pin,
-                      ("src", sense, f"{carry_out.lower()}1")), finals))
+                      ("src", "negative", first_carry, sense)),
+                     [1, 0] if sense == "positive" else [0, 1], carries))
 
     # Carry stage: the middle instance's carry in to carry out, in every propagating state
     for state in states:
         name = "carry" + "".join(f"_{key}{value}" for key, value in state.items())
         jobs.append(("carry", name, (carry_in, carry_out, {**through, carry_in: 0}, state, through, carry_in,
-                                      (f"{carry_out.lower()}1", "positive", f"{carry_out.lower()}2")), [1, 0]))
+                                     (first_carry, "positive", second_carry, "positive")), [1, 0], EDGES))
 
-    work = [(target, corner, driver_netlist, folder / name, deck_arguments, finals)
-            for _, name, deck_arguments, finals in jobs]
-    results = sim.run_all(run_chain, work, workers)
-    first = max(delay for (kind, *_), result in zip(jobs, results) if kind == "first" for delay in result["delays_ps"])
-    carry = max(delay for (kind, *_), result in zip(jobs, results) if kind == "carry" for delay in result["delays_ps"])
-
-    # Sum: the single-instance bench, its slowest arc into the sum output
-    single = scoring.score(target, corner, driver_netlist, folder / "single", workers=workers)
-    sums = [arc for arc in single["arcs"] if arc["output"] == sum_output]
+    # Sum: the third instance's carry in, driven by the second carry out, to its sum in every state that moves it
+    sums = logic.sensitising_states(target.function[sum_output], carry_in, target.inputs)
     if not sums:
-        raise ScoringError(f"{target.name}: no arc reaches {sum_output}")
-    last = max(arc["delay_ps"] for arc in sums)
-    chain = [{"kind": kind, "name": name, "delays_ps": result["delays_ps"]}
-             for (kind, name, *_), result in zip(jobs, results)]
-    return dict(single, first_carry_ps=first, carry_ps=carry, sum_ps=last, slowest_arc_ps=single["delay_ps"],
-                delay_ps=first + STAGES * carry + last, chain=chain)
+        raise ScoringError(f"{target.name}: {sum_output} never follows {carry_in}")
+    for state, sense in sums:
+        name = "sum" + "".join(f"_{key}{value}" for key, value in state.items())
+        jobs.append(("sum", name, (carry_in, carry_out, {**through, carry_in: 0}, through, state, carry_in,
+                                   (second_carry, "positive", f"{sum_output.lower()}3", sense)),
+                     [1, 0] if sense == "positive" else [0, 1], EDGES))
+    return jobs
+
+
+def path(jobs, results):
+    """The slowest path: for each carry edge the slowest first, carry and sum terms, then the slower edge."""
+    paths = []
+    for edge in EDGES:
+        delays = {kind: [] for kind in ("first", "carry", "sum")}
+        for (kind, name, _, _, carries), result in zip(jobs, results):
+            delays[kind] += [(delay, name) for carry_edge, delay in zip(carries, result["delays_ps"])
+                             if carry_edge == edge]
+        missing = [kind for kind, found in delays.items() if not found]
+        if missing:
+            raise ScoringError(f"no {' or '.join(missing)} delay with the carry {edge}")
+        first = max(delays["first"])
+        carry = max(delays["carry"])
+        last = max(delays["sum"])
+        paths.append({"carry_edge": edge, "delay_ps": first[0] + STAGES * carry[0] + last[0],
+                      "first_carry_ps": first[0], "carry_ps": carry[0], "sum_ps": last[0],
+                      "picked": {"first": first[1], "carry": carry[1], "sum": last[1]}})
+    return max(paths, key=lambda entry: entry["delay_ps"])
+
+
+def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", carry_out="CO", sum_output="S"):
+    """First carry out through the driver, the inner carry stage 14 times and the last carry in to sum."""
+    folder = Path(folder)
+    jobs = chain_jobs(target, carry_in, carry_out, sum_output)
+    work = [(target, corner, driver_netlist, folder / name, deck_arguments, finals)
+            for _, name, deck_arguments, finals, _ in jobs]
+    results = sim.run_all(run_chain, work, workers)
+    try:
+        slowest = path(jobs, results)
+    except ScoringError as error:
+        raise ScoringError(f"{target.name}: {error}") from None
+
+    # The slowest stage over both edges and every propagating state, reported beside the path
+    stage = max(delay for (kind, *_), result in zip(jobs, results) if kind == "carry" for delay in result["delays_ps"])
+
+    # Energy, capacitance and the slowest arc come from the single-instance bench
+    single = scoring.score(target, corner, driver_netlist, folder / "single", workers=workers)
+    chain = [{"kind": kind, "name": name, "carry_edges": list(carries), "delays_ps": result["delays_ps"]}
+             for (kind, name, _, _, carries), result in zip(jobs, results)]
+    return dict(single, first_carry_ps=slowest["first_carry_ps"], carry_ps=slowest["carry_ps"],
+                sum_ps=slowest["sum_ps"], carry_edge=slowest["carry_edge"], picked=slowest["picked"],
+                slowest_carry_ps=stage, slowest_arc_ps=single["delay_ps"], delay_ps=slowest["delay_ps"], chain=chain)
