@@ -140,3 +140,63 @@ def test_bad_tile(tmp_path, monkeypatch, case):
     print(f"  refused: {caught.value}")
     words = {"missing": "missing", "unknown_cell": "nokit_c2_1", "wrong_ports": "ports"}[case]
     assert words in str(caught.value)
+
+
+# Per-pin and reset pickers
+
+def arc(pin, delay, edge="rise"):
+    return {"pin": pin, "output": "Q", "state": {}, "pin_edge": edge, "output_edge": edge, "delay_ps": delay}
+
+
+@pytest.mark.parametrize("order", ["slowest first", "slowest last"])
+def test_pin_delays_take_the_slowest(order):
+    print(f"\ncompare: each data pin's slowest arc, {order}")
+    target = scoring.library_target(cells.cell("C2R_X1"), "c2r.spice")
+    arcs = [arc("A", 250.0), arc("A", 240.0, "fall"), arc("B", 210.0), arc("B", 260.0, "fall")]
+    if order == "slowest last":
+        arcs = [arcs[1], arcs[0], arcs[2], arcs[3]]
+    else:
+        arcs = [arcs[0], arcs[1], arcs[3], arcs[2]]
+    found = compare.pin_delays(target, arcs)
+    print(f"  {found}")
+    assert found == {"A": 250.0, "B": 260.0}
+
+
+def test_pin_without_arc_refused():
+    print("\ncompare: a C-element with no arc from B")
+    target = scoring.library_target(cells.cell("C2R_X1"), "c2r.spice")
+    with pytest.raises(compare.CompareError) as caught:
+        compare.pin_delays(target, [arc("A", 250.0)])
+    print(f"  refused: {caught.value}")
+    assert "C2R_X1" in str(caught.value) and "from B" in str(caught.value)
+
+
+@pytest.mark.parametrize("order", ["slowest first", "slowest last"])
+def test_reset_delays_take_the_slowest(order):
+    print(f"\ncompare: the slowest reset arc of each output edge, {order}")
+    target = scoring.library_target(cells.cell("C2R_X1"), "c2r.spice")
+    falls = [arc("RESET_B", 210.0, "fall"), arc("RESET_B", 190.0, "fall"), arc("RESET_B", 170.0, "fall")]
+    arcs = [arc("RESET_B", 240.0, "rise")] + (falls if order == "slowest first" else falls[::-1])
+    found = compare.reset_delays(target, arcs)
+    print(f"  {found}")
+    assert found == {"rise": 240.0, "fall": 210.0}
+
+
+def test_reset_edge_without_arc_refused():
+    print("\ncompare: a C-element with no reset arc that raises Q")
+    target = scoring.library_target(cells.cell("C2R_X1"), "c2r.spice")
+    with pytest.raises(compare.CompareError) as caught:
+        compare.reset_delays(target, [arc("RESET_B", 210.0, "fall")])
+    print(f"  refused: {caught.value}")
+    assert "C2R_X1" in str(caught.value) and "rising" in str(caught.value)
+
+
+def test_report_refuses_a_missing_pin():
+    print("\ncompare: the C-element table with no figure for B")
+    figures = {"name": "C2R_X1", "sites": 9, "pin_delay_ps": {"A": 250.0}, "reset_ps": {"rise": 240.0, "fall": 210.0},
+               "reset_worst_ps": 240.0, "delay_ps": 250.0, "energy_fJ": 25.0, "capacitance_fF": {"A": 4.9},
+               "leakage_pW": 120.0, "area_um2": 16.33}
+    with pytest.raises(compare.CompareError) as caught:
+        compare.held_section([(cells.cell("C2R_X1"), figures, dict(figures, name="C2_TILE_AO"))])
+    print(f"  refused: {caught.value}")
+    assert "no arc from B" in str(caught.value)

@@ -109,6 +109,10 @@ def test_input_capacitance_against_gate_area():
 
     cell = cells.cell("XOR2_X1")
     data = characterise.load("XOR2_X1", "typ_1p20V_25C")
+    netlist = characterise.EXTRACTED / "XOR2_X1.spice"
+    assert netlist.is_file(), f"{netlist} is missing, run make first"
+    current = characterise.fingerprint(cell, sim.corner("typ_1p20V_25C"), netlist)
+    assert data.get("fingerprint") == current, "build/char/XOR2_X1/typ_1p20V_25C.json is out of date, run make first"
     for pin in cell.family.INPUTS:
         area_n = sum(device.width * device.length for device in cell.devices() if device.gate == pin and device.kind == "n")
         area_p = sum(device.width * device.length for device in cell.devices() if device.gate == pin and device.kind == "p")
@@ -116,6 +120,7 @@ def test_input_capacitance_against_gate_area():
         measured = [arc["edges"][0]["input_capacitance_pF"][1][0] * 1000 for arc in data["arcs"] if arc["pin"] == pin]
         print(f"  {pin}: Cox W L = {hand:.2f} fF; charge over swing at 96.6 ps and 1 fF: "
               f"{', '.join(f'{value:.2f}' for value in measured)} fF")
+        assert measured, f"XOR2_X1 has no characterised arc from {pin}"
 
         # A switching gate holds about two thirds of Cox W L, plus overlap and wiring
         for value in measured:
@@ -139,3 +144,83 @@ def test_missing_netlist(kit_netlists, tmp_path):
         scoring.score(target, sim.corner("typ_1p20V_25C"), kit_netlists["sg13g2_inv_1"], tmp_path / "run")
     print(f"  refused: {caught.value}")
     assert "XOR2_X1.spice" in str(caught.value)
+
+
+# Slowest-arc pickers, with the decks stubbed
+
+def stub_transitions(monkeypatch, slow_name):
+    """Every transition deck returns 100 ps on both edges, and slow_name's 130 ps on its falling edge."""
+    def run(arguments):
+        target, transition = arguments[0], arguments[1]
+        arcs = [{"pin": transition.pin, "output": output, "state": dict(transition.state), "pin_edge": edge,
+                 "output_edge": edge, "delay_ps": 130.0 if transition.name == slow_name and edge == "fall" else 100.0}
+                for output, _ in transition.sensitised for edge in ("rise", "fall")]
+        energies = [{"pin": transition.pin, "state": dict(transition.state), "pin_edge": edge, "energy_fJ": 10.0}
+                    for edge in ("rise", "fall")]
+        return {"arcs": arcs, "energies": energies, "pin": transition.pin, "capacitance_fF": [4.0, 4.0], "deck": ""}
+    monkeypatch.setattr(scoring, "run_transition", run)
+
+
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_slowest_arc_picked(monkeypatch, tmp_path, place):
+    target = scoring.Target("CASE", ("case.spice",), ("A", "B"), ("Y",), (("Y", "A ^ B"),))
+    names = [transition.name for transition in scoring.transitions(target)]
+    slow = names[0] if place == "first" else names[-1]
+    print(f"\nscoring: the slowest of {len(names)} transitions placed {place} ({slow})")
+    stub_transitions(monkeypatch, slow)
+    result = scoring.score(target, sim.corner("typ_1p20V_25C"), Path("inv.spice"), tmp_path)
+    print(f"  picked {result['slowest']['pin']} {result['slowest']['state']} {result['slowest']['pin_edge']}, "
+          f"{result['delay_ps']} ps")
+    assert result["delay_ps"] == 130.0
+    assert scoring.Transition(result["slowest"]["pin"], tuple(result["slowest"]["state"].items()), ()).name == slow
+    assert result["slowest"]["pin_edge"] == "fall"
+
+
+def stub_held(monkeypatch, slow_name, delay=130.0):
+    """Every held deck returns 100 ps, and slow_name's the given delay."""
+    def run(arguments):
+        target, state, arc = arguments[0], arguments[1], arguments[2]
+        return {"arc": {"pin": arc.pin, "output": state.output, "state": dict(arc.levels), "pin_edge": arc.pin_edge,
+                        "output_edge": arc.output_edge, "delay_ps": delay if arc.name == slow_name else 100.0,
+                        "name": arc.name},
+                "energy_fJ": 10.0, "capacitance_fF": 4.0, "deck": ""}
+    monkeypatch.setattr(scoring, "run_held", run)
+
+
+def c_element():
+    from vumaj import cells
+
+    return scoring.library_target(cells.cell("C2R_X1"), "c2r.spice")
+
+
+def data_arcs(target):
+    from vumaj import sequential
+
+    state = target.spec
+    return [arc.name for arc in sequential.arcs(state) if arc.pin != state.reset]
+
+
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_slowest_data_arc_of_a_held_cell(monkeypatch, tmp_path, place):
+    target = c_element()
+    names = data_arcs(target)
+    slow = names[0] if place == "first" else names[-1]
+    print(f"\nscoring: C2R_X1 with the slowest of {len(names)} data arcs placed {place} ({slow})")
+    stub_held(monkeypatch, slow)
+    result = scoring.score(target, sim.corner("typ_1p20V_25C"), Path("inv.spice"), tmp_path)
+    print(f"  picked {result['slowest']['name']}, {result['delay_ps']} ps")
+    assert result["delay_ps"] == 130.0 and result["slowest"]["name"] == slow
+
+
+def test_reset_arc_never_scores(monkeypatch, tmp_path):
+    from vumaj import sequential
+
+    target = c_element()
+    state = target.spec
+    reset = next(arc.name for arc in sequential.arcs(state) if arc.pin == state.reset)
+    print(f"\nscoring: C2R_X1 with its reset arc {reset} slowest of all")
+    stub_held(monkeypatch, reset, delay=500.0)
+    result = scoring.score(target, sim.corner("typ_1p20V_25C"), Path("inv.spice"), tmp_path)
+    print(f"  scored {result['delay_ps']} ps, reset arcs {[arc['delay_ps'] for arc in result['reset_arcs']]}")
+    assert result["delay_ps"] == 100.0
+    assert max(arc["delay_ps"] for arc in result["reset_arcs"]) == 500.0

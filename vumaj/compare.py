@@ -118,19 +118,40 @@ def measure(target, sites, corner, driver, folder, carry):
         "leakage_pW": scoring.leakage(target, corner, folder / "leakage")["mean_pW"],
     }
     if target.state:
-        by_pin = {}
-        for arc in result["arcs"]:
-            by_pin[arc["pin"]] = max(by_pin.get(arc["pin"], 0.0), arc["delay_ps"])
-        figures["pin_delay_ps"] = by_pin
-        figures["reset_ps"] = {edge: max(arc["delay_ps"] for arc in result["reset_arcs"] if arc["output_edge"] == edge)
-                               for edge in ("rise", "fall")}
+        figures["pin_delay_ps"] = pin_delays(target, result["arcs"])
+        figures["reset_ps"] = reset_delays(target, result["reset_arcs"])
         figures["reset_worst_ps"] = max(figures["reset_ps"].values())
     if carry:
         from vumaj import ripple
         chain = ripple.score(target, corner, driver, folder / "ripple")
-        figures["carry_ps"] = chain["carry_ps"]
+        figures["carry_ps"] = chain["slowest_carry_ps"]
         figures["ripple_ps"] = chain["delay_ps"]
+        figures["ripple_terms"] = (chain["first_carry_ps"], chain["carry_ps"], chain["sum_ps"], chain["carry_edge"])
     return figures
+
+
+def pin_delays(target, arcs):
+    """The slowest arc from each data input; an input with no arc stops the comparison."""
+    by_pin = {}
+    for arc in arcs:
+        by_pin[arc["pin"]] = max(by_pin.get(arc["pin"], arc["delay_ps"]), arc["delay_ps"])
+    state = target.spec
+    data = [pin for pin in target.inputs if pin != (state.reset if state else None)]
+    missing = [pin for pin in data if pin not in by_pin]
+    if missing:
+        raise CompareError(f"{target.name}: no arc from {', '.join(missing)}")
+    return by_pin
+
+
+def reset_delays(target, arcs):
+    """The slowest reset arc for each output edge; an edge with no arc stops the comparison."""
+    found = {}
+    for edge in ("rise", "fall"):
+        delays = [arc["delay_ps"] for arc in arcs if arc["output_edge"] == edge]
+        if not delays:
+            raise CompareError(f"{target.name}: no reset arc with the output {'rising' if edge == 'rise' else 'falling'}")
+        found[edge] = max(delays)
+    return found
 
 
 def compare(names, out_dir=OUT):
@@ -181,9 +202,11 @@ def report_text(pairs, command, commit):
              "of the charge that the cell and its drivers draw from VDD, input capacitance the charge through each "
              "pin over a full swing, and leakage the mean over the input states of the static power from VDD. A "
              "composite is a netlist of extracted kit cells with no wire between them, which favours it. The "
-             "carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI, and its "
-             "ripple path that of a 16-bit ripple adder: the first CO through the driver, 14 carry stages and the "
-             "slowest arc into S.", "",
+             "carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI, the "
+             "slowest over both edges and every state that propagates the carry. Its ripple path is that of a 16-bit "
+             "ripple adder: the first CO through the driver, 14 carry stages and the third instance's CI to S, its CI "
+             "driven by the second CO. Each term is the slowest over the states of its own bit, and the path takes "
+             "the slower edge of the rippling carry.", "",
              f"Made by `{command}` at commit {commit}.", "",
              "| Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |",
              "|---|---|---|---|---|---|---|"]
@@ -198,8 +221,10 @@ def report_text(pairs, command, commit):
                          f"({slowest['pin']} {slowest['pin_edge']} to {slowest['output']} {slowest['output_edge']}) | "
                          f"{figures['energy_fJ']:.2f} | {pins} | {figures['leakage_pW']:.1f} |")
             if "carry_ps" in figures:
+                first, stage, last, edge = figures["ripple_terms"]
                 lines.append(f"| {label}, carry stage | | | {figures['carry_ps']:.1f} (CI to CO); ripple path of 16 bits "
-                             f"{figures['ripple_ps']:.1f} | | | |")
+                             f"{figures['ripple_ps']:.1f} = {first:.1f} + 14 x {stage:.1f} + {last:.1f} "
+                             f"(carry {edge}) | | | |")
         notes.append(f"{cell.name} against its kit {'cell' if len(theirs['cells']) == 1 else 'composite'}: "
                      f"{verdict(ours, theirs, 'delay_ps', 'delay')}, {verdict(ours, theirs, 'energy_fJ', 'energy')}, "
                      f"{verdict(ours, theirs, 'area_um2', 'area')}, {verdict(ours, theirs, 'leakage_pW', 'leakage')}"
@@ -228,7 +253,10 @@ def held_section(held):
         for figures in ([ours] if cell.name not in seen else []) + [theirs]:
             pins = ", ".join(f"{pin} {value:.2f}" for pin, value in figures["capacitance_fF"].items())
             delays = figures["pin_delay_ps"]
-            lines.append(f"| {figures['name']} | {figures['sites']} | {delays.get('A', 0):.1f} | {delays.get('B', 0):.1f} "
+            missing = [pin for pin in ("A", "B") if pin not in delays]
+            if missing:
+                raise CompareError(f"{figures['name']}: no arc from {', '.join(missing)}")
+            lines.append(f"| {figures['name']} | {figures['sites']} | {delays['A']:.1f} | {delays['B']:.1f} "
                          f"| {figures['reset_ps']['rise']:.1f}, {figures['reset_ps']['fall']:.1f} | "
                          f"{figures['energy_fJ']:.2f} | {pins} | {figures['leakage_pW']:.1f} |")
         seen.add(cell.name)
