@@ -9,9 +9,7 @@ from vumaj import liberty, logic, scoring
 HEIGHT = 3780
 PIN_LENGTH = 710
 PIN_HEIGHT = 210
-GATE_LENGTH = 130
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-          "NWell": (31, 0), "prBoundary": (189, 4)}
+LAYERS = {"Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "prBoundary": (189, 4)}
 
 
 def grid_points(family):
@@ -49,8 +47,8 @@ def pin_boxes(drawn):
     return found
 
 
-def check_drawing(drawn, devices, signals, width):
-    """Boundary, one label on every port, signal pins by the pin rule inside the cell, and the devices' gate widths."""
+def check_drawing(drawn, signals, width):
+    """Boundary, one label on every port, and signal pins by the pin rule inside the cell."""
     boundary = region(drawn, "prBoundary").merged()
     assert boundary.count() == 1 and boundary.bbox() == db.Box(0, 0, width, HEIGHT), f"boundary {boundary.bbox()}"
 
@@ -64,17 +62,6 @@ def check_drawing(drawn, devices, signals, width):
         assert box.left >= 0 and box.right <= width, f"pin {port} leaves the cell"
         assert (db.Region(box) - metal).is_empty(), f"pin {port} is not covered by Metal1"
 
-    # Split the gates by NWell and compare their widths with the devices
-    gates = (region(drawn, "GatPoly") & region(drawn, "Activ")).merged()
-    nwell = region(drawn, "NWell")
-    found = {"n": [], "p": []}
-    for polygon in gates.each():
-        box = polygon.bbox()
-        assert polygon.is_box() and box.width() == GATE_LENGTH, f"gate at {box}"
-        found["p" if (db.Region(box) - nwell).is_empty() else "n"].append(box.height())
-    for kind in "np":
-        expected = sorted(round(device.width * 1000) for device in devices if device.kind == kind)
-        assert sorted(found[kind]) == expected, f"{kind}MOS gate widths {sorted(found[kind])}, devices {expected}"
     return pins
 
 

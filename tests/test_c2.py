@@ -53,7 +53,7 @@ def test_every_grid_point_draws(c2, tmp_path):
     for index, sizes in enumerate(points, 1):
         name = f"C2R_X1__g{index:02d}"
         path = layout.draw(c2, sizes, tmp_path, name, template_path=TEMPLATE)
-        pins = check_drawing(read(path, name), c2.family.devices(sizes), SIGNALS, WIDTH)
+        pins = check_drawing(read(path, name), SIGNALS, WIDTH)
         shown = " ".join(f"{symbol}={value}" for symbol, value in sizes.items())
         lengths = " ".join(f"{port} {pins[port][0].width()}" for port in SIGNALS)
         print(f"  {name} {shown}: pins {lengths} nm")
@@ -62,7 +62,7 @@ def test_every_grid_point_draws(c2, tmp_path):
 def test_committed_pins(c2, tmp_path):
     print("\nc2: pins of the committed C2R_X1")
     path = layout.draw(c2, out_dir=tmp_path, template_path=TEMPLATE)
-    pins = check_drawing(read(path, "C2R_X1"), c2.devices(), SIGNALS, WIDTH)
+    pins = check_drawing(read(path, "C2R_X1"), SIGNALS, WIDTH)
     for port in SIGNALS:
         box = pins[port][0]
         print(f"  {port}: {box}, {box.width()} x {box.height()} nm")
@@ -79,7 +79,7 @@ def test_band_edges_draw(c2, tmp_path, symbol):
         print(f"\nc2: {symbol} = {value} um at the band edge")
         sizes = {**REFERENCE, symbol: value}
         path = layout.draw(c2, sizes, tmp_path, "C2R_X1", template_path=TEMPLATE)
-        check_drawing(read(path, "C2R_X1"), c2.family.devices(sizes), SIGNALS, WIDTH)
+        check_drawing(read(path, "C2R_X1"), SIGNALS, WIDTH)
 
 
 @pytest.mark.parametrize("symbol, side", [(symbol, side) for symbol in sorted(BANDS) for side in ("under", "over")])

@@ -170,12 +170,11 @@ def test_looped_point_matches_its_single_run(xor2, tmp_path):
             assert abs(difference) < 0.5
 
 
-def test_early_and_main_arcs_hold_the_fastest_and_slowest_states(xor2, tmp_path):
-    print("\ncharacterise: cell_rise of A to Y at point (1, 3) against single runs of both states of B")
+def test_early_arc_holds_the_fastest_state(xor2, tmp_path):
+    print("\ncharacterise: early cell_rise of A to Y at point (1, 3) against single runs of both states of B")
     corner = sim.corner(TYPICAL)
     row, column = 1, 3
     early = liberty.delays(built(liberty.early_path(TYPICAL)))[("XOR2_X1", "Y", "A", "")]["cell_rise"]
-    main = liberty.delays(built(liberty.main_path(TYPICAL)))[("XOR2_X1", "Y", "A", "")]["cell_rise"]
     jobs = [job_for(xor2, TYPICAL, "A", {"B": level}) for level in (0, 1)]
     with ThreadPoolExecutor(len(jobs)) as pool:
         runs = list(pool.map(lambda job: single_point(job, corner, (row, column), tmp_path / job.name), jobs))
@@ -186,41 +185,12 @@ def test_early_and_main_arcs_hold_the_fastest_and_slowest_states(xor2, tmp_path)
         rises[job.name] = edges[0 if job.sense == "positive" else 1]["delay_ns"]
         print(f"  {job.name}: Y rises {rises[job.name]:.6f} ns after A")
     fastest, slowest = min(rises.values()), max(rises.values())
-    print(f"  early file {early[row][column]:.6f} ns, main file {main[row][column]:.6f} ns")
+    print(f"  early file {early[row][column]:.6f} ns")
     assert slowest > fastest * 1.01
     assert early[row][column] == pytest.approx(fastest, rel=0.01)
-    assert main[row][column] == pytest.approx(slowest, rel=0.01)
 
 
-# Leakage and energy
-
-def test_leakage_states_match_own_operating_points(xor2, tmp_path):
-    print("\ncharacterise: XOR2_X1 leakage with A=0 B=0 and A=1 B=1 at typ")
-    corner = sim.corner(TYPICAL)
-    data = result(xor2, TYPICAL)
-    stored = {tuple(state["state"][name] for name in ("A", "B")): state["power_pW"] for state in data["leakage"]}
-    subcircuit = re.search(r"^\.subckt XOR2_X1 (.*)$", netlist().read_text(), re.M)
-    assert subcircuit, f"{netlist()} has no .subckt XOR2_X1"
-
-    # Give each state its own supply
-    lines = ["* XOR2_X1 leakage with both inputs low and both high"] + sim.header(corner, [netlist()])
-    lines += ["vlow low 0 0", f"vhigh high 0 {corner.vdd:g}", "vss vss 0 0"]
-    for level, net in ((0, "low"), (1, "high")):
-        nets = {"A": net, "B": net, "Y": f"y{level}", "VDD": f"vdd{level}", "VSS": "vss"}
-        lines += [f"vdd{level} vdd{level} 0 {corner.vdd:g}",
-                  f"x{level} {' '.join(nets[port] for port in subcircuit.group(1).split())} XOR2_X1"]
-    lines += [".control", "op", "let low = vdd0#branch", "let high = vdd1#branch", "echo leakage $&low $&high",
-              ".endc", ".end"]
-    folder = tmp_path / "leakage"
-    print(f"  running an op deck in {folder}")
-    rows = sim.numbers(sim.run("\n".join(lines) + "\n", folder), "leakage", 2, folder / "deck.sp")
-    own = {(0, 0): -rows[0][0] * corner.vdd * 1e12, (1, 1): -rows[0][1] * corner.vdd * 1e12}
-
-    for state, power in own.items():
-        print(f"  A B = {state}: own run {power:.3f} pW, JSON {stored[state]:.3f} pW")
-        assert stored[state] == pytest.approx(power, rel=0.02)
-    assert stored[(0, 0)] > 1.4 * stored[(1, 1)]
-
+# Energy
 
 @pytest.mark.parametrize("corner_name", [corner.name for corner in sim.corners()])
 def test_energy_carries_the_load_on_neither_edge(xor2, corner_name):

@@ -50,7 +50,7 @@ def test_every_grid_point_draws(fa, tmp_path):
     for index, sizes in enumerate(points, 1):
         name = f"FA_X1__g{index:02d}"
         path = layout.draw(fa, sizes, tmp_path, name, template_path=TEMPLATE)
-        pins = check_drawing(read(path, name), fa.family.devices(sizes), PORTS, WIDTH)
+        pins = check_drawing(read(path, name), PORTS, WIDTH)
         shown = " ".join(f"{symbol}={value}" for symbol, value in sizes.items())
         lengths = " ".join(f"{port} {pins[port][0].width()}" for port in PORTS)
         print(f"  {name} {shown}: pins {lengths} nm")
@@ -59,7 +59,7 @@ def test_every_grid_point_draws(fa, tmp_path):
 def test_reference_pins(fa, tmp_path):
     print("\nfa: pins at the reference point")
     path = layout.draw(fa, REFERENCE, tmp_path, "FA_X1", template_path=TEMPLATE)
-    pins = check_drawing(read(path, "FA_X1"), fa.family.devices(REFERENCE), PORTS, WIDTH)
+    pins = check_drawing(read(path, "FA_X1"), PORTS, WIDTH)
     for port in PORTS:
         box = pins[port][0]
         print(f"  {port}: {box}, {box.width()} x {box.height()} nm")
@@ -76,7 +76,7 @@ def test_band_edges_draw(fa, tmp_path, symbol):
         print(f"\nfa: {symbol} = {value} um at the band edge")
         sizes = {**REFERENCE, symbol: value}
         path = layout.draw(fa, sizes, tmp_path, "FA_X1", template_path=TEMPLATE)
-        check_drawing(read(path, "FA_X1"), fa.family.devices(sizes), PORTS, WIDTH)
+        check_drawing(read(path, "FA_X1"), PORTS, WIDTH)
 
 
 @pytest.mark.parametrize("symbol, side", [(symbol, side) for symbol in sorted(BANDS) for side in ("under", "over")])

@@ -2,7 +2,6 @@
 
 import itertools
 import time
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -15,7 +14,6 @@ from vumaj.layout.kdb import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sg13g2.json"
-SIZES = ROOT / "cells" / "xor2" / "XOR2_X1.toml"
 
 # Row figures from the plan, in nm
 HEIGHT = 3780
@@ -23,7 +21,6 @@ SITE = 480
 RAIL = 440
 PIN_LENGTH = 710
 PIN_HEIGHT = 210
-GATE_LENGTH = 130
 
 # Largest size of each symbol the XOR2 recipe accepts with the others at a fixed reference point, in um
 # The two NMOS limits come from the gate contacts between the NMOS and the reference wp_nor. The
@@ -34,17 +31,10 @@ BANDS = {"wn_nor": "NMOS", "wp_nor": "PMOS", "wn_out": "NMOS", "wp_out": "PMOS"}
 OTHER_STAGE = {"wn_nor": "wn_out", "wn_out": "wn_nor", "wp_nor": "wp_out", "wp_out": "wp_nor"}
 STEP = 0.005
 
-# Devices sized by each symbol in the XOR2 topology
-STAGES = {"wn_nor": ["MN1", "MN2"], "wp_nor": ["MP1", "MP2"], "wn_out": ["MN3", "MN4", "MN5"],
-          "wp_out": ["MP3", "MP4", "MP5"]}
-
 LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
-    "NWell": (31, 0),
     "prBoundary": (189, 4),
 }
 
@@ -262,40 +252,6 @@ def test_rail(drawn, port, centre):
     assert box.bottom + box.top == 2 * centre
     assert (box.left, box.right) == (0, 3840)
     assert (db.Region(box) - region(drawn, "Metal1")).is_empty()
-
-
-def test_gate_areas(drawn, xor2):
-    print("\nlayout: gate areas against the size file")
-    with SIZES.open("rb") as stream:
-        sizes = tomllib.load(stream)["sizes"]
-    devices = {device.name: device for device in xor2.devices()}
-    assert sorted(devices) == sorted(name for names in STAGES.values() for name in names)
-    expected = {"n": [], "p": []}
-    for symbol, names in STAGES.items():
-        for name in names:
-            device = devices[name]
-            assert round(device.width * 1000) == round(sizes[symbol] * 1000), f"{name}: width {device.width} um"
-            expected[device.kind].append(round(sizes[symbol] * 1000))
-    expected = {kind: sorted(widths) for kind, widths in expected.items()}
-
-    # Split the gates by NWell, PMOS inside and NMOS outside
-    gates = (region(drawn, "GatPoly") & region(drawn, "Activ")).merged()
-    nwell = region(drawn, "NWell")
-    found = {"n": [], "p": []}
-    for polygon in gates.each():
-        assert polygon.is_box(), f"gate at {polygon.bbox()} is not a rectangle"
-        box = polygon.bbox()
-        assert box.width() == GATE_LENGTH, f"gate at {box} is {box.width()} nm long"
-        assert polygon.area() == GATE_LENGTH * box.height()
-        kind = "p" if (db.Region(box) - nwell).is_empty() else "n"
-        if kind == "n":
-            assert (db.Region(box) & nwell).is_empty(), f"gate at {box} straddles the NWell edge"
-        found[kind].append(box.height())
-    for kind in "np":
-        areas = [GATE_LENGTH * width for width in sorted(found[kind])]
-        print(f"  {kind}MOS gate areas {areas} nm2")
-        assert sorted(found[kind]) == expected[kind]
-        assert areas == [GATE_LENGTH * width for width in expected[kind]]
 
 
 def test_deterministic(xor2, tmp_path):

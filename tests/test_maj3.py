@@ -48,7 +48,7 @@ def test_every_grid_point_draws(maj3, tmp_path):
     for index, sizes in enumerate(points, 1):
         name = f"MAJ3_X1__g{index:02d}"
         path = layout.draw(maj3, sizes, tmp_path, name, template_path=TEMPLATE)
-        pins = check_drawing(read(path, name), maj3.family.devices(sizes), ("A", "B", "C", "Y"), WIDTH)
+        pins = check_drawing(read(path, name), ("A", "B", "C", "Y"), WIDTH)
         shown = " ".join(f"{symbol}={value}" for symbol, value in sizes.items())
         lengths = " ".join(f"{port} {pins[port][0].width()}" for port in ("A", "B", "C", "Y"))
         print(f"  {name} {shown}: pins {lengths} nm")
@@ -57,7 +57,7 @@ def test_every_grid_point_draws(maj3, tmp_path):
 def test_committed_pins(maj3, tmp_path):
     print("\nmaj3: pins of the committed MAJ3_X1")
     path = layout.draw(maj3, out_dir=tmp_path, template_path=TEMPLATE)
-    pins = check_drawing(read(path, "MAJ3_X1"), maj3.devices(), ("A", "B", "C", "Y"), WIDTH)
+    pins = check_drawing(read(path, "MAJ3_X1"), ("A", "B", "C", "Y"), WIDTH)
     for port in ("A", "B", "C", "Y"):
         box = pins[port][0]
         print(f"  {port}: {box}, {box.width()} x {box.height()} nm")
@@ -74,7 +74,7 @@ def test_band_edges_draw(maj3, tmp_path, symbol):
         print(f"\nmaj3: {symbol} = {value} um at the band edge")
         sizes = {**REFERENCE, symbol: value}
         path = layout.draw(maj3, sizes, tmp_path, "MAJ3_X1", template_path=TEMPLATE)
-        check_drawing(read(path, "MAJ3_X1"), maj3.family.devices(sizes), ("A", "B", "C", "Y"), WIDTH)
+        check_drawing(read(path, "MAJ3_X1"), ("A", "B", "C", "Y"), WIDTH)
 
 
 @pytest.mark.parametrize("symbol, side", [(symbol, side) for symbol in sorted(BANDS) for side in ("under", "over")])

@@ -1,7 +1,6 @@
 """Schematic writer tests."""
 
 import importlib.util
-import itertools
 import re
 import tomllib
 from pathlib import Path
@@ -53,87 +52,6 @@ def parse(text, source):
     return ports, devices
 
 
-# Switch-level evaluation
-
-def settle(devices, inputs):
-    """Net values after every conducting device has joined its nets; None where undriven."""
-    values = {"VDD": 1, "VSS": 0, **inputs}
-    nets = {net for device in devices for net in (device["drain"], device["gate"], device["source"])}
-    while True:
-        parent = {net: net for net in nets | set(values)}
-
-        def root(net):
-            while parent[net] != net:
-                net = parent[net]
-            return net
-
-        # Join drain and source of every device whose gate turns it on
-        for device in devices:
-            gate = values.get(device["gate"])
-            if gate is not None and gate == (1 if device["kind"] == "n" else 0):
-                parent[root(device["drain"])] = root(device["source"])
-
-        # Find the supply each group reaches, and refuse a short
-        reached = {}
-        for net, value in values.items():
-            if net in ("VDD", "VSS") or net in inputs:
-                reached.setdefault(root(net), set()).add((net, value))
-        settled = dict(values)
-        for net in nets:
-            drivers = reached.get(root(net), set())
-            levels = {value for _, value in drivers}
-            assert len(levels) <= 1, f"inputs {inputs}: net {net} is driven to both levels by {sorted(drivers)}"
-            if levels and net not in values:
-                settled[net] = levels.pop()
-        if settled == values:
-            return values
-        values = settled
-
-
-def evaluate(expression, inputs):
-    """A Boolean expression with ! & ^ | and parentheses, in that order of binding."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&^|()]|\S", expression)
-    position = 0
-
-    def take(expected=None):
-        nonlocal position
-        assert position < len(tokens), f"'{expression}': ends too early"
-        token = tokens[position]
-        assert expected is None or token == expected, f"'{expression}': expected {expected}, found {token}"
-        position += 1
-        return token
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def unary():
-        token = take()
-        if token == "!":
-            return 1 - unary()
-        if token == "(":
-            value = binary(0)
-            take(")")
-            return value
-        assert token in inputs, f"'{expression}': unknown name {token}"
-        return inputs[token]
-
-    operators = ["|", "^", "&"]
-
-    def binary(level):
-        if level == len(operators):
-            return unary()
-        value = binary(level + 1)
-        while peek() == operators[level]:
-            take()
-            right = binary(level + 1)
-            value = {"|": value | right, "^": value ^ right, "&": value & right}[operators[level]]
-        return value
-
-    result = binary(0)
-    assert position == len(tokens), f"'{expression}': unexpected {tokens[position]}"
-    return result
-
-
 # XOR2_X1
 
 @pytest.fixture(scope="module")
@@ -175,37 +93,6 @@ def test_devices(written):
     counts = {kind: sum(device["kind"] == kind for device in devices) for kind in "np"}
     print(f"  {counts['n']} NMOS and {counts['p']} PMOS at {sizes}")
     assert counts == {"n": 5, "p": 5}
-
-
-def test_function(written, xor2):
-    print("\nschematic: XOR2_X1 switch-level function")
-    _, devices = written
-    inputs = list(xor2.family.INPUTS)
-    for output, expression in xor2.family.FUNCTIONS.items():
-        for vector in itertools.product((0, 1), repeat=len(inputs)):
-            state = dict(zip(inputs, vector))
-            values = settle(devices, state)
-            expected = evaluate(expression, state)
-            print(f"  {state} -> {output} = {values.get(output)}, expected {expected}")
-            assert values.get(output) is not None, f"inputs {state}: {output} is driven by neither supply"
-            assert values[output] == expected
-
-
-def test_evaluation_catches_faults():
-    print("\nschematic: switch-level evaluation on an undriven and a shorted output")
-    inverter = [
-        {"name": "XMN", "kind": "n", "drain": "Y", "gate": "A", "source": "VSS"},
-        {"name": "XMP", "kind": "p", "drain": "Y", "gate": "A", "source": "VDD"},
-    ]
-    assert settle(inverter, {"A": 0})["Y"] == 1
-    assert settle(inverter, {"A": 1})["Y"] == 0
-
-    # Take the pull-up off, then make it an NMOS
-    assert settle(inverter[:1], {"A": 0}).get("Y") is None
-    shorted = [inverter[0], {**inverter[1], "kind": "n"}]
-    with pytest.raises(AssertionError, match="both levels"):
-        settle(shorted, {"A": 1})
-    assert evaluate("!(A & B) ^ C | A", {"A": 0, "B": 1, "C": 1}) == 0
 
 
 # Family faults

@@ -1,8 +1,10 @@
 """Sizing loop tests."""
 
 import csv
+import json
 import math
 import os
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -106,6 +108,87 @@ def test_garbled_grid_file(tmp_path):
     assert str(path) in str(caught.value)
 
 
+def test_status_counts():
+    print("\nsizing: a front file of one scored, one infeasible and two dropped rows")
+    rows = [{"candidate": "C1", "status": "scored"}, {"candidate": "C2", "status": "dropped"},
+            {"candidate": "C3", "status": "infeasible"}, {"candidate": "C4", "status": "dropped"}]
+    assert sizing.status_counts(rows, "case.csv") == {"scored": 1, "infeasible": 1, "dropped": 2}
+
+
+def test_garbled_status_refused():
+    print("\nsizing: a front file row whose status is garbled")
+    with pytest.raises(SizingError) as caught:
+        sizing.status_counts([{"candidate": "C1", "status": "scorde"}], "case.csv")
+    print(f"  refused: {caught.value}")
+    assert "case.csv" in str(caught.value) and "C1" in str(caught.value)
+
+
+# Reading signoff's verdict on a candidate
+
+PASSING = {"drc": [{"name": "CASE_X1", "status": "pass", "text": "no violation"}],
+           "lvs": [{"name": "CASE_X1", "status": "pass", "text": "10 devices and 5 ports match"},
+                   {"name": "CASE_X1/port_order", "status": "pass", "text": "as the LEF's pins"}]}
+
+
+def judged(tmp_path, monkeypatch, checks, status=0):
+    """judge() on a candidate whose signoff run is stubbed to write the given checks and exit with status."""
+    candidate = Candidate(1, "CASE_X1", {}, tmp_path / "c001")
+    candidate.folder.mkdir()
+    candidate.status = "scored"
+
+    def run(command, **_):
+        out = Path(command[command.index("--out") + 1])
+        out = out if out.is_absolute() else sizing.ROOT / out
+        out.mkdir(parents=True)
+        if checks is not None:
+            (out / "report.json").write_text(json.dumps({"checks": {name: {"items": items}
+                                                                    for name, items in checks.items()}}))
+        return subprocess.CompletedProcess(command, status, "", "")
+
+    monkeypatch.setattr(sizing.subprocess, "run", run)
+    return sizing.judge(candidate)
+
+
+def test_judge_clean(tmp_path, monkeypatch):
+    print("\nsizing: a candidate whose DRC and LVS items all pass")
+    candidate = judged(tmp_path, monkeypatch, PASSING)
+    assert (candidate.status, candidate.checks) == ("scored", "clean")
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_judge_drops_on_a_failed_item(tmp_path, monkeypatch, check):
+    print(f"\nsizing: a candidate with one failed {check} item")
+    checks = {name: [dict(item) for item in items] for name, items in PASSING.items()}
+    checks[check][0].update(status="fail", text="the case's own failure")
+    candidate = judged(tmp_path, monkeypatch, checks, status=1)
+    print(f"  {candidate.status}: {candidate.reason}")
+    assert candidate.status == "dropped" and candidate.checks == f"{check} CASE_X1"
+    assert "the case's own failure" in candidate.reason
+
+
+@pytest.mark.parametrize("case", ["no_lvs", "empty_drc", "error_item", "no_report", "exit_2", "pass_but_exit_1"])
+def test_judge_stops_when_signoff_cannot_judge(tmp_path, monkeypatch, case):
+    print(f"\nsizing: a signoff run that cannot judge the candidate ({case})")
+    checks = {name: [dict(item) for item in items] for name, items in PASSING.items()}
+    status = 0
+    if case == "no_lvs":
+        del checks["lvs"]
+    elif case == "empty_drc":
+        checks["drc"] = []
+    elif case == "error_item":
+        checks["lvs"][0]["status"] = "error"
+    elif case == "no_report":
+        checks = None
+    elif case == "exit_2":
+        status = 2
+    else:
+        status = 1
+    with pytest.raises(SizingError) as caught:
+        judged(tmp_path, monkeypatch, checks, status)
+    print(f"  stopped: {caught.value}")
+    assert "CASE_X1" in str(caught.value) and "signoff.log" in str(caught.value)
+
+
 # Loop runs on the case family
 
 @pytest.fixture(scope="module")
@@ -184,7 +267,7 @@ def test_infeasible_and_dropped(tmp_path):
 
     # The spacing flaw was on the front before DRC: it beats c001 in energy
     assert spacing.energy_fJ < by_name[f"{NAME}__c001"].energy_fJ
-    assert spacing.status == "dropped" and "M1.b" in spacing.drc
+    assert spacing.status == "dropped" and "drc M1.b" in spacing.checks
     assert width.status == "infeasible" and width.reason.startswith("extraction:")
     assert math.isnan(width.delay_ps) and math.isnan(width.energy_fJ)
     assert names(front) == [f"{NAME}__c001"] and chosen.name == f"{NAME}__c001"
@@ -193,6 +276,12 @@ def test_infeasible_and_dropped(tmp_path):
     rows = {row["candidate"]: row for row in read_front(tmp_path / "out" / f"{NAME}.front.csv")}
     assert rows[f"{NAME}__c002"]["status"] == "dropped" and "M1.b" in rows[f"{NAME}__c002"]["reason"]
     assert rows[f"{NAME}__c003"]["status"] == "infeasible" and rows[f"{NAME}__c003"]["delay_ps"] == ""
+
+    # The report counts each of the three candidates once
+    report = sizing.report([NAME], tmp_path / "sizing.md", runs_dir=tmp_path / "out", cells_dir=CASES)
+    text = report.read_text()
+    print("  report: " + next(line for line in text.splitlines() if line.startswith("The run")))
+    assert "scored 1 candidates. Of the others, 1 could not be drawn, extracted or simulated, and 1 were dropped" in text
 
 
 def test_missing_lef_stops_the_loop(tmp_path, monkeypatch):
@@ -208,7 +297,7 @@ def test_missing_lef_stops_the_loop(tmp_path, monkeypatch):
         run_loop(tmp_path, [1])
     message = str(caught.value)
     print(f"  stopped: {message}")
-    assert "drc.log" in message
+    assert "signoff.log" in message
     log = Path(message.rsplit("see ", 1)[1])
     assert log.is_file() and "lef" in log.read_text().lower()
     assert not (tmp_path / "out" / f"{NAME}.toml").exists()

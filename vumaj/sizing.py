@@ -25,6 +25,7 @@ RUN_DIR = ROOT / "build" / "size"
 LIMITS = "signoff/vumaj.limits.toml"
 MAX_CANDIDATES = 64
 CORNER = "typ_1p20V_25C"
+CHECKS = ("drc", "lvs")
 
 
 class SizingError(Exception):
@@ -46,7 +47,7 @@ class Candidate:
     capacitance_fF: dict = field(default_factory=dict)
     arcs: list = field(default_factory=list)
     schematic_arcs: list = field(default_factory=list)
-    drc: str = ""                  # clean, or the rules that failed
+    checks: str = ""               # clean, or the DRC rules and LVS items that failed
     parts: dict = field(default_factory=dict)
     seconds: float = 0.0
 
@@ -200,12 +201,13 @@ def infeasible(candidate, reason, start):
     return candidate
 
 
-def judge_drc(candidate):
-    """signoff's DRC on one candidate: clean, or dropped with its rules; a run that cannot judge stops the loop."""
-    out = candidate.folder / "drc"
-    log = candidate.folder / "drc.log"
+def judge(candidate):
+    """signoff's DRC and LVS on one candidate: clean, or dropped with what failed; a run that cannot judge stops the loop."""
+    out = candidate.folder / "signoff"
+    log = candidate.folder / "signoff.log"
     shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "run", str(cells.shown(candidate.config)), "--only", "drc", "--out", str(cells.shown(out))]
+    command = ["signoff", "run", str(cells.shown(candidate.config)), "--only", ",".join(CHECKS),
+               "--out", str(cells.shown(out))]
     try:
         process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
@@ -213,38 +215,46 @@ def judge_drc(candidate):
     log.write_text(process.stdout + process.stderr)
     report = out / "report.json"
     if process.returncode == 2 or not report.is_file():
-        raise SizingError(f"{candidate.name}: signoff could not judge DRC (exit {process.returncode}); see {log}")
+        raise SizingError(f"{candidate.name}: signoff could not judge the cell (exit {process.returncode}); see {log}")
     try:
-        items = json.loads(report.read_text())["checks"]["drc"]["items"]
+        checks = json.loads(report.read_text())["checks"]
     except (ValueError, KeyError, TypeError):
-        raise SizingError(f"{candidate.name}: {report} has no drc items; see {log}") from None
-    if not items:
-        raise SizingError(f"{candidate.name}: {report} has no drc items; see {log}")
-    unjudged = [item for item in items if item.get("status") not in ("pass", "fail")]
-    if unjudged:
-        raise SizingError(f"{candidate.name}: signoff could not judge DRC ({unjudged[0].get('text', '')}); see {log}")
-    failed = [item["name"].split("/", 1)[-1] for item in items if item["status"] == "fail"]
+        raise SizingError(f"{candidate.name}: {report} has no checks; see {log}") from None
+    failed = []
+    for check in CHECKS:
+        try:
+            items = checks[check]["items"]
+        except (KeyError, TypeError):
+            raise SizingError(f"{candidate.name}: {report} has no {check} items; see {log}") from None
+        if not items:
+            raise SizingError(f"{candidate.name}: {report} has no {check} items; see {log}")
+        unjudged = [item for item in items if item.get("status") not in ("pass", "fail")]
+        if unjudged:
+            raise SizingError(f"{candidate.name}: signoff could not judge {check} "
+                              f"({unjudged[0].get('text', '')}); see {log}")
+        failed += [(f"{check} {item['name'].split('/', 1)[-1]}", item.get("text", "")) for item in items
+                   if item["status"] == "fail"]
     if failed:
         candidate.status = "dropped"
-        candidate.drc = " ".join(failed)
-        candidate.reason = f"DRC: {', '.join(failed)}"
+        candidate.checks = " ".join(name for name, _ in failed)
+        candidate.reason = "signoff: " + ", ".join(f"{name} ({text})" if text else name for name, text in failed)
     else:
         if process.returncode != 0:
-            raise SizingError(f"{candidate.name}: DRC items pass but signoff exited {process.returncode}; see {log}")
-        candidate.drc = "clean"
+            raise SizingError(f"{candidate.name}: every item passes but signoff exited {process.returncode}; see {log}")
+        candidate.checks = "clean"
     return candidate
 
 
 def clean_front(candidates, workers):
-    """The front after DRC on its members, dropping each with a violation and recomputing until all are clean."""
+    """The front after DRC and LVS on its members, dropping each that fails and recomputing until all are clean."""
     while True:
         front = pareto([candidate for candidate in candidates if candidate.status == "scored"])
-        unjudged = [candidate for candidate in front if not candidate.drc]
+        unjudged = [candidate for candidate in front if not candidate.checks]
         if not unjudged:
             return front
-        sim.run_all(judge_drc, unjudged, workers)
+        sim.run_all(judge, unjudged, workers)
         for candidate in unjudged:
-            print(f"  drc {candidate.name}: {candidate.drc}", flush=True)
+            print(f"  drc and lvs {candidate.name}: {candidate.checks}", flush=True)
 
 
 def csv_rows(candidates, front, chosen, symbols):
@@ -252,7 +262,7 @@ def csv_rows(candidates, front, chosen, symbols):
     parts = [key for key in PARTS if any(key in candidate.parts for candidate in candidates)]
     header = (["candidate", "status"] + symbols + ["delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2"] + parts
               + [f"cap_{pin}_fF" for pin in sorted({pin for candidate in candidates for pin in candidate.capacitance_fF})]
-              + [f"delay_{key}_ps" for key in arcs] + ["front", "chosen", "drc", "reason"])
+              + [f"delay_{key}_ps" for key in arcs] + ["front", "chosen", "checks", "reason"])
     rows = [header]
     pins = sorted({pin for candidate in candidates for pin in candidate.capacitance_fF})
     for candidate in candidates:
@@ -262,7 +272,7 @@ def csv_rows(candidates, front, chosen, symbols):
                        fmt(candidate.area_um2)] + [fmt(candidate.parts.get(key, math.nan)) for key in parts]
                     + [fmt(candidate.capacitance_fF.get(pin, math.nan)) for pin in pins]
                     + [fmt(by_arc.get(key, math.nan)) for key in arcs]
-                    + ["yes" if candidate in front else "", "yes" if candidate is chosen else "", candidate.drc,
+                    + ["yes" if candidate in front else "", "yes" if candidate is chosen else "", candidate.checks,
                        candidate.reason])
     return rows
 
@@ -369,7 +379,7 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
     if not scored:
         raise SizingError(f"{name}: no candidate could be scored; see the reasons above")
 
-    # Front, DRC on its members, choice
+    # Front, DRC and LVS on its members, choice
     front = clean_front(candidates, workers)
     chosen = choose(front)
     out_dir = Path(out_dir) if out_dir else cell.folder
@@ -381,12 +391,14 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
         stream.write(f"# {name} candidates of the last sizing run, written by vumaj/sizing.py ({command})\n")
         csv.writer(stream, lineterminator="\n").writerows(csv_rows(candidates, front, chosen, list(family.SYMBOLS)))
     picture = plot(candidates, front, chosen, Path(run_dir) / name / "front.svg",
-                   f"{name}: black on the front, red dropped by DRC, blue ring chosen")
+                   f"{name}: black on the front, red dropped by DRC or LVS, blue ring chosen")
     seconds = time.monotonic() - start
     print(f"size {name}: chose {chosen.name} "
           f"({' '.join(f'{symbol}={value}' for symbol, value in chosen.sizes.items())}): "
           f"{chosen.delay_ps:.1f} ps, {chosen.energy_fJ:.2f} fJ, {chosen.area_um2:.3f} um2; "
-          f"{len(scored)} scored, {len(front)} on the front", flush=True)
+          f"{sum(candidate.status == 'scored' for candidate in candidates)} scored, "
+          f"{sum(candidate.status == 'dropped' for candidate in candidates)} dropped, {len(front)} on the front",
+          flush=True)
     print(f"size {name}: {seconds:.1f} s in all, {seconds / len(candidates):.1f} s a candidate; "
           f"wrote {cells.shown(sizes_path)}, {cells.shown(front_path)} and {cells.shown(picture)}", flush=True)
     return candidates, front, chosen
@@ -404,8 +416,18 @@ def read_front(path):
     return rows
 
 
-def report(names, out_path):
-    """reports/sizing.md from the committed sizes and front files of the cells."""
+def status_counts(rows, path):
+    """How many rows of a front file were scored, could not be scored, or were dropped by signoff."""
+    counts = {"scored": 0, "infeasible": 0, "dropped": 0}
+    for row in rows:
+        if row.get("status") not in counts:
+            raise SizingError(f"{path}: candidate {row.get('candidate')} has the unknown status {row.get('status')!r}")
+        counts[row["status"]] += 1
+    return counts
+
+
+def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
+    """reports/sizing.md from the committed sizes and front files of the cells (or those in runs_dir)."""
     lines = ["<!-- reports/sizing.md: written by vumaj/sizing.py (make sizing-report) from the committed "
              "CELL.toml and CELL.front.csv; do not edit -->",
              "",
@@ -415,17 +437,21 @@ def report(names, out_path):
              "family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the "
              "output loaded by four sg13g2_inv_1 inputs. Its delay score is the slowest arc, or for an adder the "
              "ripple path of a 16-bit ripple adder (three instances chained CO to CI: the first CO, 14 times the "
-             "middle one's CI to CO, and the slowest arc into S). It keeps the candidates that no other beats in "
-             "delay score, switching energy and area, runs signoff's DRC on those, and takes the one with the least "
+             "middle one's CI to CO, and the third one's CI to S, on the slower edge of the carry). It keeps the "
+             "candidates that no other beats in delay score, switching energy and area, runs signoff's DRC and LVS "
+             "on those, and takes the one with the least "
              "product of the three. The schematic delay is the same bench on the schematic, recorded and never "
              "scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.",
              ""]
     for name in names:
-        cell = cells.cell(name)
+        cell = cells.cell(name, cells_dir)
         symbols = list(cell.family.SYMBOLS)
-        rows = read_front(cell.folder / f"{name}.front.csv")
-        chosen = tomllib.loads((cell.folder / f"{name}.toml").read_text()).get("chosen", {})
-        scored = [row for row in rows if row["delay_ps"]]
+        folder = Path(runs_dir) if runs_dir else cell.folder
+        front_path = folder / f"{name}.front.csv"
+        rows = read_front(front_path)
+        chosen = tomllib.loads((folder / f"{name}.toml").read_text()).get("chosen", {})
+        counts = status_counts(rows, front_path)
+        scored = [row for row in rows if row["status"] == "scored"]
         gaps = [float(row["delay_ps"]) - float(row["schematic_delay_ps"]) for row in scored]
         grid = cell.family.GRID
         lines += [f"## {name}", "",
@@ -434,18 +460,17 @@ def report(names, out_path):
         lines += [f"| {symbol} | {', '.join(f'{value:g}' for value in grid[symbol])} |" for symbol in symbols]
         lines += ["",
                   f"The run `{chosen.get('command', 'unknown')}` at commit {chosen.get('commit', 'unknown')} scored "
-                  f"{len(scored)} candidates. Of the others, "
-                  f"{sum(row['status'] == 'infeasible' for row in rows)} could not be drawn, extracted or simulated, "
-                  f"and {sum(row['status'] == 'dropped' for row in rows)} were dropped by DRC. The front:", "",
+                  f"{counts['scored']} candidates. Of the others, {counts['infeasible']} could not be drawn, "
+                  f"extracted or simulated, and {counts['dropped']} were dropped by DRC or LVS. The front:", "",
                   "| Candidate | " + " | ".join(symbols) + " | Delay score (ps) | Schematic (ps) | Energy (fJ) | "
-                  "Area (um2) | DRC |",
+                  "Area (um2) | DRC and LVS |",
                   "|---|" + "---|" * (len(symbols) + 5)]
         for row in rows:
             if row["front"] == "yes":
                 mark = " (chosen)" if row["chosen"] == "yes" else ""
                 lines.append(f"| {row['candidate']}{mark} | " + " | ".join(row[symbol] for symbol in symbols)
                              + f" | {float(row['delay_ps']):.1f} | {float(row['schematic_delay_ps']):.1f} | "
-                             f"{float(row['energy_fJ']):.2f} | {float(row['area_um2']):.3f} | {row['drc']} |")
+                             f"{float(row['energy_fJ']):.2f} | {float(row['area_um2']):.3f} | {row['checks']} |")
         mean = sum(gaps) / len(gaps)
         spread = (min(gaps), max(gaps))
         picked = next((row for row in rows if row["chosen"] == "yes"), None)
