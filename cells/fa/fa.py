@@ -30,15 +30,16 @@ BACKEND = "kdb"
 SITES = 16
 SCORE = "ripple"
 
-# Sizing grid in um, 4 x 4 x 1 x 1 x 2 x 2 = 64 points
-# The carry stage sets the ripple path, so it takes the finer steps, up to the widths that its gate
-# contacts allow. A small sum stage loads CI and co_b least, so it stays at one size.
+# Sizing grid in um, 2 ** 6 = 64 points
+# The ripple path ends on the last bit's CI to S, so the sum stage is on it as well as the carry
+# stage. The run on the slowest-arc score chose the widest carry stage, so the carry symbols keep
+# their two widest values, and the output inverters reach the 0.96 um NMOS that the recipe draws.
 GRID = {
-    "wn_c": [0.46, 0.51, 0.56, 0.61],
-    "wp_c": [0.75, 0.83, 0.91, 0.99],
-    "wn_s": [0.30],
-    "wp_s": [0.40],
-    "wn_o": [0.56, 0.74],
+    "wn_c": [0.56, 0.61],
+    "wp_c": [0.91, 0.99],
+    "wn_s": [0.30, 0.45],
+    "wp_s": [0.40, 0.65],
+    "wn_o": [0.74, 0.96],
     "wp_o": [0.80, 0.99],
 }
 
