@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sg13g2.json"
 
 # Row and pin figures from the plan, in nm
-WIDTH = 16 * 480
+WIDTH = 17 * 480
 PORTS = ["A", "B", "CI", "S", "CO"]
 
 # Drawable band of each size in um, with the others at a reference point that is fixed here

@@ -279,6 +279,19 @@ def test_failed_write_keeps_the_old_file(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["case_inv.gds", "vumaj.lef"]
 
 
+def test_pin_near_side_fails(tmp_path):
+    print("\nlef: case cell whose input pad ends 0.12 um from the right side")
+    cases.write_case(tmp_path)
+    out = tmp_path / "views" / "vumaj.lef"
+    cell = SimpleNamespace(name=cases.CASE_NAME, family=SimpleNamespace(**{
+        key.upper(): value for key, value in cases.CASE_PORTS.items()}))
+    with pytest.raises(LefError) as caught:
+        lef.write([cell], tmp_path, out, TEMPLATE)
+    print(f"  failed as expected: {caught.value}")
+    assert "cell case_inv: pin A has Metal1 0.12 um from the right side" in str(caught.value)
+    assert not out.exists()
+
+
 # Check the library cell
 
 def test_xor2_x1_from_build(tmp_path):

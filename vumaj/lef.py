@@ -10,6 +10,7 @@ import klayout.db as db
 from vumaj import template as row_template
 from vumaj.cells import shown
 from vumaj.files import write_atomic
+from vumaj.layout.kdb import PIN_SIDE
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_GDS_DIR = ROOT / "build" / "gds"
@@ -251,6 +252,20 @@ def library_text(macros, gds_dir):
     return "\n".join(parts)
 
 
+def check_sides(macro):
+    """Refuse signal pin metal that comes nearer a cell side than PIN_SIDE."""
+    for pin in macro.pins:
+        if pin.use != "SIGNAL":
+            continue
+        for box in pin.boxes:
+            gap = min(box.left, macro.width - box.right)
+            if gap < PIN_SIDE:
+                side = "left" if box.left < macro.width - box.right else "right"
+                raise LefError(f"cell {macro.name}: pin {pin.name} has Metal1 {microns(gap)} um from the {side} side "
+                               f"at {microns(box.bottom)} to {microns(box.top)} um, less than {microns(PIN_SIDE)} um, "
+                               f"so a Via1 landing on it can come within M1.b of a neighbour")
+
+
 def write(cells, gds_dir=DEFAULT_GDS_DIR, out_path=DEFAULT_OUT, template_path=DEFAULT_TEMPLATE):
     """Write one LEF for the cells, each read from GDS_DIR/NAME.gds."""
     layers, site = layer_numbers(template_path)
@@ -258,8 +273,9 @@ def write(cells, gds_dir=DEFAULT_GDS_DIR, out_path=DEFAULT_OUT, template_path=DE
     for cell in sorted(cells, key=lambda cell: cell.name):
         family = cell.family
         gds = Path(gds_dir) / f"{cell.name}.gds"
-        macros.append(read_macro(gds, cell.name, list(family.PORTS), list(family.INPUTS), list(family.OUTPUTS),
-                                 layers, site))
+        macro = read_macro(gds, cell.name, list(family.PORTS), list(family.INPUTS), list(family.OUTPUTS), layers, site)
+        check_sides(macro)
+        macros.append(macro)
     text = library_text(macros, gds_dir)
     return write_atomic(out_path, text)
 

@@ -7,7 +7,8 @@ export PLATFORM = ihp-sg13g2
 VUMAJ_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 export PLATFORM_DIR = $(VUMAJ_ROOT)/build/blocks/platform/ihp-sg13g2
 
-export VERILOG_FILES = $(VUMAJ_ROOT)/blocks/showcase/showcase.v
+# Read the junction rows first, because they define the widths of their ports
+export VERILOG_FILES = $(VUMAJ_ROOT)/build/blocks/showcase/junctions.v $(VUMAJ_ROOT)/blocks/showcase/showcase.v
 export SDC_FILE = $(VUMAJ_ROOT)/blocks/showcase/constraint.sdc
 
 # Name the vumaj views, which vumaj/block.py copies into the platform
@@ -30,6 +31,10 @@ export SYNTH_HIER_SEPARATOR = _
 # The kit's power ring needs a core of at least 100 um, 20 um inside the die.
 export DIE_AREA = 0 0 145 145
 export CORE_AREA = 20 20 125 125
+
+# Fix the junction rows after the floorplan and place the rest densely
+export POST_FLOORPLAN_TCL = $(VUMAJ_ROOT)/build/blocks/showcase/junctions.tcl
+export PLACE_DENSITY = 0.88
 
 # Close the rows with fill cells
 # The kit's decap cells break rule M1.b, so FILL_CELLS names its fill cells alone.

@@ -4,15 +4,17 @@
 `define SHOWCASE_STAGES 4
 `define SHOWCASE_OPERANDS 10
 
-module showcase (clk, rst_n, operands_in, results);
+module showcase (clk, rst_n, operands_in, results, junction_seeds, junction_results);
 
-  localparam LANES = 8;
+  localparam LANES = 2;
   localparam STAGES = `SHOWCASE_STAGES;
   localparam OPERANDS = `SHOWCASE_OPERANDS;
 
   input clk, rst_n;
   input [LANES*OPERANDS-1:0] operands_in;
   output reg [LANES*STAGES-1:0] results;
+  input [`SHOWCASE_JUNCTION_SEEDS-1:0] junction_seeds;
+  output [`SHOWCASE_JUNCTION_RESULTS-1:0] junction_results;
 
   reg [LANES*OPERANDS-1:0] operands;
   wire [LANES*STAGES-1:0] links;
@@ -27,12 +29,6 @@ module showcase (clk, rst_n, operands_in, results);
   // Place the lanes
   showcase_lane lane0 (.rst_n(rst_n), .operands(operands[0*OPERANDS +: OPERANDS]), .links(links[0*STAGES +: STAGES]));
   showcase_lane lane1 (.rst_n(rst_n), .operands(operands[1*OPERANDS +: OPERANDS]), .links(links[1*STAGES +: STAGES]));
-  showcase_lane lane2 (.rst_n(rst_n), .operands(operands[2*OPERANDS +: OPERANDS]), .links(links[2*STAGES +: STAGES]));
-  showcase_lane lane3 (.rst_n(rst_n), .operands(operands[3*OPERANDS +: OPERANDS]), .links(links[3*STAGES +: STAGES]));
-  showcase_lane lane4 (.rst_n(rst_n), .operands(operands[4*OPERANDS +: OPERANDS]), .links(links[4*STAGES +: STAGES]));
-  showcase_lane lane5 (.rst_n(rst_n), .operands(operands[5*OPERANDS +: OPERANDS]), .links(links[5*STAGES +: STAGES]));
-  showcase_lane lane6 (.rst_n(rst_n), .operands(operands[6*OPERANDS +: OPERANDS]), .links(links[6*STAGES +: STAGES]));
-  showcase_lane lane7 (.rst_n(rst_n), .operands(operands[7*OPERANDS +: OPERANDS]), .links(links[7*STAGES +: STAGES]));
 
   // Capture every link
   always @(posedge clk or negedge rst_n)
@@ -40,6 +36,10 @@ module showcase (clk, rst_n, operands_in, results);
       results <= {LANES*STAGES{1'b0}};
     else
       results <= links;
+
+  // Place the junction rows
+  // The driver writes showcase_junctions from the cell library, and a hook fixes each of its cells beside the next.
+  showcase_junctions junctions (.clk(clk), .rst_n(rst_n), .seeds_in(junction_seeds), .results(junction_results));
 
 endmodule
 

@@ -10,10 +10,12 @@
 # One diffusion row holds all 28 devices in two strips: the CO inverter and the carry stage, then
 # the sum stage and the S inverter. The inputs run on three Metal1 tracks between the NMOS and the
 # PMOS, co_b runs on a fourth, and the nodes that the row visits twice are strapped over the
-# diffusion. The cell takes 16 sites. To fit, the middle gate of the three-high sum stack takes its
+# diffusion. The row fits 16 sites. To fit, the middle gate of the three-high sum stack takes its
 # contact two tracks above that of the CI gate beside it, and the CI gate steps aside around it.
-# The outputs cross the row on risers at the cell edges, so co_b and s_b turn into their inverter
-# gates right beside them.
+# The outputs cross the row on risers at its ends, so co_b and s_b turn into their inverter gates
+# right beside them. The cell takes 17 sites with the row centred in it, so that the risers keep
+# kdb.PIN_SIDE from the sides. Within 16 sites they stood 0.09 um in, and a Via1 landing on one broke
+# M1.b to the metal of the neighbouring cell.
 
 import math
 
@@ -27,7 +29,7 @@ OUTPUTS = ["S", "CO"]
 FUNCTIONS = {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"}
 SYMBOLS = ["wn_c", "wp_c", "wn_s", "wp_s", "wn_o", "wp_o"]
 BACKEND = "kdb"
-SITES = 16
+SITES = 17
 SCORE = "ripple"
 
 # Sizing grid in um, 2 ** 6 = 64 points
@@ -62,9 +64,11 @@ BULGE = PIN_HEIGHT - WIRE
 # Contact centre to gate edge, and Metal1 half length of a gate contact with its endcaps
 STEP = HALF + kdb.CONT_GATE
 PAD_METAL = HALF + kdb.M1_ENDCAP
-# Activ starts 0.11 um in, so two flipped copies keep Act.b
+# The row is packed into 16 sites and centred in the cell
+BODY_SITES = 16
+# Activ starts 0.11 um into the row
 EDGE = 110
-# Output risers stand 0.09 um in, half a Metal1 space
+# Output risers stand 0.09 um into the row, half a Metal1 space
 RISER = SPACE // 2
 # Least offset along the row between poly pads on the B and A tracks, which lie 90 nm apart
 DIAGONAL = kdb.GRID * math.ceil(math.sqrt(kdb.POLY_SPACE ** 2 - (WIRE + SPACE + BULGE - PAD) ** 2) / kdb.GRID)
@@ -114,8 +118,8 @@ def devices(sizes):
     ]
 
 
-def columns():
-    """Gate left edges and contact centres along the row, in nm."""
+def columns(inset=0):
+    """Gate left edges and contact centres along the row, in nm, with the row starting at inset."""
     x = {}
 
     # CO inverter and carry stage
@@ -158,7 +162,7 @@ def columns():
     x["s_turn"] = x["inv_s"] + kdb.GATE_L // 2
     x["s"] = x["inv_s"] + kdb.GATE_L + STEP
     x["right2"] = x["s"] + HALF + kdb.CONT_ACT_ENC
-    return x
+    return {name: value + inset for name, value in x.items()}
 
 
 def rows(bounds):
@@ -242,10 +246,15 @@ def layout(canvas, sizes):
     canvas.frame()
     bounds = canvas.limits()
     check(canvas, bounds, widths)
-    x = columns()
+    body = BODY_SITES * canvas.pitch
+    inset = kdb.snap((canvas.width - body) / 2)
+    if inset + RISER < kdb.PIN_SIDE:
+        raise kdb.LayoutError(f"{canvas.name}: the output risers stand {inset + RISER} nm from the sides in "
+                              f"{canvas.sites} sites, they need {kdb.PIN_SIDE} nm")
+    x = columns(inset)
     y = rows(bounds)
-    if x["right2"] + EDGE > canvas.width:
-        raise kdb.LayoutError(f"{canvas.name}: the row needs {x['right2'] + EDGE} nm, the cell is {canvas.width} nm")
+    if x["right2"] + EDGE > inset + body:
+        raise kdb.LayoutError(f"{canvas.name}: the row needs {x['right2'] + EDGE - inset} nm, it has {body} nm")
     gate = kdb.GATE_L
     enclosure = kdb.CONT_ACT_ENC
     endcap = kdb.M1_ENDCAP
@@ -255,7 +264,8 @@ def layout(canvas, sizes):
     centre = {name: y[name] + WIRE // 2 for name in ("ci", "b", "a", "co_b")}
     pin_length = round(canvas.template["tracks"]["Metal2"]["x_pitch"] * 1000) + kdb.VIA1_LANDING[0]
     pin_low = y["strap_p"] - BULGE
-    outputs = {"CO": (RISER, RISER + pin_length), "S": (canvas.width - RISER - pin_length, canvas.width - RISER)}
+    outputs = {"CO": (inset + RISER, inset + RISER + pin_length),
+               "S": (inset + body - RISER - pin_length, inset + body - RISER)}
 
     # Draw the diffusion
     # Each stage has its own boxes, which overlap at the shared rail column and keep Gat.d to the
@@ -359,10 +369,10 @@ def layout(canvas, sizes):
     riser(canvas, x["s_turn"], y["strap_n"], y["a"] + WIRE + endcap)
 
     # Wire the outputs and their pins
-    # Each output crosses the row on a riser at the cell edge, so co_b and s_b can turn beside it.
+    # Each output crosses the row on a riser at its end, so co_b and s_b can turn beside it.
     # Its NMOS takes one contact under the strap track and its PMOS contacts start one space above
     # the turns.
-    risers = {"CO": RISER + HALF, "S": canvas.width - RISER - HALF}
+    risers = {"CO": inset + RISER + HALF, "S": inset + body - RISER - HALF}
     above_turns = y["a"] + WIRE + endcap + SPACE + endcap
     for net, name in (("CO", "co"), ("S", "s")):
         rail_contact(canvas, x[name], y["vss"])

@@ -87,7 +87,7 @@ def layout(canvas, sizes):
         raise kdb.LayoutError(f"{canvas.name}: {symbol} = {value} nm {reason}")
 
     # Place the columns by their centres
-    # Activ starts 0.11 um in, so two flipped copies keep Act.b and the Y pin still reaches 0.71 um.
+    # Activ starts 0.11 um in, so two flipped copies keep Act.b.
     left = 110
     step = half + kdb.CONT_GATE + gate // 2
     contacts = [left + enclosure + half + index * 2 * step for index in range(4)]
@@ -183,13 +183,18 @@ def layout(canvas, sizes):
     poly_contact(canvas, strap, kdb.snap((inverter_low + inverter_high) / 2), metal=False)
 
     # Wire Y and its pin
+    # The pin runs under the shared wires, right of the VSS column, and stops kdb.PIN_SIDE short of the side.
     low, _ = canvas.contact_column(contacts[5], n_low + enclosure, n_top_out - enclosure)
     _, high = canvas.contact_column(contacts[5], p_bottom_out + enclosure, p_top_out - enclosure)
     canvas.m1(contacts[5] - half, low, contacts[5] + half, high)
-    y_row = (row1 + row2) // 2
-    y_right = canvas.width - space // 2
-    canvas.pin("Y", contacts[5] - half, y_row - PIN_HEIGHT // 2, y_right, y_row + PIN_HEIGHT // 2)
-    canvas.label("Y", (contacts[5] + y_right) / 2, y_row)
+    pin_length = round(canvas.template["tracks"]["Metal2"]["x_pitch"] * 1000) + kdb.VIA1_LANDING[0]
+    y_right = canvas.width - kdb.PIN_SIDE
+    y_left = y_right - pin_length
+    y_top = row0[0] - space
+    if y_left < contacts[4] + half + space or y_left > contacts[5] - half:
+        raise kdb.LayoutError(f"{canvas.name}: the Y pin has no room between the VSS column and the side")
+    canvas.pin("Y", y_left, y_top - PIN_HEIGHT, y_right, y_top)
+    canvas.label("Y", (y_left + y_right) / 2, y_top - PIN_HEIGHT / 2)
 
     # Wire A through the mouth of maj_b
     # The second contact moves left, clear of the B column.
@@ -216,7 +221,7 @@ def layout(canvas, sizes):
 
     # Wire B left of C
     poly_contact(canvas, gates[0], row1)
-    b_left = contacts[0] - half
+    b_left = max(contacts[0] - half, kdb.PIN_SIDE)
     b_right = c_left - space
     canvas.pin("B", b_left, row1 - PIN_HEIGHT // 2, b_right, row1 + PIN_HEIGHT // 2)
     canvas.label("B", (b_left + b_right) / 2, row1)

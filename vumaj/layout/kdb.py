@@ -22,6 +22,12 @@ M1_ENDCAP = 50           # M1.c1
 VIA1_LANDING = (290, 210)  # Metal1 of the technology LEF's Via1_XX
 GRID = 5
 
+# Least distance of signal pin metal from the cell sides
+# The router may put a Via1 on any point of a pin shape, so its Metal1 landing can reach half its
+# length beyond the shape, up to the cell side. Kept this far in, the landing keeps half of M1.b
+# from the side, and so M1.b from anything a neighbour draws.
+PIN_SIDE = M1_SPACE // 2 + VIA1_LANDING[0] // 2
+
 
 class LayoutError(Exception):
     pass

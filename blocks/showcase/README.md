@@ -1,13 +1,39 @@
 # Showcase block
 
-The showcase block places the vumaj cells among kit cells on the CoreSite rows and routes them with OpenROAD-flow-scripts, so that signoff can run the kit's DRC and LVS on a routed GDS. The block has eight lanes. Each lane is a chain of vumaj cells with a kit gate after each one. Registers launch the operands and capture every link of the chain on the same clock, so each stage lies on a timed register-to-register path. Today a lane holds four stages, XOR2_X1 into a sg13g2_nand2_1, MAJ3_X1 into a sg13g2_nor2_1, FA_X1 into a sg13g2_xnor2_1 of its S and CO, and C2R_X1 into a sg13g2_nand2_1, and synthesis picks the kit's flip-flops. The RESET_B pin of every C2R_X1 takes the block's `rst_n`, so the C-elements are cleared with the registers.
+The showcase block places the vumaj cells among kit cells on the CoreSite rows and routes them densely with OpenROAD-flow-scripts, so that signoff can run the kit's DRC and LVS on a routed GDS. It holds two parts. The junction rows set every row cell of the library beside every other in fixed abutment, and two lanes chain the cells through kit gates where the placer puts them. Everything else is placed by the global placer at a target density of 0.88.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | clk | input | 1 | clock, 2.0 ns period in `constraint.sdc` |
-| rst_n | input | 1 | asynchronous reset of every register and every C2R_X1, active low |
-| operands_in | input | 80 | ten operand bits for each lane |
-| results | output | 32 | the registered links, one for each lane and stage |
+| rst_n | input | 1 | asynchronous reset of every register and of the C2R_X1 instances in the lanes, active low |
+| operands_in | input | 20 | ten operand bits for each lane |
+| results | output | 8 | the registered links, one for each lane and stage |
+| junction_seeds | input | 8 | seeds of the junction rows, registered before use |
+| junction_results | output | 60 | the captured outputs of the junction rows, one for each, with today's four cells |
+
+## Junction rows
+
+The driver writes the junction rows from `vumaj.cells.library()` before every run, so a new cell joins them with no edit. Each cell enters as two symbols, drawn and mirrored along the row (N and FN in an N row, FS and S in an FS row). A walk that passes every ordered pair of symbols once, a cell beside itself included, is an Eulerian circuit of the complete directed graph on the symbols. For n cells it has 4n² pairs and 4n² + 1 instances, and the walk is laid out once in N rows and once in FS rows. A walk longer than a row is cut into runs of nearly equal width, and each run after the first starts again with the cell that ended the one before, so no pair is lost at a cut and each cut adds one instance. The runs are centred in rows that lie eight rows apart, one Metal1 track period, because the router then computes the pin access of their cells once.
+
+With XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1 the block holds 128 ordered pairs in 136 fixed instances:
+
+| Rows | Orientation | Instances | Sites used of 218 |
+|---|---|---|---|
+| 0, 8, 16, 24 | N (cells N and FN) | 68 | 182, 187, 175, 170 |
+| 1, 9, 17, 25 | FS (cells FS and S) | 68 | 182, 187, 175, 170 |
+
+Along each run the cells are chained in segments of up to three: the outputs of one cell drive the first inputs of the next, and every output that no neighbour takes is captured in a register. Every other input reads a captured bit of the two segments before or a registered seed, so each instance lies on a timed path from register to register, and every captured bit also leaves the block on `junction_results`. The two generated files are written to `build/blocks/showcase/`:
+
+| File | Contents |
+|---|---|
+| `junctions.v` | module `showcase_junctions` with its instances, registers and the widths of its ports, read before `showcase.v` |
+| `junctions.tcl` | a POST_FLOORPLAN_TCL hook that checks the rows and fixes each instance on its row, site and orientation with odb |
+
+The hook stops the flow when an instance is missing from the netlist, has another cell, or does not fit its row, or when a row has another orientation than the plan.
+
+## Lanes
+
+Each lane is a chain of vumaj cells with a kit gate after each one. Registers launch the operands and capture every link of the chain on the same clock. A lane holds four stages, XOR2_X1 into a sg13g2_nand2_1, MAJ3_X1 into a sg13g2_nor2_1, FA_X1 into a sg13g2_xnor2_1 of its S and CO, and C2R_X1 into a sg13g2_nand2_1, and synthesis picks the kit's flip-flops. The RESET_B pin of every C2R_X1 in a lane takes the block's `rst_n`. The lane cells are placed and mirrored by the placer, so they meet kit cells on both sides.
 
 ## Building the block
 
@@ -17,7 +43,7 @@ You build the cell views with `make` first. The flow also needs the two main Lib
 .venv/bin/python -m vumaj.block
 ```
 
-The driver copies the ihp-sg13g2 platform from `$FLOW_HOME` to `build/blocks/platform/ihp-sg13g2` on every run and adds to the copy the LEF, the Liberty files that `config.mk` names and the GDS of every cell of the library. It then runs the flow to `finish` with NUM_CORES taken from `nproc`, and prints one stage line with the run time.
+The driver copies the ihp-sg13g2 platform from `$FLOW_HOME` to `build/blocks/platform/ihp-sg13g2` on every run and adds to the copy the LEF, the Liberty files that `config.mk` names and the GDS of every cell of the library. It writes the junction rows, runs the flow to `finish` with NUM_CORES taken from `nproc`, and prints one stage line with the run time.
 
 | Result | Path |
 |---|---|
@@ -26,7 +52,11 @@ The driver copies the ihp-sg13g2 platform from `$FLOW_HOME` to `build/blocks/pla
 | Whole flow output | `build/blocks/showcase/flow.log` |
 | Logs, reports and results of the flow | `build/blocks/showcase/flow/` |
 
-The run fails when a view is missing, when the flow fails, when the flow's logs show a vumaj Liberty file other than the two named or miss one of them, and when a cell of the library has no instance in the routed netlist. The whole run took 66 s on 8 cores, and 91 to 97 s when it was limited to 2 cores of the same machine with `taskset` while other jobs loaded it.
+The run fails when a view is missing, when the flow fails, when the flow's logs show a vumaj Liberty file other than the two named or miss one of them, and when a cell of the library has no instance in the routed netlist. It also reads `6_final.def` and fails when a junction instance is not fixed where the plan put it, or when any of the ordered pairs does not abut in a row of each orientation.
+
+`config.mk` sets PLACE_DENSITY to 0.88. The core holds 10680 um² of rows, and after global placement the cells take 8724 um² of it (82 %), of which 2591 um² are the fixed junction rows. Timing repair and the clock tree raise this to 9671 um² (91 %) after routing, in 449 cells besides the fill. Detailed routing ends with no violation after four iterations.
+
+The whole run took 364 s with `taskset -c 6,7 .venv/bin/python -m vumaj.block`, that is on two cores of a machine that other jobs loaded. The earlier sparse block of eight lanes took 319 s in the same conditions. The router's pin access takes about 100 s of it in global routing and again in detailed routing, and grows with the number of distinct cell placements.
 
 You check the result with:
 
@@ -42,11 +72,13 @@ The flow's own `make lvs` fails as installed and is not used. Signoff adds the b
 
 ## Floorplan and fill
 
-The die is 145 um square and the core is 104.64 um by 102.06 um once snapped to the sites and rows. The kit's power ring needs a core of at least 100 um, 20 um inside the die, so the block cannot shrink below this however few cells it has. FILL_CELLS names the kit's fill cells alone (sg13g2_fill_1, _2, _4 and _8), because its decap cells break rule M1.b.
+The die is 145 um square and the core is 104.64 um by 102.06 um once snapped to the sites and rows, 27 rows of 218 sites. The kit's power ring needs a core of at least 100 um, 20 um inside the die, so the block cannot shrink below this however few cells it has. FILL_CELLS names the kit's fill cells alone (sg13g2_fill_1, _2, _4 and _8), because its decap cells break rule M1.b.
 
 ## Adding a cell
 
-A new cell adds one stage to `showcase_lane` in `showcase.v`: a wire for its output, the cell, and a kit gate that drives the next link. For MAJ3_X1 the stage reads:
+The junction rows take a new cell by themselves. A walk over n cells needs about 4n² instances, so a fifth cell of nine sites makes the walk fill six rows of each orientation, which still fit the core. The driver stops with the cell's name when a cell is unknown to the library or too wide for two of it to share a row.
+
+A new cell also adds one stage to `showcase_lane` in `showcase.v`: a wire for its output, the cell, and a kit gate that drives the next link. For MAJ3_X1 the stage reads:
 
 ```verilog
   // Stage 2: MAJ3_X1 into a NOR2
