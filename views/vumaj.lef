@@ -99,40 +99,40 @@ MACRO FA_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN FA_X1 0 0 ;
-  SIZE 7.68 BY 3.78 ;
+  SIZE 8.16 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.598 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.585 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.32 1.96 2.03 2.17 ;
-        RECT 2.03 2.01 6.31 2.17 ;
+        RECT 1.56 1.96 2.27 2.17 ;
+        RECT 2.27 2.01 6.55 2.17 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.598 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.585 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.84 1.57 1.55 1.78 ;
-        RECT 1.55 1.62 6.79 1.78 ;
+        RECT 1.08 1.57 1.79 1.78 ;
+        RECT 1.79 1.62 7.03 1.78 ;
     END
   END B
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3835 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.745 1.23 2.455 1.44 ;
-        RECT 2.455 1.23 6 1.39 ;
+        RECT 1.985 1.23 2.695 1.44 ;
+        RECT 2.695 1.23 6.24 1.39 ;
     END
   END CI
   PIN S
@@ -141,11 +141,11 @@ MACRO FA_X1
     ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.88 2.64 7.295 2.85 ;
-        RECT 7.245 0.55 7.59 0.71 ;
-        RECT 7.295 2.54 7.59 2.85 ;
-        RECT 7.295 2.85 7.455 3.14 ;
-        RECT 7.43 0.71 7.59 2.54 ;
+        RECT 7.12 2.64 7.535 2.85 ;
+        RECT 7.485 0.55 7.83 0.71 ;
+        RECT 7.535 2.54 7.83 2.85 ;
+        RECT 7.535 2.85 7.695 3.14 ;
+        RECT 7.67 0.71 7.83 2.54 ;
     END
   END S
   PIN CO
@@ -154,11 +154,11 @@ MACRO FA_X1
     ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 0.55 0.39 0.71 ;
-        RECT 0.09 0.71 0.25 2.54 ;
-        RECT 0.09 2.54 0.34 2.85 ;
-        RECT 0.18 2.85 0.34 3.14 ;
-        RECT 0.34 2.64 0.8 2.85 ;
+        RECT 0.33 0.55 0.63 0.71 ;
+        RECT 0.33 0.71 0.49 2.54 ;
+        RECT 0.33 2.54 0.58 2.85 ;
+        RECT 0.42 2.85 0.58 3.14 ;
+        RECT 0.58 2.64 1.04 2.85 ;
     END
   END CO
   PIN VDD
@@ -167,17 +167,17 @@ MACRO FA_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 7.68 4 ;
-        RECT 0.655 3.07 0.915 3.23 ;
-        RECT 0.705 3.23 0.865 3.56 ;
-        RECT 2.51 3.07 2.77 3.23 ;
-        RECT 2.56 3.23 2.72 3.56 ;
-        RECT 3.53 3.07 3.79 3.23 ;
-        RECT 3.58 3.23 3.74 3.56 ;
-        RECT 4.55 3.07 4.81 3.23 ;
-        RECT 4.6 3.23 4.76 3.56 ;
-        RECT 6.72 3.07 6.98 3.23 ;
-        RECT 6.77 3.23 6.93 3.56 ;
+        RECT 0 3.56 8.16 4 ;
+        RECT 0.895 3.07 1.155 3.23 ;
+        RECT 0.945 3.23 1.105 3.56 ;
+        RECT 2.75 3.07 3.01 3.23 ;
+        RECT 2.8 3.23 2.96 3.56 ;
+        RECT 3.77 3.07 4.03 3.23 ;
+        RECT 3.82 3.23 3.98 3.56 ;
+        RECT 4.79 3.07 5.05 3.23 ;
+        RECT 4.84 3.23 5 3.56 ;
+        RECT 6.96 3.07 7.22 3.23 ;
+        RECT 7.01 3.23 7.17 3.56 ;
     END
   END VDD
   PIN VSS
@@ -186,47 +186,47 @@ MACRO FA_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.68 0.22 ;
-        RECT 0.655 0.55 0.915 0.71 ;
-        RECT 0.705 0.22 0.865 0.55 ;
-        RECT 2.51 0.55 2.77 0.71 ;
-        RECT 2.56 0.22 2.72 0.55 ;
-        RECT 3.53 0.55 3.79 0.71 ;
-        RECT 3.58 0.22 3.74 0.55 ;
-        RECT 4.55 0.55 4.81 0.71 ;
-        RECT 4.6 0.22 4.76 0.55 ;
-        RECT 6.72 0.55 6.98 0.71 ;
-        RECT 6.77 0.22 6.93 0.55 ;
+        RECT 0 -0.22 8.16 0.22 ;
+        RECT 0.895 0.55 1.155 0.71 ;
+        RECT 0.945 0.22 1.105 0.55 ;
+        RECT 2.75 0.55 3.01 0.71 ;
+        RECT 2.8 0.22 2.96 0.55 ;
+        RECT 3.77 0.55 4.03 0.71 ;
+        RECT 3.82 0.22 3.98 0.55 ;
+        RECT 4.79 0.55 5.05 0.71 ;
+        RECT 4.84 0.22 5 0.55 ;
+        RECT 6.96 0.55 7.22 0.71 ;
+        RECT 7.01 0.22 7.17 0.55 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.43 0.89 0.59 2.22 ;
-      RECT 0.59 0.89 1.54 1.05 ;
-      RECT 0.59 2.01 1.11 2.17 ;
-      RECT 0.95 2.17 1.11 2.51 ;
-      RECT 1.11 2.35 5.49 2.51 ;
-      RECT 1.54 0.645 1.7 1.05 ;
-      RECT 1.54 2.51 1.7 3.115 ;
-      RECT 2.05 0.645 2.21 0.89 ;
-      RECT 2.05 0.89 3.07 1.05 ;
-      RECT 2.05 2.69 3.07 2.85 ;
-      RECT 2.05 2.85 2.21 3.115 ;
-      RECT 3.07 0.645 3.23 1.05 ;
-      RECT 3.07 2.69 3.23 3.115 ;
-      RECT 4.09 0.5 4.25 0.89 ;
-      RECT 4.09 0.89 5.11 1.05 ;
-      RECT 4.09 2.69 5.11 2.85 ;
-      RECT 4.09 2.85 4.25 3.23 ;
-      RECT 5.11 0.5 5.27 1.05 ;
-      RECT 5.11 2.69 5.27 3.23 ;
-      RECT 5.62 0.5 5.78 1.05 ;
-      RECT 5.62 2.69 5.78 3.23 ;
-      RECT 5.78 0.89 7.04 1.05 ;
-      RECT 5.78 2.69 6.515 2.85 ;
-      RECT 6.515 2.01 7.04 2.17 ;
-      RECT 6.515 2.17 6.675 2.85 ;
-      RECT 7.04 0.89 7.2 2.22 ;
+      RECT 0.67 0.89 0.83 2.22 ;
+      RECT 0.83 0.89 1.78 1.05 ;
+      RECT 0.83 2.01 1.35 2.17 ;
+      RECT 1.19 2.17 1.35 2.51 ;
+      RECT 1.35 2.35 5.73 2.51 ;
+      RECT 1.78 0.63 1.94 1.05 ;
+      RECT 1.78 2.51 1.94 3.115 ;
+      RECT 2.29 0.63 2.45 0.89 ;
+      RECT 2.29 0.89 3.31 1.05 ;
+      RECT 2.29 2.69 3.31 2.85 ;
+      RECT 2.29 2.85 2.45 3.115 ;
+      RECT 3.31 0.63 3.47 1.05 ;
+      RECT 3.31 2.69 3.47 3.115 ;
+      RECT 4.33 0.5 4.49 0.89 ;
+      RECT 4.33 0.89 5.35 1.05 ;
+      RECT 4.33 2.69 5.35 2.85 ;
+      RECT 4.33 2.85 4.49 3.23 ;
+      RECT 5.35 0.5 5.51 1.05 ;
+      RECT 5.35 2.69 5.51 3.23 ;
+      RECT 5.86 0.5 6.02 1.05 ;
+      RECT 5.86 2.69 6.02 3.23 ;
+      RECT 6.02 0.89 7.28 1.05 ;
+      RECT 6.02 2.69 6.755 2.85 ;
+      RECT 6.755 2.01 7.28 2.17 ;
+      RECT 6.755 2.17 6.915 2.85 ;
+      RECT 7.28 0.89 7.44 2.22 ;
   END
 END FA_X1
 
@@ -254,7 +254,7 @@ MACRO MAJ3_X1
       ANTENNAGATEAREA 0.364 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 1.28 1.18 1.49 ;
+        RECT 0.235 1.28 1.18 1.49 ;
     END
   END B
   PIN C
@@ -273,8 +273,8 @@ MACRO MAJ3_X1
     ANTENNADIFFAREA 0.476 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.04 0.63 3.2 3.18 ;
-        RECT 3.2 1.475 3.75 1.685 ;
+        RECT 2.895 0.55 3.605 0.76 ;
+        RECT 3.04 0.76 3.2 3.18 ;
     END
   END Y
   PIN VDD

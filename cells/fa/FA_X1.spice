@@ -1,10 +1,10 @@
 * FA_X1 schematic, written by vumaj/schematic.py from cells/fa/fa.py and cells/fa/FA_X1.toml
 .subckt FA_X1 A B CI S CO VDD VSS
-XMN1 carry_n A VSS VSS sg13_lv_nmos w=0.610u l=0.130u ng=1 m=1
-XMN2 carry_n B VSS VSS sg13_lv_nmos w=0.610u l=0.130u ng=1 m=1
-XMN3 co_b CI carry_n VSS sg13_lv_nmos w=0.610u l=0.130u ng=1 m=1
-XMN4 co_b A series_n VSS sg13_lv_nmos w=0.610u l=0.130u ng=1 m=1
-XMN5 series_n B VSS VSS sg13_lv_nmos w=0.610u l=0.130u ng=1 m=1
+XMN1 carry_n A VSS VSS sg13_lv_nmos w=0.560u l=0.130u ng=1 m=1
+XMN2 carry_n B VSS VSS sg13_lv_nmos w=0.560u l=0.130u ng=1 m=1
+XMN3 co_b CI carry_n VSS sg13_lv_nmos w=0.560u l=0.130u ng=1 m=1
+XMN4 co_b A series_n VSS sg13_lv_nmos w=0.560u l=0.130u ng=1 m=1
+XMN5 series_n B VSS VSS sg13_lv_nmos w=0.560u l=0.130u ng=1 m=1
 XMP1 carry_p A VDD VDD sg13_lv_pmos w=0.990u l=0.130u ng=1 m=1
 XMP2 carry_p B VDD VDD sg13_lv_pmos w=0.990u l=0.130u ng=1 m=1
 XMP3 co_b CI carry_p VDD sg13_lv_pmos w=0.990u l=0.130u ng=1 m=1
