@@ -56,7 +56,7 @@ The faults below were found in the plan before design work began, in ordinary op
      - The kit DRC on every sizing candidate costs 10 to 20 min a cell.
      - medium
      - DRC runs only on members of the front, through ``signoff run CONFIG --only drc``. One such run on XOR2_X1 takes 7.3 s here (``reports/backends.md``).
-     - ``vumaj/sizing.py`` runs DRC through ``signoff run CONFIG --only drc`` on front members only and recomputes the front after each drop; ``make size`` never runs in CI, and the sizing tests take about 60 s of the tests stage
+     - ``vumaj/sizing.py`` runs DRC and LVS through ``signoff run CONFIG --only drc,lvs`` on front members only and recomputes the front after each drop; ``make size`` never runs in CI, and the sizing tests take about 60 s of the tests stage
    * - 10
      - The study runs ten flows through GDS, 20 to 50 min against a 12 min share.
      - medium
@@ -101,7 +101,7 @@ Three more cases stand against the plan. Each concerns a part that is not built 
      - built in the sizing scores and in ``make compare`` (``vumaj/scoring.py``, ``vumaj/compare.py``, ``tests/test_sizing.py::test_driver_effect``, ``tests/test_compare.py``)
    * - 3
      - FA_X1 scored on its slowest arc ignores the carry delay that sets the speed of a ripple adder.
-     - FA_X1 is scored on a ripple path (CI to CO loaded by its own CI pin, times a stated stage count, plus the slowest end arcs), and CI to CO is reported on its own in the kit comparison.
+     - FA_X1 is scored on a ripple path (CI to CO loaded by its own CI pin, times a stated stage count, plus the first CO through the driver and the last CI to S), and CI to CO is reported on its own in the kit comparison.
      - built: ``vumaj/ripple.py`` and the carry-stage row of ``reports/cells.md``
 
 Review of the change after the first landing
@@ -141,5 +141,51 @@ After XOR2_X1 landed, the plan gained an early Liberty file for minimum delay, s
    * - 18
      - ``signoff run --only drc`` on a candidate with no LEF stops with an error, and two runs whose configurations share a name share an output folder. Both end non-zero like a real violation, so a loop that drops on any failure would drop every front member and spend the whole grid without a choice.
      - medium
-     - The loop writes a configuration and a LEF in each candidate's run folder and runs with ``--out`` there. It reads the drc items in ``report.json``, drops a candidate only on a rule violation, and stops with the log path on a run that could not judge the cell.
-     - ``tests/test_sizing.py``: a case variant with a Metal1 bar 0.1 um from supply metal is dropped from the front with M1.b, and a candidate whose LEF is removed stops the loop with the path of its DRC log
+     - The loop writes a configuration and a LEF in each candidate's run folder and runs with ``--out`` there. It reads the drc and lvs items in ``report.json``, drops a candidate only on a reported violation or mismatch, and stops with the log path on a run that could not judge the cell.
+     - ``tests/test_sizing.py``: a case variant with a Metal1 bar 0.1 um from supply metal is dropped from the front with M1.b, and a candidate whose LEF is removed stops the loop with the path of its signoff log
+
+Repair after the second landing
+-------------------------------
+
+A review of the second landing read the ripple score, the scoring bench, the comparison, the sizing loop and their tests, and ran a sixteen-bit chain of extracted cells in ngspice. Its eight faults were repaired as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The ripple score ended on the slowest arc into S and counted the driver twice. It charged the composite an extra sg13g2_xor2_1, and gave 13.8 % where sixteen chained instances give FA_X1 22 % slower than the composite.
+     - The path ends on the third chain instance's CI to S, its CI driven by the second CO. Each term is the slowest over the states of its own bit, taken for each edge of the rippling carry, and the path takes the slower edge.
+     - ``tests/test_ripple.py`` runs sixteen chained instances of FA_X1 and of the composite, in the states that the score picked, and holds the score within 3 %
+   * - 2
+     - The pickers of the ripple terms, of the slowest held arc and of the per-pin and reset figures of the comparison could turn into a least value and pass every test.
+     - Each picker is fed unequal values, the largest first and then last, with the simulation stubbed.
+     - ``tests/test_ripple.py``, ``tests/test_scoring.py`` and ``tests/test_compare.py``
+   * - 3
+     - Project tests repeated signoff's ``arcs``, ``logic``, ``lvs`` and ``lef`` checks.
+     - Those tests are gone, and the sizing loop runs ``signoff run CONFIG --only drc,lvs`` on the front members, so a recipe that draws other widths than its sizes is dropped.
+     - ``tests/test_sizing.py``, whose spacing case is dropped by the loop's own signoff run
+   * - 4
+     - The sizing report counted dropped candidates as scored as well.
+     - The report counts each status of the front file once and refuses an unknown one.
+     - ``tests/test_sizing.py::test_infeasible_and_dropped`` reads the report of three candidates as one of each
+   * - 5
+     - The comparison printed a missing arc as 0.0 ps, and a scoring test passed without an assertion when no arc matched.
+     - A missing arc stops the comparison with its name, and the test checks the characterisation's fingerprint and that each pin has an arc.
+     - ``tests/test_compare.py``, ``tests/test_scoring.py``
+   * - 6
+     - The README gave a coupling figure that no code computes, said that the recipe bounds FA_X1's speed where the grid did, and said that the run ends SIGNOFF OPEN while ``plan:`` rows stand.
+     - The sentences are dropped or corrected, and the FA grid reaches the output inverter widths that the recipe draws.
+     - the README and ``reports/sizing.md``
+   * - 7
+     - signoff reports ``spec`` as not applicable, and the project's benches over corners had no row.
+     - ``plan:spec`` stands in ``signoff/pending`` until the benches are written.
+     - ``signoff/pending``
+   * - 8
+     - A dense block with XOR2_X1 beside FA_X1 ended detailed routing with one Metal1 spacing violation on XOR2_X1's B net at the cell's left edge.
+     - Signal pin metal keeps 0.235 um from the cell sides (half of M1.b plus half of the Via1 landing), and the LEF writer refuses a cell that breaks this. FA_X1 takes 17 sites with its row centred, and MAJ3_X1 moves its Y and B pins in. The showcase block holds fixed rows in which every ordered pair of library cells abuts in both flips, in N and FS rows, among kit cells placed at density 0.88, and reproduced the violation before the change.
+     - signoff ``routed`` on the dense showcase block; ``tests/test_showcase.py`` for the junction plan and ``tests/test_lef.py`` for the refusal; kit cells beside library cells are covered only where the placer puts them (``plan:routed:kit_junctions``)

@@ -10,7 +10,7 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 |---|---|---|---|
 | XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block |
 | MAJ3_X1 | Y = AB + AC + BC | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at both corners, routed in the showcase block |
-| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 16 sites (7.68 um, 29.030 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
+| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 17 sites (8.16 um, 30.845 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
 | C2R_X1 | C-element, Q cleared while RESET_B is low | 9 sites (4.32 um, 16.330 um2) | sized by the loop, characterised at both corners with a statetable, routed in the showcase block |
 
 Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1, with the three planted faults caught. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
@@ -23,17 +23,17 @@ Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80
 |---|---|---|---|---|
 | XOR2_X1 | 8 | 178.9 ps (A rise to Y rise) | 19.15 fJ | A 4.72 fF, B 4.83 fF |
 | sg13g2_xor2_1 | 8 | 187.7 ps (B rise to X rise) | 19.51 fJ | A 4.88 fF, B 4.58 fF |
-| MAJ3_X1 | 8 | 193.7 ps (B rise to Y rise) | 20.40 fJ | A 4.86 fF, B 4.73 fF, C 3.02 fF |
+| MAJ3_X1 | 8 | 193.7 ps (B rise to Y rise) | 20.44 fJ | A 4.86 fF, B 4.71 fF, C 3.02 fF |
 | kit composite (2 sg13g2_nand2_1, sg13g2_o21ai_1) | 13 | 220.7 ps (A fall to Y fall) | 22.27 fJ | A 5.73 fF, B 5.91 fF, C 3.64 fF |
-| FA_X1 | 16 | 357.9 ps (A rise to S fall) | 31.95 fJ | A 8.92 fF, B 8.59 fF, CI 6.02 fF |
+| FA_X1 | 17 | 364.9 ps (A rise to S fall) | 31.82 fJ | A 8.80 fF, B 8.46 fF, CI 5.96 fF |
 | kit composite (2 sg13g2_xor2_1 and the MAJ3 composite) | 29 | 329.3 ps (B rise to S rise) | 38.59 fJ | A 10.46 fF, B 10.19 fF, CI 7.89 fF |
 
-An adder is also scored on the ripple path of a 16-bit ripple adder: three instances are chained CO to CI, and the first CO through the driver, 14 times the middle one's CI to CO and the slowest arc into S are added.
+An adder is also scored on the ripple path of a 16-bit ripple adder. Three instances are chained CO to CI, and the path adds the first CO through the driver, 14 times the middle one's CI to CO, and the third one's CI to S with its CI driven by the second CO, because the last bit's A and B settle at the start. Each term is the slowest over the input states of its own bit, the terms are added for each edge of the rippling carry, and the slower edge is taken. The carry stage below is the slowest over both edges.
 
 | Cell | Sites | Area | Carry stage (CI to CO) | Ripple path of 16 bits |
 |---|---|---|---|---|
-| FA_X1 | 16 | 29.030 um2 | 139.8 ps | 2538.5 ps |
-| kit composite | 29 | 52.618 um2 | 119.7 ps | 2230.6 ps |
+| FA_X1 | 17 | 30.845 um2 | 140.5 ps | 2469.2 ps (224.9 + 14 x 140.5 + 277.7) |
+| kit composite | 29 | 52.618 um2 | 119.7 ps | 2029.0 ps (225.8 + 14 x 119.7 + 127.7) |
 
 C2R_X1 is set beside the three C-elements of the Chisel Async Test tile (section C Elements), each built of kit cells with a reset gate added (`tests/cases/tiles/`). The delay of A or B to Q is taken with the other input already at the new level.
 
@@ -44,7 +44,7 @@ C2R_X1 is set beside the three C-elements of the Chisel Async Test tile (section
 | 2:1 mux with feedback, sg13g2_and2_1 reset | 25 | 348.3 ps | 343.7 ps | 155.2 ps, 135.4 ps | 46.89 fJ |
 | NOR SR latch, sg13g2_o21ai_1 reset | 18 | 272.1 ps | 273.7 ps | 187.3 ps, 141.2 ps | 31.91 fJ |
 
-All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 8.7 % and its ripple path 13.8 % slower than the composite's, although it takes 13 fewer sites and 17 % less energy. Most of the carry stage's loss is the wiring of its internal carry node, which couples 3.19 fF to other nets. `signoff/pending` holds the row until FA_X1 beats the composite. C2R_X1 is faster on its data arcs than every tile construction and takes less energy and area, but its reset is slower: RESET_B to Q takes 31 to 58 % longer than in the tile constructions, whose reset gate sits at their output.
+All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 10.8 % and its ripple path 21.7 % slower than the composite's, although it takes 12 fewer sites and 17.5 % less energy. Its carry stage is 17.4 % slower, and its last CI to S takes 277.7 ps against the composite's 127.7 ps, because the sum passes the mirror sum gate and an inverter where the composite's passes one sg13g2_xor2_1. `tests/test_ripple.py` runs sixteen chained instances of each in one deck and holds the score to that within 3 %. `signoff/pending` holds the row until FA_X1 beats the composite. C2R_X1 is faster on its data arcs than every tile construction and takes less energy and area, but its reset is slower: RESET_B to Q takes 31 to 58 % longer than in the tile constructions, whose reset gate sits at their output.
 
 ### Sizes
 
@@ -56,14 +56,14 @@ The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and
 | XOR2_X1 | wn_out, wp_out | AOI21 NMOS and PMOS | 0.54 um, 1.24 um |
 | MAJ3_X1 | wn1, wp1 | mirror majority NMOS and PMOS | 0.52 um, 0.88 um |
 | MAJ3_X1 | wn2, wp2 | output inverter NMOS and PMOS | 0.56 um, 0.84 um |
-| FA_X1 | wn_c, wp_c | carry stage NMOS and PMOS | 0.61 um, 0.99 um |
+| FA_X1 | wn_c, wp_c | carry stage NMOS and PMOS | 0.56 um, 0.99 um |
 | FA_X1 | wn_s, wp_s | sum stage NMOS and PMOS | 0.30 um, 0.40 um |
 | FA_X1 | wn_o, wp_o | both output inverters, NMOS and PMOS | 0.74 um, 0.99 um |
 | C2R_X1 | wn1, wp1 | majority stage NMOS and PMOS | 0.58 um, 0.84 um |
 | C2R_X1 | wn2, wp2 | output inverter NMOS and PMOS | 0.55 um, 0.74 um |
 | C2R_X1 | wn_r, wp_r | reset NMOS and PMOS | 0.55 um, 0.60 um |
 
-The FA_X1 choice takes the widest carry stage and output inverters that its recipe draws, so the recipe, not the grid, bounds its speed.
+The FA_X1 grid reaches the widest carry stage and output inverters that its recipe draws (0.61 um and 0.99 um in the carry stage, 0.96 um and 0.99 um in the inverters). Its fastest point, FA_X1__c052 at 2419.9 ps, is still 19 % slower than the composite, and the loop takes FA_X1__c018 at 2469.2 ps for its smaller product of delay, energy and area.
 
 ### Pins
 
@@ -74,7 +74,7 @@ The FA_X1 choice takes the widest carry stage and output inverters that its reci
 | FA_X1 | A, B, CI | S, CO | VDD, VSS |
 | C2R_X1 | A, B, RESET_B | Q | VDD, VSS |
 
-Every signal pin has a Metal1 pin shape at least 0.71 um long along the row and 0.21 um high, so a Metal2 track crosses it wherever the cell is placed. The rails are 0.44 um wide and centred on the cell's top and bottom edges. `views/vumaj.lef` gives every pin shape.
+Every signal pin has a Metal1 pin shape at least 0.71 um long along the row and 0.21 um high, so a Metal2 track crosses it wherever the cell is placed. All Metal1 of a signal pin keeps 0.235 um from the cell's sides, half of the 0.18 um Metal1 space plus half of the 0.29 um Via1 landing, so the router can land a Via1 anywhere on a pin and still keep clear of the neighbouring cell. The LEF writer refuses a cell that breaks this. The rails are 0.44 um wide and centred on the cell's top and bottom edges. `views/vumaj.lef` gives every pin shape.
 
 ## Set-up
 
@@ -87,7 +87,7 @@ make test
 
 `make` creates `.venv` from `pyproject.toml` on the first run, then measures the row template and writes every schematic, layout and the LEF under `build/`. It extracts every cell with `signoff extract`, characterises the extracted netlists in ngspice at both corners, and writes the Liberty files and the Verilog from the results. A cell whose netlist, family and characteriser are unchanged since its last characterisation is not simulated again. `make test` places and routes the showcase block (`blocks/showcase/`), runs the project's own tests and then `signoff run signoff/vumaj.toml` on what has just been built, and prints each stage with its count and time.
 
-Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every item of the plan is built, the run ends with `SIGNOFF OPEN`, which means that everything that failed is listed in `signoff/pending` with its reason. `make test` fails on any other ending.
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The `plan:` rows of `signoff/pending` are the project's own keys, which signoff does not judge, so a run ends with `SIGNOFF PASS` while they stand. A run ends with `SIGNOFF OPEN` when a check of signoff fails and every failure is listed in `signoff/pending` under signoff's own key with its reason. `make test` accepts either ending and fails on any other, and no release is cut while `signoff/pending` holds a row.
 
 ### Time on two cores
 
@@ -116,7 +116,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Until every
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 1.3 s a candidate for XOR2_X1 (85.7 s for 64 candidates), 1.8 s for MAJ3_X1 (97.9 s for 54), 10.4 s for FA_X1 (663 s for 64, on the ripple path) and 4.6 s for C2R_X1 (249 s for 54) on 8 cores, as `make size` printed them, and never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 2.0 s a candidate for XOR2_X1 (129.9 s for 64 candidates), 3.4 s for MAJ3_X1 (181.5 s for 54), 25.5 s for FA_X1 (1633 s for 64, on the ripple path) and 7.2 s for C2R_X1 (387.7 s for 54) on 8 cores that other jobs shared, as `make size` printed them, with signoff's DRC and LVS on each front member. It never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 

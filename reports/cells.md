@@ -2,23 +2,23 @@
 
 # Cells against the kit
 
-Each vumaj cell is set beside its nearest kit cell or a composite of kit cells. Both are extracted with `signoff extract` and simulated at typ_1p20V_25C at the scoring point: each input driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp, each output loaded by four sg13g2_inv_1 inputs. Delay is the slowest arc from a driver's input to an output, energy the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, input capacitance the charge through each pin over a full swing, and leakage the mean over the input states of the static power from VDD. A composite is a netlist of extracted kit cells with no wire between them, which favours it. The carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI, and its ripple path that of a 16-bit ripple adder: the first CO through the driver, 14 carry stages and the slowest arc into S.
+Each vumaj cell is set beside its nearest kit cell or a composite of kit cells. Both are extracted with `signoff extract` and simulated at typ_1p20V_25C at the scoring point: each input driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp, each output loaded by four sg13g2_inv_1 inputs. Delay is the slowest arc from a driver's input to an output, energy the mean over every arc and both edges of the charge that the cell and its drivers draw from VDD, input capacitance the charge through each pin over a full swing, and leakage the mean over the input states of the static power from VDD. A composite is a netlist of extracted kit cells with no wire between them, which favours it. The carry stage of an adder is the middle one's CI to CO delay in three instances chained CO to CI, the slowest over both edges and every state that propagates the carry. Its ripple path is that of a 16-bit ripple adder: the first CO through the driver, 14 carry stages and the third instance's CI to S, its CI driven by the second CO. Each term is the slowest over the states of its own bit, and the path takes the slower edge of the rippling carry.
 
-Made by `make compare` at commit 8a0cf59.
+Made by `make compare` at commit eb9c9c7.
 
 | Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |
 |---|---|---|---|---|---|---|
-| FA_X1 | 16 | 29.030 | 357.9 (A rise to S fall) | 31.95 | A 8.92, B 8.59, CI 6.02 | 243.8 |
-| FA_X1, carry stage | | | 139.8 (CI to CO); ripple path of 16 bits 2538.5 | | | |
+| FA_X1 | 17 | 30.845 | 364.9 (A rise to S fall) | 31.82 | A 8.80, B 8.46, CI 5.96 | 242.6 |
+| FA_X1, carry stage | | | 140.5 (CI to CO); ripple path of 16 bits 2469.2 = 224.9 + 14 x 140.5 + 277.7 (carry rise) | | | |
 | kit: sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 | 29 | 52.618 | 329.3 (B rise to S rise) | 38.59 | A 10.46, B 10.19, CI 7.89 | 505.6 |
-| kit: sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1, carry stage | | | 119.7 (CI to CO); ripple path of 16 bits 2230.6 | | | |
-| MAJ3_X1 | 8 | 14.515 | 193.7 (B rise to Y rise) | 20.40 | A 4.86, B 4.73, C 3.02 | 120.4 |
+| kit: sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1, carry stage | | | 119.7 (CI to CO); ripple path of 16 bits 2029.0 = 225.8 + 14 x 119.7 + 127.7 (carry fall) | | | |
+| MAJ3_X1 | 8 | 14.515 | 193.7 (B rise to Y rise) | 20.44 | A 4.86, B 4.71, C 3.02 | 120.4 |
 | kit: sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 | 13 | 23.587 | 220.7 (A fall to Y fall) | 22.27 | A 5.73, B 5.91, C 3.64 | 220.7 |
 | XOR2_X1 | 8 | 14.515 | 178.9 (A rise to Y rise) | 19.15 | A 4.72, B 4.83 | 130.3 |
 | kit: sg13g2_xor2_1 | 8 | 14.515 | 187.7 (B rise to Y rise) | 19.51 | A 4.88, B 4.58 | 132.4 |
 
-- FA_X1 against its kit composite: 8.7 % more delay, 17.2 % less energy, 44.8 % less area, 51.8 % less leakage, 16.8 % more carry-stage delay, 13.8 % more ripple-path delay.
-- MAJ3_X1 against its kit composite: 12.3 % less delay, 8.4 % less energy, 38.5 % less area, 45.4 % less leakage.
+- FA_X1 against its kit composite: 10.8 % more delay, 17.5 % less energy, 41.4 % less area, 52.0 % less leakage, 17.4 % more carry-stage delay, 21.7 % more ripple-path delay.
+- MAJ3_X1 against its kit composite: 12.3 % less delay, 8.2 % less energy, 38.5 % less area, 45.4 % less leakage.
 - XOR2_X1 against its kit cell: 4.7 % less delay, 1.8 % less energy, equal area, 1.6 % less leakage.
 
 ## C-elements
