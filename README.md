@@ -91,14 +91,16 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The `plan:`
 
 ### Time on two cores
 
-`.ci/run` on a clean clone with an empty HOME, held to two cores of the build machine with `taskset -c 6,7`, took 19 min 19 s at commit 0dcb6a1, including the package installs. The stages as `make test` printed them:
+`.ci/run` on a clean clone with an empty HOME, held to two cores of the build machine with `taskset -c 6,7`, took 36 min 54 s at commit 548011a, including the package installs. The stages as `make test` printed them:
 
 | Stage | Count | Time |
 |---|---|---|
-| Characterisation | 80 decks, 3588 table points, 4 cells at 2 corners | 591 s |
-| Showcase block through the flow | 1 flow | 168 s |
-| Project tests | 396 tests | 246 s |
-| `signoff run signoff/vumaj.toml` | 4 cells, 15 checks, 3 planted faults | 124 s |
+| Characterisation | 80 decks, 3588 table points, 4 cells at 2 corners | 955 s |
+| Dense showcase block through the flow | 1 flow | 320 s |
+| Project tests | 435 tests | 665 s |
+| `signoff run signoff/vumaj.toml` | 4 cells, 15 checks, 3 planted faults | 223 s |
+
+The same 3588 points took 591 s at commit 0dcb6a1 on the same two cores, so this run found the machine about 60 % slower, and the other stages should be read with that in mind. The tests grew by the sixteen-instance ripple decks, and the block by its junction rows.
 
 ## Working on a cell
 
