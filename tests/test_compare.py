@@ -162,15 +162,6 @@ def test_pin_delays_take_the_slowest(order):
     assert found == {"A": 250.0, "B": 260.0}
 
 
-def test_pin_without_arc_refused():
-    print("\ncompare: a C-element with no arc from B")
-    target = scoring.library_target(cells.cell("C2R_X1"), "c2r.spice")
-    with pytest.raises(compare.CompareError) as caught:
-        compare.pin_delays(target, [arc("A", 250.0)])
-    print(f"  refused: {caught.value}")
-    assert "C2R_X1" in str(caught.value) and "from B" in str(caught.value)
-
-
 @pytest.mark.parametrize("order", ["slowest first", "slowest last"])
 def test_reset_delays_take_the_slowest(order):
     print(f"\ncompare: the slowest reset arc of each output edge, {order}")
@@ -182,13 +173,17 @@ def test_reset_delays_take_the_slowest(order):
     assert found == {"rise": 240.0, "fall": 210.0}
 
 
-def test_reset_edge_without_arc_refused():
-    print("\ncompare: a C-element with no reset arc that raises Q")
+@pytest.mark.parametrize("picker, arcs, words", [
+    ("pin_delays", [arc("A", 250.0)], "from B"),
+    ("reset_delays", [arc("RESET_B", 210.0, "fall")], "rising"),
+], ids=["no_arc_from_b", "no_reset_raising_q"])
+def test_missing_arc_refused(picker, arcs, words):
+    print(f"\ncompare: {picker} on C2R_X1 arcs that lack one ({words})")
     target = scoring.library_target(cells.cell("C2R_X1"), "c2r.spice")
     with pytest.raises(compare.CompareError) as caught:
-        compare.reset_delays(target, [arc("RESET_B", 210.0, "fall")])
+        getattr(compare, picker)(target, arcs)
     print(f"  refused: {caught.value}")
-    assert "C2R_X1" in str(caught.value) and "rising" in str(caught.value)
+    assert "C2R_X1" in str(caught.value) and words in str(caught.value)
 
 
 def test_report_refuses_a_missing_pin():

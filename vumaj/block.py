@@ -1,7 +1,6 @@
 # Routed showcase block
 
 import argparse
-import json
 import math
 import os
 import re
@@ -12,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vumaj import cells
+from vumaj import template as row_template
 from vumaj.build import Stage
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -161,10 +161,10 @@ def floor(config, template=TEMPLATE):
         raise BlockError(f"{cells.shown(config)} sets no CORE_AREA")
     try:
         core = [float(word) for word in values["CORE_AREA"].split()]
-        measured = json.loads(Path(template).read_text())
+        measured = row_template.load(template)
         width, height = float(measured["site"]["width"]), float(measured["site"]["height"])
         pitch = round(float(measured["tracks"]["Metal1"]["y_pitch"]) * 1000)
-    except (OSError, ValueError, TypeError, KeyError) as error:
+    except (row_template.TemplateError, ValueError, TypeError, KeyError) as error:
         raise BlockError(f"{cells.shown(config)}: CORE_AREA or the site and tracks of {cells.shown(template)} "
                          f"cannot be read ({error})") from error
     if len(core) != 4:
