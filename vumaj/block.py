@@ -147,7 +147,7 @@ def row_cells(names=None, library=None):
         if name not in known:
             raise BlockError(f"{name} is no cell of the library ({', '.join(sorted(known))})")
         family = known[name].family
-        sites = getattr(family, "SITES", None)
+        sites = known[name].sites if hasattr(family, "sites") or hasattr(family, "SITES") else None
         if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
             raise BlockError(f"{name}: its family gives no width in sites (SITES = {sites!r})")
         found.append(RowCell(name, sites, tuple(family.INPUTS), tuple(family.OUTPUTS)))

@@ -40,6 +40,30 @@ class Device:
         return {"n": "VSS", "p": "VDD"}[self.kind]
 
 
+FINGERS = "nf_"
+
+
+def is_fingers(symbol):
+    """A finger count symbol, such as nf_c beside wn_c."""
+    return symbol.startswith(FINGERS)
+
+
+def finger_problem(value):
+    """Why a value is no finger count, or None."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        return "is not a whole number"
+    if value < 1:
+        return "is below 1"
+    return None
+
+
+def sites(family, sizes):
+    """Width in sites of a family's cell at these sizes."""
+    if hasattr(family, "sites"):
+        return family.sites(sizes)
+    return family.SITES
+
+
 @dataclass
 class Cell:
     name: str
@@ -51,6 +75,10 @@ class Cell:
     @property
     def ports(self):
         return list(self.family.PORTS)
+
+    @property
+    def sites(self):
+        return sites(self.family, self.sizes)
 
     def devices(self):
         return self.family.devices(self.sizes)
@@ -102,7 +130,11 @@ def read_sizes(path, family):
         if symbol not in sizes:
             raise CellError(f"{path}: size symbol {symbol} is missing")
         value = sizes[symbol]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if is_fingers(symbol):
+            problem = finger_problem(value)
+            if problem:
+                raise CellError(f"{path}: finger count {symbol} = {value!r} {problem}")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise CellError(f"{path}: size symbol {symbol} = {value!r} is not a positive number")
     unknown = sorted(set(sizes) - set(family.SYMBOLS))
     if unknown:

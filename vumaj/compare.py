@@ -163,7 +163,7 @@ def compare(names, out_dir=OUT):
         cell = cells.cell(name)
         netlist = extract.extract([name])[name]
         if getattr(cell.family, "TILES", None):
-            ours = measure(scoring.library_target(cell, netlist), cell.family.SITES, corner, driver,
+            ours = measure(scoring.library_target(cell, netlist), cell.sites, corner, driver,
                            Path(out_dir) / name, False)
             for path in cell.family.TILES:
                 target, sites = tile(cell, path)
@@ -175,7 +175,7 @@ def compare(names, out_dir=OUT):
             continue
         kit_target, kit_sites = composite(cell, out_dir)
         carry = getattr(cell.family, "SCORE", "") == "ripple"
-        ours = measure(scoring.library_target(cell, netlist), cell.family.SITES, corner, driver,
+        ours = measure(scoring.library_target(cell, netlist), cell.sites, corner, driver,
                        Path(out_dir) / name, carry)
         theirs = measure(kit_target, kit_sites, corner, driver, Path(out_dir) / kit_target.name, carry)
         theirs["cells"] = [kit for kit, _ in composite_entries(cell)]

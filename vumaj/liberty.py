@@ -223,7 +223,7 @@ def header_lines(name, corner):
 
 def cell_area(cell, template):
     site = template["site"]
-    return cell.family.SITES * site["width"] * site["height"]
+    return cell.sites * site["width"] * site["height"]
 
 
 def library_text(chosen, corner_name, early=False, char_dir=CHAR_DIR, template_path=TEMPLATE):

@@ -73,11 +73,17 @@ def pareto(candidates):
             if not any(dominates(other, candidate) for other in candidates if other is not candidate)]
 
 
-def choose(front):
-    """The point of the front with the least product of delay, energy and area."""
+SCORES = ("delay_ps", "energy_fJ", "area_um2")
+
+
+def choose(front, terms=SCORES):
+    """The point of the front with the least product of the terms, by default delay, energy and area."""
     if not front:
         raise SizingError("the front is empty, so no size can be chosen")
-    return min(front, key=lambda candidate: math.prod(objectives(candidate)))
+    unknown = [term for term in terms if term not in SCORES]
+    if unknown or not terms:
+        raise SizingError(f"the choice must multiply scores among {', '.join(SCORES)}, not {', '.join(terms)}")
+    return min(front, key=lambda candidate: math.prod(getattr(candidate, term) for term in terms))
 
 
 def read_grid(path):
@@ -101,9 +107,15 @@ def points(grid, symbols, where):
                           f"(missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'})")
     for symbol in symbols:
         values = grid[symbol]
-        if not isinstance(values, list) or not values or not all(
-                isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
-            raise SizingError(f"{where}: grid values of {symbol} are not a list of positive numbers")
+        if not isinstance(values, list) or not values:
+            raise SizingError(f"{where}: grid values of {symbol} are not a list")
+        for value in values:
+            if cells.is_fingers(symbol):
+                problem = cells.finger_problem(value)
+                if problem:
+                    raise SizingError(f"{where}: finger count {symbol} = {value!r} {problem}")
+            elif not (isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0):
+                raise SizingError(f"{where}: grid value {symbol} = {value!r} is not a positive number")
     count = math.prod(len(grid[symbol]) for symbol in symbols)
     if count > MAX_CANDIDATES:
         raise SizingError(f"{where}: the grid has {count} candidates, more than {MAX_CANDIDATES}")
@@ -137,6 +149,17 @@ def boundary_area(gds, name):
     if box.empty():
         raise SizingError(f"{gds}: {name} has no prBoundary")
     return box.width() * box.height() * drawn.dbu * drawn.dbu
+
+
+def preflight(cell, candidates, folder):
+    """Draw every grid point before any is scored; a finger count that cannot be drawn stops the loop."""
+    for candidate in candidates:
+        try:
+            layout.draw(cell, candidate.sizes, folder, candidate.name)
+        except kdb.FingerError as error:
+            raise SizingError(f"{candidate.name}: {error}") from None
+        except (kdb.LayoutError, cells.CellError):
+            continue
 
 
 def scorer(family):
@@ -358,6 +381,7 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
     candidates = [Candidate(index, f"{name}__c{index:03d}", point, Path(run_dir) / name / f"c{index:03d}")
                   for index, point in enumerate(sizes, 1)]
     print(f"size {name}: {len(candidates)} candidates from {source}, {workers} workers", flush=True)
+    preflight(cell, candidates, Path(run_dir) / name / "preflight")
 
     # Score every candidate, sharing the workers out where there are fewer candidates than workers
     inner = max(1, workers // len(candidates))
@@ -381,7 +405,7 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
 
     # Front, DRC and LVS on its members, choice
     front = clean_front(candidates, workers)
-    chosen = choose(front)
+    chosen = choose(front, getattr(family, "CHOICE", SCORES))
     out_dir = Path(out_dir) if out_dir else cell.folder
     out_dir.mkdir(parents=True, exist_ok=True)
     sizes_path = out_dir / f"{name}.toml"

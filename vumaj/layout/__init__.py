@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from vumaj import template as row_template
+from vumaj import cells, template as row_template
 from vumaj.layout import kdb
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -19,8 +19,11 @@ def draw(cell, sizes=None, out_dir=GDS_DIR, name=None, template_path=BUILT_TEMPL
     backend = cell.family.BACKEND
     if backend == "kdb":
         kdb.check_template(template, template_path)
-        canvas = kdb.Canvas(template, name, cell.family.SITES)
-        cell.family.layout(canvas, sizes)
+        try:
+            canvas = kdb.Canvas(template, name, cells.sites(cell.family, sizes))
+            cell.family.layout(canvas, sizes)
+        except kdb.FingerError as error:
+            raise kdb.FingerError(f"{cells.shown(cell.family.SOURCE)}: {error}") from None
         return canvas.write(path)
     if backend == "flexcell":
         from vumaj.layout import flexcell

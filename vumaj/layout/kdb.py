@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from vumaj import cells
+
 # Kit rule values in nm, named as in the kit's design rule deck
 ACT_SPACE = 210          # Act.b
 GATE_L = 130             # Gat.a
@@ -21,6 +23,7 @@ M1_SPACE = 180           # M1.b
 M1_ENDCAP = 50           # M1.c1
 VIA1_LANDING = (290, 210)  # Metal1 of the technology LEF's Via1_XX
 GRID = 5
+FINGER_LEAST = 150       # Act.a, and the least finger width of the kit's device models
 
 # Least distance of signal pin metal from the cell sides
 # The router may put a Via1 on any point of a pin shape, so its Metal1 landing can reach half its
@@ -31,6 +34,46 @@ PIN_SIDE = M1_SPACE // 2 + VIA1_LANDING[0] // 2
 
 class LayoutError(Exception):
     pass
+
+
+class FingerError(LayoutError):
+    """A finger count or a finger that cannot be drawn."""
+
+
+def finger_width(name, sizes, width_symbol, count_symbol):
+    """Width in nm of one finger of a device whose total width is split over its fingers."""
+    count = sizes[count_symbol]
+    problem = cells.finger_problem(count)
+    if problem:
+        raise FingerError(f"{name}: finger count {count_symbol} = {count!r} {problem}")
+    total = round(sizes[width_symbol] * 1000)
+    if total < FINGER_LEAST * count:
+        raise FingerError(f"{name}: {count_symbol} = {count} splits {width_symbol} = {sizes[width_symbol]} um into "
+                          f"fingers of {total / count / 1000:.4g} um, under {FINGER_LEAST / 1000} um")
+    if total % (count * GRID):
+        raise FingerError(f"{name}: {count_symbol} = {count} splits {width_symbol} = {sizes[width_symbol]} um into "
+                          f"fingers of {total / count / 1000:.4g} um, off the {GRID} nm grid")
+    return total // count
+
+
+def finger_columns(first, count, space=CONT_GATE):
+    """Gate left edges and diffusion contact centres of a device of count fingers, the first contact at first.
+
+    Sources and drains alternate along the list of contacts, which is one longer than the list of gates.
+    """
+    contacts = [first]
+    gates = []
+    for _ in range(count):
+        gate = contacts[-1] + CONT // 2 + space
+        gates.append(gate)
+        contacts.append(gate + GATE_L + space + CONT // 2)
+    return gates, contacts
+
+
+def check_room(name, symbol, value, needed, room):
+    """Refuse a finger count whose devices need more row than the cell has."""
+    if needed > room:
+        raise FingerError(f"{name}: {symbol} = {value} needs {needed} nm of row, the cell leaves {room} nm")
 
 
 # Template figures that the canvas reads
