@@ -41,19 +41,18 @@ class FingerError(LayoutError):
 
 
 def finger_width(name, sizes, width_symbol, count_symbol):
-    """Width in nm of one finger of a device whose total width is split over its fingers."""
+    """Width in nm of each finger of a device; the width symbol gives one finger, the device has count of them."""
     count = sizes[count_symbol]
     problem = cells.finger_problem(count)
     if problem:
         raise FingerError(f"{name}: finger count {count_symbol} = {count!r} {problem}")
-    total = round(sizes[width_symbol] * 1000)
-    if total < FINGER_LEAST * count:
-        raise FingerError(f"{name}: {count_symbol} = {count} splits {width_symbol} = {sizes[width_symbol]} um into "
-                          f"fingers of {total / count / 1000:.4g} um, under {FINGER_LEAST / 1000} um")
-    if total % (count * GRID):
-        raise FingerError(f"{name}: {count_symbol} = {count} splits {width_symbol} = {sizes[width_symbol]} um into "
-                          f"fingers of {total / count / 1000:.4g} um, off the {GRID} nm grid")
-    return total // count
+    width = sizes[width_symbol]
+    finger = round(width * 1000)
+    if finger < FINGER_LEAST:
+        raise FingerError(f"{name}: fingers of {width_symbol} = {width} um are under {FINGER_LEAST / 1000} um")
+    if finger % GRID or abs(finger - width * 1000) > 1e-6:
+        raise FingerError(f"{name}: fingers of {width_symbol} = {width} um are off the {GRID} nm grid")
+    return finger
 
 
 def finger_columns(first, count, space=CONT_GATE):
