@@ -13,6 +13,7 @@ from plain import run_text
 
 ADDER = (("S", "A ^ B ^ CI"), ("CO", "(A & B) | (A & CI) | (B & CI)"))
 TYPICAL = "typ_1p20V_25C"
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
 BITS = 16
 
 
@@ -36,19 +37,20 @@ def targets(netlists, tmp_path_factory):
 @pytest.fixture(scope="module")
 def scores(targets, netlists, tmp_path_factory):
     found = {}
-    for key, target in targets.items():
-        found[key] = ripple.score(target, sim.corner(TYPICAL), netlists["sg13g2_inv_1"],
-                                  tmp_path_factory.mktemp(f"ripple_{key}"))
-        result = found[key]
-        print(f"  {target.name}: {result['first_carry_ps']:.1f} + 14 x {result['carry_ps']:.1f} + "
-              f"{result['sum_ps']:.1f} = {result['delay_ps']:.1f} ps with the carry {result['carry_edge']}, "
-              f"picked {result['picked']}")
+    for corner in CORNERS:
+        for key, target in targets.items():
+            found[key, corner] = ripple.score(target, sim.corner(corner), netlists["sg13g2_inv_1"],
+                                              tmp_path_factory.mktemp(f"ripple_{key}_{corner}"))
+            result = found[key, corner]
+            print(f"  {target.name} at {corner}: {result['first_carry_ps']:.1f} + 14 x {result['carry_ps']:.1f} + "
+                  f"{result['sum_ps']:.1f} = {result['delay_ps']:.1f} ps with the carry {result['carry_edge']}, "
+                  f"picked {result['picked']}")
     return found
 
 
 def test_carry_stage_against_plain_deck(scores, tmp_path):
     print("\nripple: FA_X1's middle carry stage against a plain deck written apart")
-    result = scores["FA_X1"]
+    result = scores["FA_X1", TYPICAL]
     stage = next(entry for entry in result["chain"] if entry["name"] == "carry_A1_B0")["delays_ps"][0]
 
     # Run the plain deck with the kit and the extracted netlists filled in
@@ -66,7 +68,7 @@ def levels(name, prefix):
     return {field[:-1]: int(field[-1]) for field in fields if field}
 
 
-def sixteen_deck(target, picked, pin_edge):
+def sixteen_deck(target, picked, pin_edge, corner):
     """Sixteen instances chained CO to CI in the states that the score picked, written apart from vumaj/ripple.py.
 
     Bit 0's switching input is driven through a kit inverter from a 96.6 ps ramp, bits 1 to 14 hold the
@@ -83,13 +85,15 @@ def sixteen_deck(target, picked, pin_edge):
     assert sorted([pin, *first]) == ["A", "B", "CI"] and sorted(carry) == sorted(last) == ["A", "B"], picked
 
     # The driver's input moves against the pin
-    source = "1.2 0.1n 1.2 0.261n 0" if pin_edge == "rise" else "0 0.1n 0 0.261n 1.2"
-    lines = [f"* {target.name}: sixteen-bit ripple chain, bit 0's {pin} {pin_edge}s",
-             ".lib 'KIT/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt",
+    vdd = corner.vdd
+    source = f"{vdd:g} 0.1n {vdd:g} 0.261n 0" if pin_edge == "rise" else f"0 0.1n 0 0.261n {vdd:g}"
+    lines = [f"* {target.name}: sixteen-bit ripple chain, bit 0's {pin} {pin_edge}s, {corner.name}",
+             f".lib 'KIT/libs.tech/ngspice/models/cornerMOSlv.lib' {corner.section}",
              ".include 'EXTRACTED/sg13g2_inv_1.spice'"]
     lines += [f".include '{path}'" for path in netlists]
-    lines += [".option temp=25", "vdd vdd 0 1.2", "vdl vdl 0 1.2", "vss vss 0 0", "vone one 0 1.2",
-              "vzero zero 0 0", f"vin in 0 pwl(0 {source})", "xdrv driven in vdd vss sg13g2_inv_1"]
+    lines += [f".option temp={corner.temp:g}", f"vdd vdd 0 {vdd:g}", f"vdl vdl 0 {vdd:g}", "vss vss 0 0",
+              f"vone one 0 {vdd:g}", "vzero zero 0 0", f"vin in 0 pwl(0 {source})",
+              "xdrv driven in vdd vss sg13g2_inv_1"]
     for bit in range(BITS):
         state = first if bit == 0 else (last if bit == BITS - 1 else carry)
         nets = {name: "one" if level else "zero" for name, level in state.items()}
@@ -102,22 +106,26 @@ def sixteen_deck(target, picked, pin_edge):
         loaded = [f"s{bit}"] + ([f"co{bit}"] if bit == BITS - 1 else [])
         lines += [f"xl_{net}_{index} sink_{net}_{index} {net} vdl vss sg13g2_inv_1" for net in loaded for index in range(4)]
     trigger = "fall" if pin_edge == "rise" else "rise"
-    lines += [".control", "set num_threads=1", "tran 2p 4n",
-              f"meas tran path trig v(in) val=0.6 {trigger}=1 targ v(s{BITS - 1}) val=0.6 cross=1",
-              "meas tran carry find v(co0) at=3.99n", f"meas tran sum find v(s{BITS - 1}) at=3.99n",
+    lines += [".control", "set num_threads=1", "tran 2p 6n",
+              f"meas tran path trig v(in) val={vdd / 2:g} {trigger}=1 targ v(s{BITS - 1}) val={vdd / 2:g} cross=1",
+              "meas tran carry find v(co0) at=5.99n", f"meas tran sum find v(s{BITS - 1}) at=5.99n",
               "echo sixteen $&path $&carry $&sum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("key", ["FA_X1", "composite"])
-def test_score_against_sixteen_instances(scores, targets, tmp_path, key):
+def test_score_against_sixteen_instances(scores, targets, tmp_path, key, corner):
     target = targets[key]
-    result = scores[key]
-    print(f"\nripple: the score of {target.name} against one deck of sixteen chained instances in its picked states")
+    result = scores[key, corner]
+    vdd = sim.corner(corner).vdd
+    print(f"\nripple: the score of {target.name} against one deck of sixteen chained instances in its picked "
+          f"states at {corner}")
 
     # Run both edges of bit 0's switching input, each in its own deck
     def run(pin_edge):
-        return run_text(sixteen_deck(target, result["picked"], pin_edge), tmp_path / pin_edge, "sixteen", 3)
+        return run_text(sixteen_deck(target, result["picked"], pin_edge, sim.corner(corner)), tmp_path / pin_edge,
+                        "sixteen", 3)
 
     with ThreadPoolExecutor(2) as pool:
         runs = dict(zip(("rise", "fall"), pool.map(run, ("rise", "fall"))))
@@ -125,8 +133,8 @@ def test_score_against_sixteen_instances(scores, targets, tmp_path, key):
     # Name each deck by the edge of the rippling carry
     delays = {}
     for pin_edge, (delay, carry, total) in runs.items():
-        assert min(carry, 1.2 - carry) < 0.05 and min(total, 1.2 - total) < 0.05, f"{pin_edge}: not settled"
-        delays["rise" if carry > 0.6 else "fall"] = delay * 1e12
+        assert min(carry, vdd - carry) < 0.05 and min(total, vdd - total) < 0.05, f"{pin_edge}: not settled"
+        delays["rise" if carry > vdd / 2 else "fall"] = delay * 1e12
     assert sorted(delays) == ["fall", "rise"], f"both decks left the carry {list(delays)}"
     score = result["delay_ps"]
     deck = delays[result["carry_edge"]]

@@ -9,6 +9,7 @@ from vumaj import cells, extract, files, logic, scoring, sim
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "compare"
 SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}
+SLOW = "slow_1p08V_125C"
 
 
 class CompareError(Exception):
@@ -127,6 +128,12 @@ def measure(target, sites, corner, driver, folder, carry):
         figures["carry_ps"] = chain["slowest_carry_ps"]
         figures["ripple_ps"] = chain["delay_ps"]
         figures["ripple_terms"] = (chain["first_carry_ps"], chain["carry_ps"], chain["sum_ps"], chain["carry_edge"])
+
+        # Repeat the ripple path at the slow corner, where the goal also holds it
+        slow = ripple.score(target, sim.corner(SLOW), driver, folder / "ripple_slow")
+        figures["carry_slow_ps"] = slow["slowest_carry_ps"]
+        figures["ripple_slow_ps"] = slow["delay_ps"]
+        figures["ripple_slow_terms"] = (slow["first_carry_ps"], slow["carry_ps"], slow["sum_ps"], slow["carry_edge"])
     return figures
 
 
@@ -206,7 +213,8 @@ def report_text(pairs, command, commit):
              "slowest over both edges and every state that propagates the carry. Its ripple path is that of a 16-bit "
              "ripple adder: the first CO through the driver, 14 carry stages and the third instance's CI to S, its CI "
              "driven by the second CO. Each term is the slowest over the states of its own bit, and the path takes "
-             "the slower edge of the rippling carry.", "",
+             "the slower edge of the rippling carry. The carry stage and the ripple path are also given at "
+             f"{SLOW}; every other figure is at typ_1p20V_25C.", "",
              f"Made by `{command}` at commit {commit}.", "",
              "| Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |",
              "|---|---|---|---|---|---|---|"]
@@ -225,11 +233,17 @@ def report_text(pairs, command, commit):
                 lines.append(f"| {label}, carry stage | | | {figures['carry_ps']:.1f} (CI to CO); ripple path of 16 bits "
                              f"{figures['ripple_ps']:.1f} = {first:.1f} + 14 x {stage:.1f} + {last:.1f} "
                              f"(carry {edge}) | | | |")
+                first, stage, last, edge = figures["ripple_slow_terms"]
+                lines.append(f"| {label}, at {SLOW} | | | {figures['carry_slow_ps']:.1f} (CI to CO); ripple path of "
+                             f"16 bits {figures['ripple_slow_ps']:.1f} = {first:.1f} + 14 x {stage:.1f} + {last:.1f} "
+                             f"(carry {edge}) | | | |")
         notes.append(f"{cell.name} against its kit {'cell' if len(theirs['cells']) == 1 else 'composite'}: "
                      f"{verdict(ours, theirs, 'delay_ps', 'delay')}, {verdict(ours, theirs, 'energy_fJ', 'energy')}, "
                      f"{verdict(ours, theirs, 'area_um2', 'area')}, {verdict(ours, theirs, 'leakage_pW', 'leakage')}"
                      + (f", {verdict(ours, theirs, 'carry_ps', 'carry-stage delay')}, "
-                        f"{verdict(ours, theirs, 'ripple_ps', 'ripple-path delay')}" if "carry_ps" in ours else "")
+                        f"{verdict(ours, theirs, 'ripple_ps', 'ripple-path delay')}, "
+                        f"{verdict(ours, theirs, 'ripple_slow_ps', f'ripple-path delay at {SLOW}')}"
+                        if "carry_ps" in ours else "")
                      + ".")
     lines += [""] + [f"- {note}" for note in notes] + [""]
     if held:

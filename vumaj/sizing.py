@@ -450,6 +450,13 @@ def status_counts(rows, path):
     return counts
 
 
+def choice_words(family):
+    terms = getattr(family, "CHOICE", SCORES)
+    words = {"delay_ps": "delay score", "energy_fJ": "energy", "area_um2": "area"}
+    named = [words[term] for term in terms]
+    return ", ".join(named[:-1]) + " and " + named[-1] if len(named) > 1 else named[0]
+
+
 def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
     """reports/sizing.md from the committed sizes and front files of the cells (or those in runs_dir)."""
     lines = ["<!-- reports/sizing.md: written by vumaj/sizing.py (make sizing-report) from the committed "
@@ -464,7 +471,9 @@ def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
              "middle one's CI to CO, and the third one's CI to S, on the slower edge of the carry). It keeps the "
              "candidates that no other beats in delay score, switching energy and area, runs signoff's DRC and LVS "
              "on those, and takes the one with the least "
-             "product of the three. The schematic delay is the same bench on the schematic, recorded and never "
+             "product of the three, unless the family names other terms for its choice. A finger count (a symbol "
+             "beginning nf_) gives the number of gates of each device that it sizes, and each width the width of "
+             "one finger. The schematic delay is the same bench on the schematic, recorded and never "
              "scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.",
              ""]
     for name in names:
@@ -479,13 +488,14 @@ def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
         gaps = [float(row["delay_ps"]) - float(row["schematic_delay_ps"]) for row in scored]
         grid = cell.family.GRID
         lines += [f"## {name}", "",
-                  f"Grid of {len(rows)} candidates from `{cells.shown(cell.family.SOURCE)}`, sizes in um:", "",
+                  f"Grid of {len(rows)} candidates from `{cells.shown(cell.family.SOURCE)}`, widths in um:", "",
                   "| Symbol | Values |", "|---|---|"]
         lines += [f"| {symbol} | {', '.join(f'{value:g}' for value in grid[symbol])} |" for symbol in symbols]
         lines += ["",
                   f"The run `{chosen.get('command', 'unknown')}` at commit {chosen.get('commit', 'unknown')} scored "
                   f"{counts['scored']} candidates. Of the others, {counts['infeasible']} could not be drawn, "
-                  f"extracted or simulated, and {counts['dropped']} were dropped by DRC or LVS. The front:", "",
+                  f"extracted or simulated, and {counts['dropped']} were dropped by DRC or LVS. "
+                  f"The choice takes the least product of {choice_words(cell.family)}. The front:", "",
                   "| Candidate | " + " | ".join(symbols) + " | Delay score (ps) | Schematic (ps) | Energy (fJ) | "
                   "Area (um2) | DRC and LVS |",
                   "|---|" + "---|" * (len(symbols) + 5)]

@@ -1,0 +1,113 @@
+"""Finger count tests."""
+
+from pathlib import Path
+
+import pytest
+
+from vumaj import cells, sizing
+from vumaj.layout import kdb
+from vumaj.sizing import Candidate, SizingError
+
+FAMILY = type("Family", (), {"SYMBOLS": ["wn_o", "nf_o"]})
+
+
+def sizes_file(tmp_path, count):
+    path = tmp_path / "CASE_X1.toml"
+    path.write_text(f"[sizes]\nwn_o = 0.56\nnf_o = {count}\n")
+    return path
+
+
+# Size files
+
+@pytest.mark.parametrize("count", ["0", "-1", "1.5", "2.0", "true", '"2"'])
+def test_size_file_count_refused(tmp_path, count):
+    print(f"\nfingers: a size file with nf_o = {count} is refused")
+    with pytest.raises(cells.CellError) as error:
+        cells.read_sizes(sizes_file(tmp_path, count), FAMILY)
+    print(f"  {error.value}")
+    assert "CASE_X1.toml" in str(error.value) and "nf_o" in str(error.value)
+
+
+def test_size_file_count_of_one(tmp_path):
+    print("\nfingers: a size file with nf_o = 1 is read")
+    assert cells.read_sizes(sizes_file(tmp_path, "1"), FAMILY) == {"wn_o": 0.56, "nf_o": 1}
+
+
+# Grids
+
+@pytest.mark.parametrize("count", [0, -2, 1.5, 2.0, True])
+def test_grid_count_refused(count):
+    print(f"\nfingers: a grid holding nf_o = {count!r} is refused")
+    with pytest.raises(SizingError) as error:
+        sizing.points({"wn_o": [0.56], "nf_o": [1, count]}, ["wn_o", "nf_o"], "cells/case/case.py")
+    print(f"  {error.value}")
+    assert "cells/case/case.py" in str(error.value) and "nf_o" in str(error.value) and repr(count) in str(error.value)
+
+
+def test_grid_counts_accepted():
+    found = sizing.points({"wn_o": [0.56], "nf_o": [1, 2, 3]}, ["wn_o", "nf_o"], "case")
+    print(f"\nfingers: a grid of counts 1 to 3 gives {len(found)} points")
+    assert [point["nf_o"] for point in found] == [1, 2, 3]
+
+
+# Drawing limits
+
+@pytest.mark.parametrize("width, count, refused", [
+    (0.15, 1, False), (0.145, 1, True), (0.56, 1, False), (0.56, 0, True), (0.56, -1, True), (0.56, 1.0, True),
+    (0.5625, 2, True),
+])
+def test_finger_width_limits(width, count, refused):
+    sizes = {"wn_o": width, "nf_o": count}
+    print(f"\nfingers: wn_o = {width}, nf_o = {count!r} is {'refused' if refused else 'drawn'}")
+    if refused:
+        with pytest.raises(kdb.FingerError) as error:
+            kdb.finger_width("CASE_X1", sizes, "wn_o", "nf_o")
+        print(f"  {error.value}")
+        assert "CASE_X1" in str(error.value)
+    else:
+        assert kdb.finger_width("CASE_X1", sizes, "wn_o", "nf_o") == round(width * 1000)
+
+
+@pytest.mark.parametrize("needed, refused", [(3840, False), (3845, True)])
+def test_room_limit(needed, refused):
+    print(f"\nfingers: a row of {needed} nm in 3840 nm is {'refused' if refused else 'accepted'}")
+    if refused:
+        with pytest.raises(kdb.FingerError) as error:
+            kdb.check_room("CASE_X1", "nf_o", 3, needed, 3840)
+        assert "nf_o = 3" in str(error.value)
+    else:
+        kdb.check_room("CASE_X1", "nf_o", 3, needed, 3840)
+
+
+@pytest.mark.parametrize("count", [1, 2, 5])
+def test_finger_columns(count):
+    gates, contacts = kdb.finger_columns(300, count)
+    print(f"\nfingers: {count} fingers from a contact at 300 nm: gates {gates}, contacts {contacts}")
+    pitch = kdb.GATE_L + 2 * kdb.CONT_GATE + kdb.CONT
+    assert len(gates) == count and len(contacts) == count + 1
+    assert all(later - earlier == pitch for earlier, later in zip(contacts, contacts[1:]))
+    for gate, (left, right) in zip(gates, zip(contacts, contacts[1:])):
+        assert gate - left - kdb.CONT // 2 == kdb.CONT_GATE
+        assert right - kdb.CONT // 2 - (gate + kdb.GATE_L) == kdb.CONT_GATE
+
+
+# Choice by a family's own terms
+
+def made(index, delay, energy, area):
+    candidate = Candidate(index, f"C{index}", {}, Path("."))
+    candidate.delay_ps, candidate.energy_fJ, candidate.area_um2 = delay, energy, area
+    return candidate
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_choice_without_area(order):
+    print(f"\nfingers: the least delay-energy product ignores area, {order}")
+    small, large = made(1, 100, 10, 10), made(2, 90, 10, 20)
+    given = [small, large] if order == "as given" else [large, small]
+    assert sizing.choose(given).name == "C1"
+    assert sizing.choose(given, ("delay_ps", "energy_fJ")).name == "C2"
+
+
+def test_choice_unknown_term_refused():
+    with pytest.raises(SizingError):
+        sizing.choose([made(1, 100, 10, 10)], ("delay_ps", "speed"))
