@@ -8,10 +8,10 @@
 # The pull-down is MAJ3's, and the pull-up is MAJ3's with both stacks reversed, Q and A next to VDD.
 # In MAJ3's order the PMOS row, with the reset PMOS and the inverter, has four nodes of odd degree,
 # so its diffusion needs a break, and the 0.51 um that a break adds takes the cell past 9 sites.
-# Reversed, both rows run unbroken in 9 sites. The order costs speed on the falling arcs. In ngspice
-# at typ_1p20V_25C on schematics with wn1 0.66, wp1 0.84, wn2 0.55, wp2 0.90, wn_r 0.55 and
-# wp_r 0.60 um, an inv_1 driver and four inv_1 loads, the slowest arc is 287.5 ps (A fall to Q fall)
-# against 249.4 ps in MAJ3's order, while the rising arcs are faster.
+# Reversed, both rows run unbroken in 9 sites with one output finger. The order costs speed on the
+# falling arcs. In ngspice at typ_1p20V_25C on schematics with wn1 0.66, wp1 0.84, wn2 0.55,
+# wp2 0.90, wn_r 0.55 and wp_r 0.60 um, an inv_1 driver and four inv_1 loads, the slowest arc is
+# 287.5 ps (A fall to Q fall) against 249.4 ps in MAJ3's order, while the rising arcs are faster.
 #
 # 8 sites do not fit. Each row carries seven gates with only one uncontacted node between them, so
 # its diffusion is at least 3.67 um long, and 0.105 um more at each side for Act.b against a
@@ -26,9 +26,13 @@ INPUTS = ["A", "B", "RESET_B"]
 OUTPUTS = ["Q"]
 FUNCTIONS = {}
 STATE = {"output": "Q", "node": "IQ", "reset": "RESET_B", "set_when": "A & B", "clear_when": "!A & !B"}
-SYMBOLS = ["wn1", "wp1", "wn2", "wp2", "wn_r", "wp_r"]
+SYMBOLS = ["wn1", "wp1", "wn2", "wp2", "nf_out", "wn_r", "wp_r"]
 BACKEND = "kdb"
 SITES = 9
+
+# Site width in nm, and the widest row that nf_out may take
+SITE_WIDTH = 480
+MOST_SITES = 12
 
 # The three C-elements of the Chisel Async Test tile, built of kit cells, for the comparison
 TILES = [
@@ -37,14 +41,17 @@ TILES = [
     "tests/cases/tiles/c2_tile_nor.spice",
 ]
 
-# Sizing grid in um, 3 x 3 x 2 x 3 x 1 x 1 = 54 points
+# Sizing grid in um, 1 x 1 x 2 x 2 x 2 x 3 x 2 = 48 points
+# wn1 and wp1 hold their chosen values to leave room for nf_out and the reset devices. wn_r stops at
+# NW.d, and wp_r at Cnt.e to the RESET_B poly contact on t2.
 GRID = {
-    "wn1": [0.58, 0.66, 0.74],
-    "wp1": [0.64, 0.74, 0.84],
+    "wn1": [0.58],
+    "wp1": [0.84],
     "wn2": [0.46, 0.55],
-    "wp2": [0.74, 0.90, 1.06],
-    "wn_r": [0.55],
-    "wp_r": [0.60],
+    "wp2": [0.74, 0.90],
+    "nf_out": [1, 2],
+    "wn_r": [0.55, 0.75, 0.96],
+    "wp_r": [0.60, 1.075],
 }
 
 HALF = kdb.CONT // 2
@@ -61,6 +68,8 @@ PITCH = GATE + 2 * STEP
 TIGHT = GATE + kdb.POLY_SPACE
 # Contact centre to the nearest Activ edge for a contact on poly
 PAD_CLEAR = HALF + kdb.POLY_CONT_ACT
+# Least Activ beyond a gate on its source or drain side (Act.c)
+SOURCE_EXTENSION = 230
 # Least offset along the row between poly pads on the two pin tracks, whose pads lie 90 nm apart
 DIAGONAL = 160
 # Space from a rail to a strap that runs beside it for more than 1 um (M1.e)
@@ -72,7 +81,7 @@ TRACK = 1615
 
 def devices(sizes):
     """Reset majority gate into an inverter: q_b = !(MAJ(A, B, Q) & RESET_B), Q = !q_b."""
-    wn1, wp1, wn2, wp2, wn_r, wp_r = (sizes[symbol] for symbol in SYMBOLS)
+    wn1, wp1, wn2, wp2, nf_out, wn_r, wp_r = (sizes[symbol] for symbol in SYMBOLS)
     return [
         # Pull-down of q_b, MAJ3's network over reset_n
         Device("MN1", "n", "shared_n", "B", "reset_n", wn1),
@@ -90,9 +99,9 @@ def devices(sizes):
         Device("MP5", "p", "series_p", "A", "VDD", wp1),
         Device("MP6", "p", "q_b", "RESET_B", "VDD", wp_r),
 
-        # Output inverter
-        Device("MN7", "n", "Q", "q_b", "VSS", wn2),
-        Device("MP7", "p", "Q", "q_b", "VDD", wp2),
+        # Output inverter, nf_out fingers
+        Device("MN7", "n", "Q", "q_b", "VSS", wn2 * nf_out, nf_out),
+        Device("MP7", "p", "Q", "q_b", "VDD", wp2 * nf_out, nf_out),
     ]
 
 
@@ -100,16 +109,23 @@ def nm(sizes, symbol):
     return round(sizes[symbol] * 1000)
 
 
-def columns(width):
-    """Gate and contact centres along the row, in nm, with the diffusion centred in the cell."""
-    x = {"out": 0}
-    x["inverter"] = x["out"] + STEP + GATE // 2
+def columns(width, count):
+    """Gate and contact centres along the row, in nm, with the diffusion centred in the cell.
 
-    # The inverter gate takes a contact with a Metal1 endcap beside the Q column, and RESET_B's pad
-    # sits right of it, so the two gaps after the inverter are 20 and 30 nm wider than a pitch.
-    x["reset"] = x["inverter"] + PITCH + 20
+    Also gives the inverter's gate left edges and its contacts short of the shared supply column.
+    """
+    gates, contacts = kdb.finger_columns(0, count)
+    x = {"out": contacts[-2]}
+    x["inverter"] = gates[-1] + GATE // 2
+
+    # The inverter gate takes a q_b contact with a Metal1 endcap beside the Q column. The RESET_B
+    # diffusion starts Cnt.e past that contact and runs Act.c before its gate, so that the RESET_B
+    # devices may be wider than the inverter's. This gap is 120 nm wider than a pitch.
+    x["pad"] = x["out"] + HALF + SPACE + ENDCAP + HALF
+    x["reset_start"] = x["pad"] + HALF + kdb.POLY_CONT_ACT
+    x["reset"] = x["reset_start"] + SOURCE_EXTENSION + GATE // 2
     x["supply"] = (x["inverter"] + x["reset"]) // 2
-    x["b_series"] = x["reset"] + PITCH + 30
+    x["b_series"] = x["reset"] + PITCH
     x["join1"] = (x["reset"] + x["b_series"]) // 2
     x["a_series"] = x["b_series"] + TIGHT
     x["middle"] = x["a_series"] + GATE // 2 + STEP
@@ -121,7 +137,29 @@ def columns(width):
     x["shared2"] = x["b_shared"] + GATE // 2 + STEP
     edge = HALF + ENCLOSURE
     shift = kdb.snap((width - x["shared2"] - 2 * edge) / 2) + edge
-    return {name: value + shift for name, value in x.items()}
+    return ({name: value + shift for name, value in x.items()},
+            [gate + shift for gate in gates], [contact + shift for contact in contacts[:-1]])
+
+
+def row_length(sizes, name=CELLS[0]):
+    """Row in nm that the cell needs at these sizes, Act.b to its neighbours included."""
+    kdb.finger_width(name, sizes, "wn2", "nf_out")
+    count = sizes["nf_out"]
+    x, _, contacts = columns(0, count)
+    edge = HALF + ENCLOSURE
+
+    # Keep the Q pin PIN_SIDE in when an odd count puts a Q column first
+    margin = kdb.ACT_SPACE // 2
+    if count % 2:
+        margin = max(margin, kdb.PIN_SIDE - ENCLOSURE)
+    return x["shared2"] - contacts[0] + 2 * edge + 2 * margin
+
+
+def sites(sizes):
+    """Least whole number of sites for the row, refusing a count that needs more than MOST_SITES."""
+    needed = row_length(sizes)
+    kdb.check_room(CELLS[0], "nf_out", sizes["nf_out"], needed, MOST_SITES * SITE_WIDTH)
+    return -(-needed // SITE_WIDTH)
 
 
 def poly_pad(canvas, x, y):
@@ -131,10 +169,16 @@ def poly_pad(canvas, x, y):
 
 def layout(canvas, sizes):
     """Gates inverter, RESET_B, B A Q A B on one strip per row, with B's ends joined over the PMOS."""
-    wn1, wp1, wn2, wp2, wn_r, wp_r = (nm(sizes, symbol) for symbol in SYMBOLS)
+    wn1, wp1, wn_r, wp_r = (nm(sizes, symbol) for symbol in ("wn1", "wp1", "wn_r", "wp_r"))
+    wn2 = kdb.finger_width(canvas.name, sizes, "wn2", "nf_out")
+    wp2 = kdb.finger_width(canvas.name, sizes, "wp2", "nf_out")
+    count = sizes["nf_out"]
+    kdb.check_room(canvas.name, "nf_out", count, row_length(sizes, canvas.name), canvas.width)
     canvas.frame()
     bounds = canvas.limits()
-    x = columns(canvas.width)
+    x, fingers, contacts = columns(canvas.width, count)
+    outputs = contacts[::-2]
+    supplies = contacts[-2::-2]
     rail = round(canvas.template["rails"]["VSS"]["width"] * 500)
     pin_length = round(canvas.template["tracks"]["Metal2"]["x_pitch"] * 1000) + kdb.VIA1_LANDING[0]
 
@@ -165,13 +209,14 @@ def layout(canvas, sizes):
 
     # Check each size against its band
     # The RESET_B PMOS shares its q_b column with the network PMOS, so the two must overlap by a contact.
+    # The RESET_B NMOS starts clear of the q_b pad under t1, so only the RESET_B pad on t2 is over it.
     widths = {"wn1": wn1, "wn2": wn2, "wn_r": wn_r, "wp1": wp1, "wp2": wp2, "wp_r": wp_r}
     n_top = {"wn1": n_low + wn1, "wn2": n_low + wn2, "wn_r": n_low + wn_r}
     p_bottom = {"wp1": p_top - wp1, "wp2": p_top_out - wp2, "wp_r": p_top_out - wp_r}
     contact = kdb.CONT + 2 * ENCLOSURE
     n_band = {"wn1": (tall_low - ENCLOSURE + contact, min(bounds["n_high"], t1 - PAD_CLEAR)),
               "wn2": (n_low + contact, low_strap - PAD_CLEAR),
-              "wn_r": (n_low + contact, low_strap - PAD_CLEAR)}
+              "wn_r": (n_low + contact, min(bounds["n_high"], t2 - PAD_CLEAR))}
     p_floor = max(bounds["p_low"], t2 + PAD_CLEAR)
     p_band = {"wp1": (p_floor, min(p_top - contact, under_shared - kdb.CONT - ENCLOSURE)),
               "wp2": (p_floor, p_top_out - contact),
@@ -192,10 +237,10 @@ def layout(canvas, sizes):
     # Draw the diffusion
     # Each group has its own boxes, which overlap at the shared columns and keep Gat.d to the other
     # group's gates: the inverter, the RESET_B devices and the network.
-    left = x["out"] - HALF - ENCLOSURE
+    left = contacts[0] - HALF - ENCLOSURE
     right = x["shared2"] + HALF + ENCLOSURE
     inverter_end = x["reset"] - GATE // 2 - kdb.POLY_ACT
-    reset_start = x["inverter"] + GATE // 2 + kdb.POLY_ACT
+    reset_start = x["reset_start"]
     reset_end = x["b_series"] - GATE // 2 - kdb.POLY_ACT
     network_start = x["reset"] + GATE // 2 + kdb.POLY_ACT
     canvas.activ(left, n_low, inverter_end, n_top["wn2"])
@@ -207,19 +252,26 @@ def layout(canvas, sizes):
 
     # Draw the gates and B's loop
     low_end = n_low - kdb.POLY_ENDCAP
-    for name in ("inverter", "reset"):
-        canvas.gate(x[name] - GATE // 2, low_end, p_top_out + kdb.POLY_ENDCAP)
+    for gate in fingers + [x["reset"] - GATE // 2]:
+        canvas.gate(gate, low_end, p_top_out + kdb.POLY_ENDCAP)
     for name in ("a_series", "q", "a_shared"):
         canvas.gate(x[name] - GATE // 2, low_end, p_top + kdb.POLY_ENDCAP)
     for name in ("b_series", "b_shared"):
         canvas.gate(x[name] - GATE // 2, low_end, loop[1])
     canvas.poly(x["b_series"] - GATE // 2, loop[0], x["b_shared"] + GATE // 2, loop[1])
 
+    # Join the inverter fingers on t2, where no pin runs left of the q_b pads
+    if count > 1:
+        canvas.poly(fingers[0], t2 - GATE // 2, fingers[-1] + GATE, t2 + GATE // 2)
+
     def column(name, low, high):
         return canvas.contact_column(x[name], low, high)
 
     def vertical(name, low, high):
         canvas.m1(x[name] - HALF, low, x[name] + HALF, high)
+
+    def strap(centre, low, high):
+        canvas.m1(centre - HALF, low, centre + HALF, high)
 
     # Tie the sources to the rails
     # The q_b strap under t1 passes over the VSS column, and the one over t2 under the VDD columns.
@@ -230,6 +282,11 @@ def layout(canvas, sizes):
     vertical("supply", low, canvas.height)
     low, _ = column("middle", max(p_bottom["wp1"] + ENCLOSURE, p_short_low), p_top - ENCLOSURE)
     vertical("middle", low, canvas.height)
+    for centre in supplies:
+        _, high = canvas.contact_column(centre, short_low, n_top["wn2"] - ENCLOSURE)
+        strap(centre, 0, high)
+        low, _ = canvas.contact_column(centre, p_bottom["wp2"] + ENCLOSURE, p_top_out - ENCLOSURE)
+        strap(centre, low, canvas.height)
 
     # Join reset_n under the NMOS
     for name, top in (("join1", min(n_top["wn_r"], n_top["wn1"])), ("join2", n_top["wn1"])):
@@ -249,7 +306,7 @@ def layout(canvas, sizes):
 
     # Wire q_b to the inverter gate on both sides of the pin tracks
     # Both contacts sit one Metal1 space and an endcap right of the Q column.
-    pad = x["out"] + HALF + SPACE + ENDCAP + HALF
+    pad = x["pad"]
     low, _ = column("middle", tall_low, n_top["wn1"] - ENCLOSURE)
     vertical("middle", low, low_strap + WIRE // 2)
     canvas.hwire(pad - HALF - ENDCAP, x["middle"] + HALF, low_strap)
@@ -263,10 +320,11 @@ def layout(canvas, sizes):
     low, _ = column("join2", p_bottom["wp1"] + ENCLOSURE, min(p_top - ENCLOSURE, under_shared))
     vertical("join2", high_strap - WIRE // 2, low)
 
-    # Wire Q from its column to the Q gate on t1
-    low, _ = column("out", short_low, n_top["wn2"] - ENCLOSURE)
-    _, high = column("out", p_bottom["wp2"] + ENCLOSURE, p_top_out - ENCLOSURE)
-    vertical("out", low, high)
+    # Wire Q from its columns to the Q gate on t1
+    for centre in outputs:
+        low, _ = canvas.contact_column(centre, short_low, n_top["wn2"] - ENCLOSURE)
+        _, high = canvas.contact_column(centre, p_bottom["wp2"] + ENCLOSURE, p_top_out - ENCLOSURE)
+        strap(centre, low, high)
 
     # Place the pads along the pin tracks
     # Each pad keeps Gat.b to the gates beside it and, diagonally, to the pads on the other track.
@@ -288,7 +346,7 @@ def layout(canvas, sizes):
     reach = HALF + ENDCAP
 
     # Draw the pins
-    spans = {"Q": (x["out"] - HALF, pads["q"] + reach, t1),
+    spans = {"Q": (outputs[-1] - HALF, pads["q"] + reach, t1),
              "A": (pads["a_series"] - reach, pads["a_shared"] + reach, t2)}
     b_left = spans["Q"][1] + SPACE
     spans["B"] = (b_left, max(pads["b_shared"] + reach, b_left + pin_length), t1)
