@@ -1,10 +1,11 @@
 """Finger count tests."""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from vumaj import cells, sizing
+from vumaj import cells, layout, lef, schematic, sizing
 from vumaj.layout import kdb
 from vumaj.sizing import Candidate, SizingError
 
@@ -111,3 +112,40 @@ def test_choice_without_area(order):
 def test_choice_unknown_term_refused():
     with pytest.raises(SizingError):
         sizing.choose([made(1, 100, 10, 10)], ("delay_ps", "speed"))
+
+
+# Largest counts that fit, judged by the loop's own signoff run
+
+LARGEST = {
+    "C2R_X1": ({"wn2": 0.55, "wp2": 1.075, "nf_out": 4, "wn_r": 0.96, "wp_r": 1.075}, "nf_out"),
+}
+
+
+def candidate_for(name, changes, folder):
+    cell = cells.cell(name)
+    sizes = {**cell.sizes, **changes}
+    candidate = Candidate(0, f"{name}__largest", sizes, folder)
+    copy = dataclasses.replace(cell, name=candidate.name, sizes=sizes)
+    schematic.write(copy, folder)
+    layout.draw(cell, sizes, folder, candidate.name)
+    lef.write([copy], folder, folder / f"{candidate.name}.lef")
+    candidate.config.write_text(sizing.config_text(candidate))
+    return cell, candidate
+
+
+@pytest.mark.parametrize("name", sorted(LARGEST))
+def test_largest_count_is_clean(name, tmp_path):
+    changes, symbol = LARGEST[name]
+    cell, candidate = candidate_for(name, changes, tmp_path / "largest")
+    print(f"\nfingers: {name} with {symbol} = {changes[symbol]} in {cells.sites(cell.family, candidate.sizes)} "
+          "sites, through signoff's DRC and LVS")
+    sizing.judge(candidate)
+    print(f"  {candidate.checks}")
+    assert candidate.checks == "clean", candidate.reason
+
+    # One finger more does not fit
+    with pytest.raises(kdb.FingerError) as error:
+        layout.draw(cell, {**candidate.sizes, symbol: changes[symbol] + 1}, tmp_path / "more", "more")
+    print(f"  one more: {error.value}")
+    assert cells.shown(cell.family.SOURCE).as_posix() in str(error.value)
+    assert f"{symbol} = {changes[symbol] + 1}" in str(error.value)

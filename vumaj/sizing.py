@@ -83,7 +83,8 @@ def choose(front, terms=SCORES):
     unknown = [term for term in terms if term not in SCORES]
     if unknown or not terms:
         raise SizingError(f"the choice must multiply scores among {', '.join(SCORES)}, not {', '.join(terms)}")
-    return min(front, key=lambda candidate: math.prod(getattr(candidate, term) for term in terms))
+    return min(front, key=lambda candidate: math.prod(
+        value for score, value in zip(SCORES, objectives(candidate)) if score in terms))
 
 
 def read_grid(path):
