@@ -10,7 +10,7 @@ import pytest
 from vumaj import cells, layout
 from vumaj import template as row_template
 from vumaj.layout import kdb
-from vumaj.layout.kdb import LayoutError
+from vumaj.layout.kdb import FingerError, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sg13g2.json"
@@ -25,7 +25,7 @@ PIN_HEIGHT = 210
 # Largest size of each symbol the XOR2 recipe accepts with the others at a fixed reference point, in um
 # The two NMOS limits come from the gate contacts between the NMOS and the reference wp_nor. The
 # reference is fixed here because the sizing loop rewrites the committed sizes.
-REFERENCE = {"wn_nor": 0.64, "wp_nor": 1.12, "wn_out": 0.54, "wp_out": 1.24}
+REFERENCE = {"wn_nor": 0.64, "wp_nor": 1.12, "wn_out": 0.54, "wp_out": 1.24, "nf_out": 1}
 LARGEST = {"wn_nor": 0.87, "wp_nor": 1.24, "wn_out": 0.87, "wp_out": 1.24}
 BANDS = {"wn_nor": "NMOS", "wp_nor": "PMOS", "wn_out": "NMOS", "wp_out": "PMOS"}
 OTHER_STAGE = {"wn_nor": "wn_out", "wn_out": "wn_nor", "wp_nor": "wp_out", "wp_out": "wp_nor"}
@@ -195,11 +195,34 @@ def test_grid_point_draws(xor2, tmp_path, sizes):
     result = db.Layout()
     result.read(str(path))
     drawn_point = (result, result.cell("XOR2_X1"))
-    assert region(drawn_point, "prBoundary").bbox() == db.Box(0, 0, 3840, HEIGHT)
+    width = cells.sites(xor2.family, sizes) * SITE
+    assert region(drawn_point, "prBoundary").bbox() == db.Box(0, 0, width, HEIGHT)
     for port in ("A", "B", "Y"):
         box = pin_box(drawn_point, port)
         print(f"  {port} {box.width()} x {box.height()} nm")
         assert box.width() >= PIN_LENGTH and box.height() >= PIN_HEIGHT
+
+
+# AOI21 fingers
+
+def test_finger_limit(xor2, tmp_path):
+    print("\nlayout: two AOI21 fingers and one more than the row takes")
+    sizes = {**REFERENCE, "nf_out": 2}
+    path = draw_sizes(xor2, tmp_path / "two", nf_out=2)
+    result = db.Layout()
+    result.read(str(path))
+    sites = cells.sites(xor2.family, sizes)
+    print(f"  nf_out = 2 on {sites} sites")
+    assert sites <= xor2.family.MOST_SITES
+    assert region((result, result.cell("XOR2_X1")), "prBoundary").bbox() == db.Box(0, 0, sites * SITE, HEIGHT)
+
+    outside = tmp_path / "three"
+    with pytest.raises(FingerError) as caught:
+        draw_sizes(xor2, outside, nf_out=3)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "xor2.py" in message and "nf_out = 3" in message
+    assert not outside.exists()
 
 
 # Drawn XOR2_X1

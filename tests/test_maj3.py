@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from vumaj import cells, layout, logic
-from vumaj.layout.kdb import LayoutError
+from vumaj.layout.kdb import FingerError, LayoutError
 
 from drawing import HEIGHT, check_drawing, composite_outputs, grid_points, read
 
@@ -13,12 +13,16 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sg13g2.json"
 
 # Row and pin figures from the plan, in nm
-WIDTH = 8 * 480
+SITE = 480
+WIDTH = 8 * SITE
 
 # Drawable band of each size in um, with the others at a reference point that is fixed here
 # because the sizing loop rewrites the committed sizes
-REFERENCE = {"wn1": 0.64, "wp1": 0.88, "wn2": 0.74, "wp2": 1.12}
+REFERENCE = {"wn1": 0.64, "wp1": 0.88, "wn2": 0.74, "wp2": 1.12, "nf_out": 1}
 BANDS = {"wn1": (0.30, 0.88), "wp1": (0.30, 1.01), "wn2": (0.30, 0.96), "wp2": (0.53, 1.24)}
+
+# Finger counts of the output inverter that fit in the row
+COUNTS = {"nf_out": (1, 5)}
 STEP = 0.005
 
 
@@ -36,7 +40,7 @@ def test_grid_shape(maj3):
     assert 1 < len(points) <= 64
     assert dict(maj3.sizes) in points, "the committed sizes are not a grid point"
     for symbol, values in family.GRID.items():
-        low, high = BANDS[symbol]
+        low, high = {**BANDS, **COUNTS}[symbol]
         print(f"  {symbol}: {values}, band {low} to {high} um")
         assert values == sorted(set(values))
         assert low <= values[0] and values[-1] <= high
@@ -48,7 +52,7 @@ def test_every_grid_point_draws(maj3, tmp_path):
     for index, sizes in enumerate(points, 1):
         name = f"MAJ3_X1__g{index:02d}"
         path = layout.draw(maj3, sizes, tmp_path, name, template_path=TEMPLATE)
-        pins = check_drawing(read(path, name), ("A", "B", "C", "Y"), WIDTH)
+        pins = check_drawing(read(path, name), ("A", "B", "C", "Y"), cells.sites(maj3.family, sizes) * SITE)
         shown = " ".join(f"{symbol}={value}" for symbol, value in sizes.items())
         lengths = " ".join(f"{port} {pins[port][0].width()}" for port in ("A", "B", "C", "Y"))
         print(f"  {name} {shown}: pins {lengths} nm")
@@ -88,6 +92,25 @@ def test_outside_band_refused(maj3, tmp_path, symbol, side):
     print(f"  refused: {message}")
     assert "MAJ3_X1" in message and f"{symbol} = {round(value * 1000)} nm" in message
     assert not (tmp_path / "MAJ3_X1.gds").exists()
+
+
+def test_finger_limit(maj3, tmp_path):
+    low, high = COUNTS["nf_out"]
+    print(f"\nmaj3: nf_out = {high}, the most fingers the row takes, and one more")
+    sizes = {**REFERENCE, "nf_out": high}
+    sites = cells.sites(maj3.family, sizes)
+    path = layout.draw(maj3, sizes, tmp_path, "MAJ3_X1", template_path=TEMPLATE)
+    pins = check_drawing(read(path, "MAJ3_X1"), ("A", "B", "C", "Y"), sites * SITE)
+    print(f"  {sites} sites, Y pin {pins['Y'][0]}")
+    assert sites == maj3.family.MOST_SITES
+
+    outside = tmp_path / "outside"
+    with pytest.raises(FingerError) as caught:
+        layout.draw(maj3, {**sizes, "nf_out": high + 1}, outside, "MAJ3_X1", template_path=TEMPLATE)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "maj3.py" in message and f"nf_out = {high + 1}" in message
+    assert not outside.exists()
 
 
 def test_composite_is_majority(maj3):

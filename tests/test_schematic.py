@@ -88,8 +88,9 @@ def test_devices(written):
         assert symbol.startswith("w" + kind), f"{device['name']}: {kind}MOS sized by {symbol}"
         assert device["bulk"] == bulk, f"{device['name']}: bulk {device['bulk']}"
         assert microns(device["l"]) == pytest.approx(0.13), f"{device['name']}: l={device['l']}"
-        assert microns(device["w"]) == pytest.approx(sizes[symbol]), f"{device['name']}: w={device['w']}"
-        assert device["ng"] == "1" and device["m"] == "1"
+        fingers = sizes["nf_out"] if symbol.endswith("_out") else 1
+        assert microns(device["w"]) == pytest.approx(sizes[symbol] * fingers), f"{device['name']}: w={device['w']}"
+        assert device["ng"] == str(fingers) and device["m"] == "1"
     counts = {kind: sum(device["kind"] == kind for device in devices) for kind in "np"}
     print(f"  {counts['n']} NMOS and {counts['p']} PMOS at {sizes}")
     assert counts == {"n": 5, "p": 5}

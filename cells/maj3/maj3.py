@@ -2,6 +2,7 @@
 
 import math
 
+from vumaj import cells
 from vumaj.cells import Device
 from vumaj.layout import kdb
 
@@ -10,16 +11,19 @@ PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]
 INPUTS = ["A", "B", "C"]
 OUTPUTS = ["Y"]
 FUNCTIONS = {"Y": "(A & B) | (A & C) | (B & C)"}
-SYMBOLS = ["wn1", "wp1", "wn2", "wp2"]
+SYMBOLS = ["wn1", "wp1", "wn2", "wp2", "nf_out"]
 BACKEND = "kdb"
 SITES = 8
+MOST_SITES = 12
 
-# Sizing grid in um, 4 x 4 x 2 x 2 = 64 points
+# Sizing grid, widths in um, 3 x 1 x 3 x 3 x 2 = 54 points
+# The first stage keeps one PMOS width, so that the output inverter can take two finger counts.
 GRID = {
     "wn1": [0.42, 0.52, 0.64],
-    "wp1": [0.74, 0.88],
+    "wp1": [0.88],
     "wn2": [0.42, 0.56, 0.74],
     "wp2": [0.64, 0.84, 1.12],
+    "nf_out": [1, 2],
 }
 
 # Kit composite: Y = nand(nand(A, B), o21ai(A, B, C))
@@ -32,10 +36,15 @@ COMPOSITE = [
 PIN_HEIGHT = kdb.VIA1_LANDING[1]
 POLY_PAD = kdb.CONT + 2 * kdb.CONT_POLY_ENC
 
+# Site width and Activ clearance from either side, in nm
+# Activ starts 0.11 um in, so two flipped copies keep Act.b.
+SITE = 480
+SIDE = 110
+
 
 def devices(sizes):
     """A mirror majority gate into an inverter: maj_b = !MAJ(A, B, C), Y = !maj_b."""
-    wn1, wp1, wn2, wp2 = (sizes[symbol] for symbol in SYMBOLS)
+    wn1, wp1, wn2, wp2, count = (sizes[symbol] for symbol in SYMBOLS)
     return [
         # Pull-down of maj_b
         Device("MN1", "n", "shared_n", "B", "VSS", wn1),
@@ -52,9 +61,39 @@ def devices(sizes):
         Device("MP5", "p", "series_p", "B", "VDD", wp1),
 
         # Output inverter
-        Device("MN6", "n", "Y", "maj_b", "VSS", wn2),
-        Device("MP6", "p", "Y", "maj_b", "VDD", wp2),
+        Device("MN6", "n", "Y", "maj_b", "VSS", wn2 * count, count),
+        Device("MP6", "p", "Y", "maj_b", "VDD", wp2 * count, count),
     ]
+
+
+def columns(count):
+    """Gate and contact centres from the left: B A C A B of the first stage, then the inverter's fingers."""
+    half = kdb.CONT // 2
+    step = half + kdb.CONT_GATE + kdb.GATE_L // 2
+    contacts = [SIDE + kdb.CONT_ACT_ENC + half + index * 2 * step for index in range(4)]
+    gates = [column + step for column in contacts]
+    gates.append(gates[3] + kdb.GATE_L + kdb.POLY_SPACE)
+    contacts.append(gates[4] + step)
+    lefts, fingers = kdb.finger_columns(contacts[4], count)
+    gates += [left + kdb.GATE_L // 2 for left in lefts]
+    contacts += fingers[1:]
+    return gates, contacts
+
+
+def inverter_right(count):
+    """Right Activ edge of an output inverter of count fingers."""
+    return columns(count)[1][-1] + kdb.CONT // 2 + kdb.CONT_ACT_ENC
+
+
+def sites(sizes):
+    """Sites that the row needs for the output inverter's fingers."""
+    count = sizes["nf_out"]
+    problem = cells.finger_problem(count)
+    if problem:
+        raise kdb.FingerError(f"{CELLS[0]}: finger count nf_out = {count!r} {problem}")
+    needed = inverter_right(count) + SIDE
+    kdb.check_room(CELLS[0], "nf_out", count, needed, MOST_SITES * SITE)
+    return max(SITES, math.ceil(needed / SITE))
 
 
 def nm(sizes, symbol):
@@ -72,8 +111,15 @@ def poly_contact(canvas, x, y, metal=True):
 
 
 def layout(canvas, sizes):
-    """Gate columns B A C A B maj_b on one strip, with B joined over the PMOS and maj_b wired as a C."""
-    wn1, wp1, wn2, wp2 = (nm(sizes, symbol) for symbol in SYMBOLS)
+    """Gate columns B A C A B maj_b on one strip, with B joined over the PMOS and maj_b wired as a C.
+
+    The output inverter's fingers follow the shared rail contact, Y and the rails taking turns, and
+    a poly bar joins their gates between the strips.
+    """
+    wn1, wp1 = nm(sizes, "wn1"), nm(sizes, "wp1")
+    wn2 = kdb.finger_width(canvas.name, sizes, "wn2", "nf_out")
+    wp2 = kdb.finger_width(canvas.name, sizes, "wp2", "nf_out")
+    count = sizes["nf_out"]
     canvas.frame()
     bounds = canvas.limits()
     gate = kdb.GATE_L
@@ -87,16 +133,9 @@ def layout(canvas, sizes):
         raise kdb.LayoutError(f"{canvas.name}: {symbol} = {value} nm {reason}")
 
     # Place the columns by their centres
-    # Activ starts 0.11 um in, so two flipped copies keep Act.b.
-    left = 110
-    step = half + kdb.CONT_GATE + gate // 2
-    contacts = [left + enclosure + half + index * 2 * step for index in range(4)]
-    gates = [column + step for column in contacts]
-    gates.append(gates[3] + gate + kdb.POLY_SPACE)
-    contacts.append(gates[4] + step)
-    gates.append(contacts[4] + step)
-    contacts.append(gates[5] + step)
-    right = contacts[5] + half + enclosure
+    left = SIDE
+    gates, contacts = columns(count)
+    right = inverter_right(count)
 
     # Set the diffusion bands
     # The first stage's PMOS stops lower than the inverter's, so that B's poly loop fits under the VDD ties.
@@ -146,7 +185,7 @@ def layout(canvas, sizes):
     low_end = n_low - kdb.POLY_ENDCAP
     for index, centre in enumerate(gates):
         top = loop[1] if index in (0, 4) else p_top + kdb.POLY_ENDCAP
-        if index == 5:
+        if index >= 5:
             top = p_top_out + kdb.POLY_ENDCAP
         canvas.gate(centre - gate // 2, low_end, top)
     canvas.poly(gates[0] - gate // 2, loop[0], gates[4] + gate // 2, loop[1])
@@ -180,21 +219,51 @@ def layout(canvas, sizes):
     canvas.m1(strap_left, row0[0], strap_right, row4[1])
     inverter_low = max(n_top, n_top_out) + pad_clear
     inverter_high = min(p_bottom, p_bottom_out) - pad_clear
-    poly_contact(canvas, strap, kdb.snap((inverter_low + inverter_high) / 2), metal=False)
+    maj_y = kdb.snap((inverter_low + inverter_high) / 2)
+    poly_contact(canvas, strap, maj_y, metal=False)
 
-    # Wire Y and its pin
-    # The pin runs under the shared wires, right of the VSS column, and stops kdb.PIN_SIDE short of the side.
-    low, _ = canvas.contact_column(contacts[5], n_low + enclosure, n_top_out - enclosure)
-    _, high = canvas.contact_column(contacts[5], p_bottom_out + enclosure, p_top_out - enclosure)
-    canvas.m1(contacts[5] - half, low, contacts[5] + half, high)
+    # Join the inverter gates on a bar between the strips
+    if count > 1:
+        canvas.poly(strap, maj_y - gate // 2, gates[-1] + gate // 2, maj_y + gate // 2)
+
+    # Tie the inverter's outer sources to the rails
+    n_rail_top = 0
+    p_rail_bottom = canvas.height
+    for x in contacts[6::2]:
+        _, high = canvas.contact_column(x, n_low + enclosure, n_top_out - enclosure)
+        canvas.m1(x - half, 0, x + half, high)
+        n_rail_top = max(n_rail_top, high)
+        low, _ = canvas.contact_column(x, p_bottom_out + enclosure, p_top_out - enclosure)
+        canvas.m1(x - half, low, x + half, canvas.height)
+        p_rail_bottom = min(p_rail_bottom, low)
+
+    # Strap the Y drains from strip to strip
+    for x in contacts[5::2]:
+        low, _ = canvas.contact_column(x, n_low + enclosure, n_top_out - enclosure)
+        _, high = canvas.contact_column(x, p_bottom_out + enclosure, p_top_out - enclosure)
+        canvas.m1(x - half, low, x + half, high)
+
+    # Place the Y pin
     pin_length = round(canvas.template["tracks"]["Metal2"]["x_pitch"] * 1000) + kdb.VIA1_LANDING[0]
     y_right = canvas.width - kdb.PIN_SIDE
-    y_left = y_right - pin_length
-    y_top = row0[0] - space
-    if y_left < contacts[4] + half + space or y_left > contacts[5] - half:
-        raise kdb.LayoutError(f"{canvas.name}: the Y pin has no room between the VSS column and the side")
-    canvas.pin("Y", y_left, y_top - PIN_HEIGHT, y_right, y_top)
-    canvas.label("Y", (y_left + y_right) / 2, y_top - PIN_HEIGHT / 2)
+    if count == 1:
+        # The pin runs under the shared wires, right of the VSS column, and stops kdb.PIN_SIDE short of the side.
+        y_left = y_right - pin_length
+        y_top = row0[0] - space
+        if y_left < contacts[4] + half + space or y_left > contacts[5] - half:
+            raise kdb.LayoutError(f"{canvas.name}: the Y pin has no room between the VSS column and the side")
+        y_bottom = y_top - PIN_HEIGHT
+    else:
+        # The pin crosses the fingers between the strips, clear of the rail ties.
+        y_left = contacts[5] - half
+        y_bottom = kdb.snap((n_rail_top + p_rail_bottom - PIN_HEIGHT) / 2)
+        y_top = y_bottom + PIN_HEIGHT
+        if y_bottom < n_rail_top + space or y_top > p_rail_bottom - space:
+            raise kdb.LayoutError(f"{canvas.name}: wn2 = {wn2} nm and wp2 = {wp2} nm leave no room for the Y pin "
+                                  f"between the rail ties ({n_rail_top} nm to {p_rail_bottom} nm)")
+        canvas.m1(y_left, y_bottom, contacts[-1] + half, y_top)
+    canvas.pin("Y", y_left, y_bottom, y_right, y_top)
+    canvas.label("Y", (y_left + y_right) / 2, (y_bottom + y_top) / 2)
 
     # Wire A through the mouth of maj_b
     # The second contact moves left, clear of the B column.

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 FAMILY = ROOT / "cells" / "xor2"
 
 # Size files, each with the words its refusal must contain
-GOOD = {"wn_nor": "0.64", "wp_nor": "1.12", "wn_out": "0.54", "wp_out": "1.24"}
+GOOD = {"wn_nor": "0.64", "wp_nor": "1.12", "wn_out": "0.54", "wp_out": "1.24", "nf_out": "1"}
 
 
 def sizes_text(table="[sizes]\n", **changes):
