@@ -12,6 +12,7 @@ import pytest
 
 from vumaj import build, cells, layout, lef
 from vumaj.cells import CellError
+from vumaj.layout import kdb
 from vumaj.layout.kdb import LayoutError
 from vumaj.lef import LefError
 from vumaj.template import TemplateError
@@ -111,6 +112,17 @@ def test_bad_size_file_stops_build(tmp_path, monkeypatch, capsys, case):
     assert words in captured.err
     assert "stage" not in captured.out
     assert not (tmp_path / "build").exists()
+
+
+def test_undrawable_fingers_stop_draw(tmp_path):
+    print("\nbuild: draw a size file whose finger count cannot be drawn")
+    tree = cases.write_family(tmp_path, cases.sizes_text(nf_out="3"))
+    cell = cells.cell("XOR2_X1", cells_dir=tree)
+    out_dir = tmp_path / "gds"
+    refused(kdb.FingerError, lambda: layout.draw(cell, out_dir=out_dir, template_path=TEMPLATE),
+            tree / "xor2" / "xor2.py", "nf_out = 3")
+    assert not out_dir.exists()
+    assert issubclass(kdb.FingerError, build.ERRORS), "the build would not stop on it with its message"
 
 
 # Row template

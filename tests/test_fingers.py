@@ -118,6 +118,8 @@ def test_choice_unknown_term_refused():
 
 LARGEST = {
     "C2R_X1": ({"wn2": 0.55, "wp2": 1.075, "nf_out": 4, "wn_r": 0.96, "wp_r": 1.075}, "nf_out"),
+    "MAJ3_X1": ({"wn2": 0.74, "wp2": 1.12, "nf_out": 5}, "nf_out"),
+    "XOR2_X1": ({"wn_out": 0.84, "wp_out": 1.24, "nf_out": 2}, "nf_out"),
 }
 
 
@@ -149,3 +151,19 @@ def test_largest_count_is_clean(name, tmp_path):
     print(f"  one more: {error.value}")
     assert cells.shown(cell.family.SOURCE).as_posix() in str(error.value)
     assert f"{symbol} = {changes[symbol] + 1}" in str(error.value)
+
+
+# A grid that cannot be drawn
+
+def test_undrawable_grid_stops_loop(tmp_path):
+    print("\nfingers: a grid holding nf_out = 3 for XOR2_X1 stops the loop before any candidate is scored")
+    cell = cells.cell("XOR2_X1")
+    committed = {path: path.read_bytes() for path in cell.folder.iterdir() if path.is_file()}
+    grid = {symbol: [value] for symbol, value in cell.sizes.items()}
+    grid["nf_out"] = [1, 3]
+    with pytest.raises(SizingError) as error:
+        sizing.size("XOR2_X1", grid=grid, run_dir=tmp_path / "runs")
+    print(f"  {error.value}")
+    assert "cells/xor2/xor2.py" in str(error.value) and "nf_out = 3" in str(error.value)
+    assert {path: path.read_bytes() for path in cell.folder.iterdir() if path.is_file()} == committed
+    assert not (tmp_path / "runs" / "XOR2_X1" / "c001").exists()

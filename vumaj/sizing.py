@@ -377,12 +377,12 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
         grid = family.GRID
     sizes = points(grid, list(family.SYMBOLS), source)
     workers = workers or os.cpu_count() or 1
-    corner = sim.corner(CORNER)
-    driver = extract.extract([scoring.DRIVER])[scoring.DRIVER]
     candidates = [Candidate(index, f"{name}__c{index:03d}", point, Path(run_dir) / name / f"c{index:03d}")
                   for index, point in enumerate(sizes, 1)]
     print(f"size {name}: {len(candidates)} candidates from {source}, {workers} workers", flush=True)
     preflight(cell, candidates, Path(run_dir) / name / "preflight")
+    corner = sim.corner(CORNER)
+    driver = extract.extract([scoring.DRIVER])[scoring.DRIVER]
 
     # Score every candidate, sharing the workers out where there are fewer candidates than workers
     inner = max(1, workers // len(candidates))

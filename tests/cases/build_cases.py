@@ -31,6 +31,10 @@ SIZE_CASES = {
     "bad_syntax": (sizes_text(wn_nor="= 0.64"), "cannot be read as TOML"),
     "bad_encoding": (sizes_text().replace("wn_out", "# \xff\xfe\nwn_out").encode("latin-1"), "cannot be read as TOML"),
     "missing_file": (False, "size file is missing"),
+    "zero_fingers": (sizes_text(nf_out="0"), "finger count nf_out = 0 is below 1"),
+    "negative_fingers": (sizes_text(nf_out="-2"), "finger count nf_out = -2 is below 1"),
+    "fractional_fingers": (sizes_text(nf_out="1.5"), "finger count nf_out = 1.5 is not a whole number"),
+    "float_fingers": (sizes_text(nf_out="2.0"), "finger count nf_out = 2.0 is not a whole number"),
 }
 
 
