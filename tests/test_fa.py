@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from vumaj import cells, layout, logic
-from vumaj.layout.kdb import LayoutError
+from vumaj.layout.kdb import FingerError, LayoutError
 
 from drawing import HEIGHT, check_drawing, composite_outputs, grid_points, read
 
@@ -13,15 +13,21 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sg13g2.json"
 
 # Row and pin figures from the plan, in nm
-WIDTH = 17 * 480
+SITE = 480
+WIDTH = 17 * SITE
 PORTS = ["A", "B", "CI", "S", "CO"]
 
 # Drawable band of each size in um, with the others at a reference point that is fixed here
 # because the sizing loop rewrites the committed sizes
-REFERENCE = {"wn_c": 0.56, "wp_c": 0.91, "wn_s": 0.30, "wp_s": 0.40, "wn_o": 0.60, "wp_o": 0.90}
+REFERENCE = {"wn_c": 0.56, "wp_c": 0.91, "nf_c": 1, "wn_s": 0.30, "wp_s": 0.40, "wn_o": 0.60, "wp_o": 0.90,
+             "nf_o": 1}
 BANDS = {"wn_c": (0.30, 0.61), "wp_c": (0.30, 0.99), "wn_s": (0.30, 0.61), "wp_s": (0.30, 0.65),
          "wn_o": (0.30, 0.96), "wp_o": (0.30, 0.99)}
 STEP = 0.005
+
+# Finger counts that the row holds, and the sites that they take at the reference point
+COUNTS = {"nf_c": (1, 2), "nf_o": (1, 2)}
+SITES = {(1, 1): 17, (2, 1): 20, (1, 2): 18}
 
 
 
@@ -38,7 +44,7 @@ def test_grid_shape(fa):
     assert 1 < len(points) <= 64
     assert dict(fa.sizes) in points, "the committed sizes are not a grid point"
     for symbol, values in family.GRID.items():
-        low, high = BANDS[symbol]
+        low, high = BANDS.get(symbol) or COUNTS[symbol]
         print(f"  {symbol}: {values}, band {low} to {high} um")
         assert values == sorted(set(values))
         assert low <= values[0] and values[-1] <= high
@@ -50,10 +56,12 @@ def test_every_grid_point_draws(fa, tmp_path):
     for index, sizes in enumerate(points, 1):
         name = f"FA_X1__g{index:02d}"
         path = layout.draw(fa, sizes, tmp_path, name, template_path=TEMPLATE)
-        pins = check_drawing(read(path, name), PORTS, WIDTH)
+        sites = cells.sites(fa.family, sizes)
+        pins = check_drawing(read(path, name), PORTS, sites * SITE)
         shown = " ".join(f"{symbol}={value}" for symbol, value in sizes.items())
         lengths = " ".join(f"{port} {pins[port][0].width()}" for port in PORTS)
-        print(f"  {name} {shown}: pins {lengths} nm")
+        print(f"  {name} {shown}: {sites} sites, pins {lengths} nm")
+        assert sites <= 20
 
 
 def test_reference_pins(fa, tmp_path):
@@ -100,3 +108,24 @@ def test_composite_is_adder(fa):
         print(f"  {vector}: S = {nets['S']}, CO = {nets['CO']}")
         for output in family.OUTPUTS:
             assert nets[output] == logic.evaluate(family.FUNCTIONS[output], vector)
+
+
+@pytest.mark.parametrize("nf_c, nf_o", sorted(SITES))
+def test_finger_counts_draw(fa, tmp_path, nf_c, nf_o):
+    sizes = {**REFERENCE, "nf_c": nf_c, "nf_o": nf_o}
+    sites = cells.sites(fa.family, sizes)
+    print(f"\nfa: nf_c = {nf_c}, nf_o = {nf_o} in {sites} sites")
+    assert sites == SITES[nf_c, nf_o]
+    path = layout.draw(fa, sizes, tmp_path, "FA_X1", template_path=TEMPLATE)
+    check_drawing(read(path, "FA_X1"), PORTS, sites * SITE)
+
+
+@pytest.mark.parametrize("counts", [{"nf_c": 2, "nf_o": 2}, {"nf_c": 3}, {"nf_o": 0}, {"nf_c": 1.5}])
+def test_finger_counts_refused(fa, tmp_path, counts):
+    print(f"\nfa: {counts} should be refused")
+    with pytest.raises(FingerError) as caught:
+        layout.draw(fa, {**REFERENCE, **counts}, tmp_path, "FA_X1", template_path=TEMPLATE)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "cells/fa/fa.py" in message and "FA_X1" in message
+    assert not (tmp_path / "FA_X1.gds").exists()
