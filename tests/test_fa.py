@@ -5,24 +5,29 @@ from pathlib import Path
 import pytest
 
 from vumaj import cells, layout, logic
-from vumaj.layout.kdb import LayoutError
+from vumaj.layout.kdb import FingerError, LayoutError
 
 from drawing import HEIGHT, check_drawing, composite_outputs, grid_points, read
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "template" / "sg13g2.json"
 
-# Row and pin figures from the plan, in nm
-WIDTH = 17 * 480
+# Row and pin figures, in nm
+WIDTH = 24 * 480
 PORTS = ["A", "B", "CI", "S", "CO"]
 
-# Drawable band of each size in um, with the others at a reference point that is fixed here
+# Drawable band of each width in um, with the others at a reference point that is fixed here
 # because the sizing loop rewrites the committed sizes
-REFERENCE = {"wn_c": 0.56, "wp_c": 0.91, "wn_s": 0.30, "wp_s": 0.40, "wn_o": 0.60, "wp_o": 0.90}
-BANDS = {"wn_c": (0.30, 0.61), "wp_c": (0.30, 0.99), "wn_s": (0.30, 0.61), "wp_s": (0.30, 0.65),
-         "wn_o": (0.30, 0.96), "wp_o": (0.30, 0.99)}
+REFERENCE = {"wn_c": 0.56, "wp_c": 0.99, "nf_c": 1, "wn_o": 0.74, "wp_o": 0.99, "nf_o": 2, "wn_x": 0.30,
+             "wp_x": 0.40, "wn_i": 0.30, "wp_i": 0.30, "wn_s": 0.40, "wp_s": 0.60}
+BANDS = {"wn_c": (0.30, 0.61), "wp_c": (0.30, 0.99), "wn_o": (0.30, 0.96), "wp_o": (0.30, 0.99),
+         "wn_x": (0.30, 0.61), "wp_x": (0.30, 0.65), "wn_i": (0.30, 0.61), "wp_i": (0.30, 0.65),
+         "wn_s": (0.30, 0.61), "wp_s": (0.30, 0.65)}
 STEP = 0.005
 
+# Finger counts that draw, and counts refused with the symbol named
+FINGERS = {"nf_c": [1], "nf_o": [1, 2]}
+REFUSED = [("nf_c", 2), ("nf_o", 3), ("nf_o", 0)]
 
 
 @pytest.fixture(scope="module")
@@ -38,9 +43,13 @@ def test_grid_shape(fa):
     assert 1 < len(points) <= 64
     assert dict(fa.sizes) in points, "the committed sizes are not a grid point"
     for symbol, values in family.GRID.items():
+        assert values == sorted(set(values))
+        if symbol in FINGERS:
+            print(f"  {symbol}: {values}, drawn {FINGERS[symbol]}")
+            assert set(values) <= set(FINGERS[symbol])
+            continue
         low, high = BANDS[symbol]
         print(f"  {symbol}: {values}, band {low} to {high} um")
-        assert values == sorted(set(values))
         assert low <= values[0] and values[-1] <= high
 
 
@@ -89,6 +98,26 @@ def test_outside_band_refused(fa, tmp_path, symbol, side):
     message = str(caught.value)
     print(f"  refused: {message}")
     assert "FA_X1" in message and f"{symbol} = {round(value * 1000)} nm" in message
+    assert not (tmp_path / "FA_X1.gds").exists()
+
+
+@pytest.mark.parametrize("symbol, count", [(symbol, count) for symbol in FINGERS for count in FINGERS[symbol]])
+def test_finger_counts_draw(fa, tmp_path, symbol, count):
+    print(f"\nfa: {symbol} = {count}")
+    sizes = {**REFERENCE, symbol: count}
+    assert cells.sites(fa.family, sizes) * 480 == WIDTH
+    path = layout.draw(fa, sizes, tmp_path, "FA_X1", template_path=TEMPLATE)
+    check_drawing(read(path, "FA_X1"), PORTS, WIDTH)
+
+
+@pytest.mark.parametrize("symbol, count", REFUSED)
+def test_finger_count_refused(fa, tmp_path, symbol, count):
+    print(f"\nfa: {symbol} = {count}, which the row cannot hold")
+    with pytest.raises(FingerError) as caught:
+        layout.draw(fa, {**REFERENCE, symbol: count}, tmp_path, "FA_X1", template_path=TEMPLATE)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "FA_X1" in message and f"{symbol} = {count}" in message
     assert not (tmp_path / "FA_X1.gds").exists()
 
 
