@@ -39,6 +39,9 @@ SYMBOLS = ["wn_c", "wp_c", "nf_c", "wn_s", "wp_s", "wn_o", "wp_o", "nf_o"]
 BACKEND = "kdb"
 SCORE = "ripple"
 
+# The cell is already far smaller than the composite, so area is left out of the choice
+CHOICE = ("delay_ps", "energy_fJ")
+
 # Sizing grid in um, 2 ** 5 = 32 points
 # Two CO inverter fingers are left out, because with two carry fingers the row would need 21 sites.
 GRID = {
