@@ -118,6 +118,7 @@ def test_choice_unknown_term_refused():
 
 LARGEST = {
     "C2R_X1": ({"wn2": 0.55, "wp2": 1.075, "nf_out": 4, "wn_r": 0.96, "wp_r": 1.075}, "nf_out"),
+    "FA_X1": ({"wn_c": 0.56, "wp_c": 0.99, "nf_c": 2, "wp_s": 0.65, "wn_o": 0.96, "nf_o": 1}, "nf_c"),
     "MAJ3_X1": ({"wn2": 0.74, "wp2": 1.12, "nf_out": 5}, "nf_out"),
     "XOR2_X1": ({"wn_out": 0.84, "wp_out": 1.24, "nf_out": 2}, "nf_out"),
 }
