@@ -22,7 +22,24 @@
 # sum stage. No third co_b contact can be wired this way, so nf_c stops at 2. Extra CO inverter
 # fingers alternate around VSS and CO contacts, each CO contact crossing the row in its own column
 # up to the CO pin, and co_b turns into the last finger. The cell takes 17 sites at nf_c = nf_o = 1,
-# 20 sites at nf_c = 2 and 18 sites at nf_o = 2. Both at 2 would need 21 sites.
+# 20 sites at nf_c = 2 and 18 sites at nf_o = 2. Both at 2 would need 21 sites. Counted from the
+# contact pitches alone, with no routing, that row cannot be shorter than 9.665 um, so the grid keeps
+# nf_o at 1.
+#
+# Two circuits were drawn and scored on the ripple path at typ_1p20V_25C, extracted. This mirror
+# adder is kept, because the other does not fit the 20 sites that the cell may take.
+#
+# | Circuit | Run | Sites | Ripple path |
+# |---|---|---|---|
+# | mirror adder, fingered carry stage | make size CELL=FA_X1 at a714789 | 17 to 20 | 2281.8 ps at the fastest point (nf_c 2), 2485.7 ps at the chosen one (nf_c 1) |
+# | carry gate driving only the CO inverter, S = (A ^ B) ^ CI from two NOR2 + AOI21 | python -m vumaj.sizing FA_X1 --grid GRID --out build/fa_sum_from_p at d08c103 | 24 | 2000.9 ps |
+#
+# The second run scored four points (wn_c 0.56, wp_c 0.99, nf_c 1, wn_o 0.74, wp_o 0.99, wn_x 0.30,
+# wp_x 0.40, wn_i 0.30, wp_i 0.30, wp_s 0.60, nf_o 1 and 2, wn_s 0.40 and 0.50), and its best point
+# had nf_o 1 and wn_s 0.40. That circuit beats the composite (2029.0 ps), but its PMOS row breaks at
+# least three times between its NOR2 and AOI21 nodes and needs about 9.61 um before any routing, and
+# its carry stage takes one finger only, because a second co_b contact in the NMOS cannot be strapped
+# past the carry_n strap.
 
 import math
 
