@@ -18,7 +18,7 @@ MACRO C2R_X1
       ANTENNAGATEAREA 0.3692 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.04 1.9 3.235 2.11 ;
+        RECT 2.085 1.9 3.28 2.11 ;
     END
   END A
   PIN B
@@ -28,17 +28,17 @@ MACRO C2R_X1
       ANTENNAGATEAREA 0.3692 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.94 1.51 3.745 1.72 ;
+        RECT 2.985 1.51 3.79 1.72 ;
     END
   END B
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1495 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2028 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.15 1.9 1.86 2.11 ;
+        RECT 1.105 1.9 1.815 2.11 ;
     END
   END RESET_B
   PIN Q
@@ -49,8 +49,8 @@ MACRO C2R_X1
       ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.37 0.625 0.53 3.23 ;
-        RECT 0.53 1.51 2.76 1.72 ;
+        RECT 0.325 0.625 0.485 3.23 ;
+        RECT 0.485 1.51 2.805 1.72 ;
     END
   END Q
   PIN VDD
@@ -60,8 +60,8 @@ MACRO C2R_X1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.32 4 ;
-        RECT 0.89 2.87 1.05 3.56 ;
-        RECT 2.26 2.71 2.42 3.56 ;
+        RECT 0.905 2.87 1.065 3.56 ;
+        RECT 2.305 2.71 2.465 3.56 ;
     END
   END VDD
   PIN VSS
@@ -71,27 +71,27 @@ MACRO C2R_X1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.32 0.22 ;
-        RECT 0.89 0.22 1.05 0.885 ;
+        RECT 0.905 0.22 1.065 0.885 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.71 1.17 2.26 1.33 ;
-      RECT 0.71 1.9 0.97 2.06 ;
-      RECT 0.76 2.06 0.92 2.45 ;
-      RECT 0.92 2.29 3.28 2.45 ;
-      RECT 1.425 0.44 3.28 0.6 ;
-      RECT 1.425 0.6 1.585 0.875 ;
-      RECT 1.425 2.45 1.585 3.015 ;
-      RECT 2.26 0.78 2.42 1.33 ;
-      RECT 2.77 0.78 2.93 1.17 ;
-      RECT 2.77 1.17 3.79 1.33 ;
-      RECT 2.77 2.71 2.93 3.18 ;
-      RECT 2.77 3.18 3.79 3.34 ;
-      RECT 3.28 0.44 3.44 0.875 ;
-      RECT 3.28 2.29 3.44 2.925 ;
-      RECT 3.79 0.64 3.95 1.33 ;
-      RECT 3.79 2.35 3.95 3.34 ;
+      RECT 0.665 1.17 2.305 1.33 ;
+      RECT 0.665 1.9 0.925 2.06 ;
+      RECT 0.715 2.06 0.875 2.45 ;
+      RECT 0.875 2.29 3.325 2.45 ;
+      RECT 1.485 0.44 3.325 0.6 ;
+      RECT 1.485 0.6 1.645 0.875 ;
+      RECT 1.485 2.45 1.645 3.015 ;
+      RECT 2.305 0.78 2.465 1.33 ;
+      RECT 2.815 0.78 2.975 1.17 ;
+      RECT 2.815 1.17 3.835 1.33 ;
+      RECT 2.815 2.71 2.975 3.18 ;
+      RECT 2.815 3.18 3.835 3.34 ;
+      RECT 3.325 0.44 3.485 0.875 ;
+      RECT 3.325 2.29 3.485 2.925 ;
+      RECT 3.835 0.64 3.995 1.33 ;
+      RECT 3.835 2.35 3.995 3.34 ;
   END
 END C2R_X1
 
@@ -109,8 +109,8 @@ MACRO FA_X1
       ANTENNAGATEAREA 0.585 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.56 1.96 2.27 2.17 ;
-        RECT 2.27 2.01 6.55 2.17 ;
+        RECT 1.585 1.96 2.295 2.17 ;
+        RECT 2.295 2.01 6.575 2.17 ;
     END
   END A
   PIN B
@@ -120,8 +120,8 @@ MACRO FA_X1
       ANTENNAGATEAREA 0.585 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.08 1.57 1.79 1.78 ;
-        RECT 1.79 1.62 7.03 1.78 ;
+        RECT 1.105 1.57 1.815 1.78 ;
+        RECT 1.815 1.62 7.055 1.78 ;
     END
   END B
   PIN CI
@@ -131,8 +131,8 @@ MACRO FA_X1
       ANTENNAGATEAREA 0.3835 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.985 1.23 2.695 1.44 ;
-        RECT 2.695 1.23 6.24 1.39 ;
+        RECT 2.01 1.23 2.72 1.44 ;
+        RECT 2.72 1.23 6.265 1.39 ;
     END
   END CI
   PIN S
@@ -141,24 +141,24 @@ MACRO FA_X1
     ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.12 2.64 7.535 2.85 ;
-        RECT 7.485 0.55 7.83 0.71 ;
-        RECT 7.535 2.54 7.83 2.85 ;
-        RECT 7.535 2.85 7.695 3.14 ;
-        RECT 7.67 0.71 7.83 2.54 ;
+        RECT 7.095 2.64 7.56 2.85 ;
+        RECT 7.51 0.55 7.805 0.71 ;
+        RECT 7.56 2.54 7.805 2.85 ;
+        RECT 7.56 2.85 7.72 3.14 ;
+        RECT 7.645 0.71 7.805 2.54 ;
     END
   END S
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.76985 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.33 0.55 0.63 0.71 ;
-        RECT 0.33 0.71 0.49 2.54 ;
-        RECT 0.33 2.54 0.58 2.85 ;
-        RECT 0.42 2.85 0.58 3.14 ;
-        RECT 0.58 2.64 1.04 2.85 ;
+        RECT 0.355 0.55 0.615 0.71 ;
+        RECT 0.355 0.71 0.515 2.54 ;
+        RECT 0.355 2.54 0.565 2.85 ;
+        RECT 0.405 2.85 0.565 3.14 ;
+        RECT 0.565 2.64 1.065 2.85 ;
     END
   END CO
   PIN VDD
@@ -168,16 +168,16 @@ MACRO FA_X1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 8.16 4 ;
-        RECT 0.895 3.07 1.155 3.23 ;
-        RECT 0.945 3.23 1.105 3.56 ;
-        RECT 2.75 3.07 3.01 3.23 ;
-        RECT 2.8 3.23 2.96 3.56 ;
-        RECT 3.77 3.07 4.03 3.23 ;
-        RECT 3.82 3.23 3.98 3.56 ;
-        RECT 4.79 3.07 5.05 3.23 ;
-        RECT 4.84 3.23 5 3.56 ;
-        RECT 6.96 3.07 7.22 3.23 ;
-        RECT 7.01 3.23 7.17 3.56 ;
+        RECT 0.9 3.07 1.16 3.23 ;
+        RECT 0.95 3.23 1.11 3.56 ;
+        RECT 2.775 3.07 3.035 3.23 ;
+        RECT 2.825 3.23 2.985 3.56 ;
+        RECT 3.795 3.07 4.055 3.23 ;
+        RECT 3.845 3.23 4.005 3.56 ;
+        RECT 4.815 3.07 5.075 3.23 ;
+        RECT 4.865 3.23 5.025 3.56 ;
+        RECT 6.98 3.07 7.24 3.23 ;
+        RECT 7.03 3.23 7.19 3.56 ;
     END
   END VDD
   PIN VSS
@@ -187,46 +187,46 @@ MACRO FA_X1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 8.16 0.22 ;
-        RECT 0.895 0.55 1.155 0.71 ;
-        RECT 0.945 0.22 1.105 0.55 ;
-        RECT 2.75 0.55 3.01 0.71 ;
-        RECT 2.8 0.22 2.96 0.55 ;
-        RECT 3.77 0.55 4.03 0.71 ;
-        RECT 3.82 0.22 3.98 0.55 ;
-        RECT 4.79 0.55 5.05 0.71 ;
-        RECT 4.84 0.22 5 0.55 ;
-        RECT 6.96 0.55 7.22 0.71 ;
-        RECT 7.01 0.22 7.17 0.55 ;
+        RECT 0.9 0.55 1.16 0.71 ;
+        RECT 0.95 0.22 1.11 0.55 ;
+        RECT 2.775 0.55 3.035 0.71 ;
+        RECT 2.825 0.22 2.985 0.55 ;
+        RECT 3.795 0.55 4.055 0.71 ;
+        RECT 3.845 0.22 4.005 0.55 ;
+        RECT 4.815 0.55 5.075 0.71 ;
+        RECT 4.865 0.22 5.025 0.55 ;
+        RECT 6.98 0.55 7.24 0.71 ;
+        RECT 7.03 0.22 7.19 0.55 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.67 0.89 0.83 2.22 ;
-      RECT 0.83 0.89 1.78 1.05 ;
-      RECT 0.83 2.01 1.35 2.17 ;
+      RECT 0.695 0.89 0.855 2.22 ;
+      RECT 0.855 0.89 1.805 1.05 ;
+      RECT 0.855 2.01 1.35 2.17 ;
       RECT 1.19 2.17 1.35 2.51 ;
-      RECT 1.35 2.35 5.73 2.51 ;
-      RECT 1.78 0.63 1.94 1.05 ;
-      RECT 1.78 2.51 1.94 3.115 ;
-      RECT 2.29 0.63 2.45 0.89 ;
-      RECT 2.29 0.89 3.31 1.05 ;
-      RECT 2.29 2.69 3.31 2.85 ;
-      RECT 2.29 2.85 2.45 3.115 ;
-      RECT 3.31 0.63 3.47 1.05 ;
-      RECT 3.31 2.69 3.47 3.115 ;
-      RECT 4.33 0.5 4.49 0.89 ;
-      RECT 4.33 0.89 5.35 1.05 ;
-      RECT 4.33 2.69 5.35 2.85 ;
-      RECT 4.33 2.85 4.49 3.23 ;
-      RECT 5.35 0.5 5.51 1.05 ;
-      RECT 5.35 2.69 5.51 3.23 ;
-      RECT 5.86 0.5 6.02 1.05 ;
-      RECT 5.86 2.69 6.02 3.23 ;
-      RECT 6.02 0.89 7.28 1.05 ;
-      RECT 6.02 2.69 6.755 2.85 ;
-      RECT 6.755 2.01 7.28 2.17 ;
+      RECT 1.35 2.35 5.755 2.51 ;
+      RECT 1.805 0.63 1.965 1.05 ;
+      RECT 1.805 2.51 1.965 3.115 ;
+      RECT 2.315 0.63 2.475 0.89 ;
+      RECT 2.315 0.89 3.335 1.05 ;
+      RECT 2.315 2.69 3.335 2.85 ;
+      RECT 2.315 2.85 2.475 3.115 ;
+      RECT 3.335 0.63 3.495 1.05 ;
+      RECT 3.335 2.69 3.495 3.115 ;
+      RECT 4.355 0.5 4.515 0.89 ;
+      RECT 4.355 0.89 5.375 1.05 ;
+      RECT 4.355 2.69 5.375 2.85 ;
+      RECT 4.355 2.85 4.515 3.23 ;
+      RECT 5.375 0.5 5.535 1.05 ;
+      RECT 5.375 2.69 5.535 3.23 ;
+      RECT 5.885 0.5 6.045 1.05 ;
+      RECT 5.885 2.69 6.045 3.23 ;
+      RECT 6.045 0.89 7.305 1.05 ;
+      RECT 6.045 2.69 6.755 2.85 ;
+      RECT 6.755 2.01 7.305 2.17 ;
       RECT 6.755 2.17 6.915 2.85 ;
-      RECT 7.28 0.89 7.44 2.22 ;
+      RECT 7.305 0.89 7.465 2.22 ;
   END
 END FA_X1
 
