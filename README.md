@@ -25,45 +25,49 @@ Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80
 | sg13g2_xor2_1 | 8 | 187.7 ps (B rise to X rise) | 19.51 fJ | A 4.88 fF, B 4.58 fF |
 | MAJ3_X1 | 8 | 193.7 ps (B rise to Y rise) | 20.44 fJ | A 4.86 fF, B 4.71 fF, C 3.02 fF |
 | kit composite (2 sg13g2_nand2_1, sg13g2_o21ai_1) | 13 | 220.7 ps (A fall to Y fall) | 22.27 fJ | A 5.73 fF, B 5.91 fF, C 3.64 fF |
-| FA_X1 | 17 | 364.9 ps (A rise to S fall) | 31.82 fJ | A 8.80 fF, B 8.46 fF, CI 5.96 fF |
+| FA_X1 | 17 | 368.6 ps (A rise to S fall) | 32.10 fJ | A 8.80 fF, B 8.46 fF, CI 5.96 fF |
 | kit composite (2 sg13g2_xor2_1 and the MAJ3 composite) | 29 | 329.3 ps (B rise to S rise) | 38.59 fJ | A 10.46 fF, B 10.19 fF, CI 7.89 fF |
 
 An adder is also scored on the ripple path of a 16-bit ripple adder. Three instances are chained CO to CI, and the path adds the first CO through the driver, 14 times the middle one's CI to CO, and the third one's CI to S with its CI driven by the second CO, because the last bit's A and B settle at the start. Each term is the slowest over the input states of its own bit, the terms are added for each edge of the rippling carry, and the slower edge is taken. The carry stage below is the slowest over both edges.
 
-| Cell | Sites | Area | Carry stage (CI to CO) | Ripple path of 16 bits |
-|---|---|---|---|---|
-| FA_X1 | 17 | 30.845 um2 | 140.5 ps | 2469.2 ps (224.9 + 14 x 140.5 + 277.7) |
-| kit composite | 29 | 52.618 um2 | 119.7 ps | 2029.0 ps (225.8 + 14 x 119.7 + 127.7) |
+| Cell | Sites | Area | Corner | Carry stage (CI to CO) | Ripple path of 16 bits |
+|---|---|---|---|---|---|
+| FA_X1 | 17 | 30.845 um2 | typ_1p20V_25C | 141.3 ps | 2485.7 ps (225.5 + 14 x 141.3 + 281.6) |
+| kit composite | 29 | 52.618 um2 | typ_1p20V_25C | 119.7 ps | 2029.0 ps (225.8 + 14 x 119.7 + 127.7) |
+| FA_X1 | 17 | 30.845 um2 | slow_1p08V_125C | 230.7 ps | 4026.0 ps (342.9 + 14 x 230.7 + 454.0) |
+| kit composite | 29 | 52.618 um2 | slow_1p08V_125C | 192.4 ps | 3233.8 ps (334.6 + 14 x 192.4 + 205.5) |
 
 C2R_X1 is set beside the three C-elements of the Chisel Async Test tile (section C Elements), each built of kit cells with a reset gate added (`tests/cases/tiles/`). The delay of A or B to Q is taken with the other input already at the new level.
 
 | Cell | Sites | A to Q | B to Q | RESET_B to Q, rise and fall | Energy |
 |---|---|---|---|---|---|
-| C2R_X1 | 9 | 263.4 ps | 253.8 ps | 245.5 ps, 213.6 ps | 25.59 fJ |
+| C2R_X1 | 9 | 262.9 ps | 253.1 ps | 226.2 ps, 218.4 ps | 25.59 fJ |
 | AOI with feedback, sg13g2_nor2b_1 reset | 16 | 266.4 ps | 257.5 ps | 183.6 ps, 127.8 ps | 31.22 fJ |
 | 2:1 mux with feedback, sg13g2_and2_1 reset | 25 | 348.3 ps | 343.7 ps | 155.2 ps, 135.4 ps | 46.89 fJ |
 | NOR SR latch, sg13g2_o21ai_1 reset | 18 | 272.1 ps | 273.7 ps | 187.3 ps, 141.2 ps | 31.91 fJ |
 
-All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 10.8 % and its ripple path 21.7 % slower than the composite's, although it takes 12 fewer sites and 17.5 % less energy. Its carry stage is 17.4 % slower, and its last CI to S takes 277.7 ps against the composite's 127.7 ps, because the sum passes the mirror sum gate and an inverter where the composite's passes one sg13g2_xor2_1. `tests/test_ripple.py` runs sixteen chained instances of each in one deck and holds the score to that within 3 %. `signoff/pending` holds the row until FA_X1 beats the composite. C2R_X1 is faster on its data arcs than every tile construction and takes less energy and area, but its reset is slower: RESET_B to Q takes 31 to 58 % longer than in the tile constructions, whose reset gate sits at their output.
+All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 11.9 % slower than the composite's, and its ripple path 22.5 % slower at typ_1p20V_25C and 24.5 % at slow_1p08V_125C, although it takes 12 fewer sites and 16.8 % less energy. Its carry stage is 18.1 % slower, and its last CI to S takes 281.6 ps against the composite's 127.7 ps, because the sum passes the mirror sum gate and an inverter where the composite's passes one sg13g2_xor2_1. `tests/test_ripple.py` runs sixteen chained instances of each in one deck at both corners and holds the score to that within 3 %. `signoff/pending` holds the row until FA_X1 beats the composite. C2R_X1 is faster on its data arcs than every tile construction and takes less energy and area, but its reset is slower: RESET_B to Q takes 21 to 46 % longer than in the tile constructions, whose reset gate sits at their output.
 
 ### Sizes
 
-The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and written to `cells/FAMILY/CELL.toml` with the command and commit that chose them. `reports/sizing.md` gives each grid, front and choice.
+The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and written to `cells/FAMILY/CELL.toml` with the command and commit that chose them. `reports/sizing.md` gives each grid, front and choice. A symbol that begins with nf_ is a finger count. It gives the number of gates that each device it sizes has on its diffusion strip, and the width symbols beside it give the width of one finger, so the schematic writes the device with `ng` equal to the count and the total width. A finger lets a device grow past the width that the row height leaves a single gate. A count below 1 or not a whole number, a finger under 0.15 um, or a count that does not fit the cell's sites is refused with the family, the symbol and the value, and the loop draws every grid point before it scores any, so such a grid stops it before anything is written.
 
-| Cell | Symbol | Devices | Width |
+| Cell | Symbol | Devices | Chosen |
 |---|---|---|---|
 | XOR2_X1 | wn_nor, wp_nor | NOR2 NMOS and PMOS | 0.54 um, 1.00 um |
-| XOR2_X1 | wn_out, wp_out | AOI21 NMOS and PMOS | 0.54 um, 1.24 um |
+| XOR2_X1 | wn_out, wp_out, nf_out | AOI21 NMOS and PMOS, fingers | 0.54 um, 1.24 um, 1 |
 | MAJ3_X1 | wn1, wp1 | mirror majority NMOS and PMOS | 0.52 um, 0.88 um |
-| MAJ3_X1 | wn2, wp2 | output inverter NMOS and PMOS | 0.56 um, 0.84 um |
-| FA_X1 | wn_c, wp_c | carry stage NMOS and PMOS | 0.56 um, 0.99 um |
+| MAJ3_X1 | wn2, wp2, nf_out | output inverter NMOS and PMOS, fingers | 0.56 um, 0.84 um, 1 |
+| FA_X1 | wn_c, wp_c, nf_c | carry stage NMOS and PMOS, fingers of its A, B and CI devices | 0.56 um, 0.99 um, 1 |
 | FA_X1 | wn_s, wp_s | sum stage NMOS and PMOS | 0.30 um, 0.40 um |
-| FA_X1 | wn_o, wp_o | both output inverters, NMOS and PMOS | 0.74 um, 0.99 um |
+| FA_X1 | wn_o, wp_o, nf_o | both output inverters, NMOS and PMOS, fingers of the CO inverter | 0.74 um, 0.99 um, 1 |
 | C2R_X1 | wn1, wp1 | majority stage NMOS and PMOS | 0.58 um, 0.84 um |
-| C2R_X1 | wn2, wp2 | output inverter NMOS and PMOS | 0.55 um, 0.74 um |
-| C2R_X1 | wn_r, wp_r | reset NMOS and PMOS | 0.55 um, 0.60 um |
+| C2R_X1 | wn2, wp2, nf_out | output inverter NMOS and PMOS, fingers | 0.55 um, 0.74 um, 1 |
+| C2R_X1 | wn_r, wp_r | reset NMOS and PMOS | 0.96 um, 0.60 um |
 
-The FA_X1 grid reaches the widest carry stage and output inverters that its recipe draws (0.61 um and 0.99 um in the carry stage, 0.96 um and 0.99 um in the inverters). Its fastest point, FA_X1__c052 at 2419.9 ps, is still 19 % slower than the composite, and the loop takes FA_X1__c018 at 2469.2 ps for its smaller product of delay, energy and area.
+Every grid now holds two finger counts of the output stage (XOR2_X1, MAJ3_X1, C2R_X1) or of the carry stage (FA_X1), and each X1 cell keeps one finger. The X1 cells drive four inverter inputs, where a second finger buys less delay than it costs in energy and area.
+
+FA_X1 takes the front point with the least product of ripple path and energy, leaving area out, because it is already far smaller than the composite (17 sites against 29). Two carry fingers give the fastest point within 20 sites, FA_X1__c021 at 2281.8 ps, but draw 9 % more energy, and the choice FA_X1__c025 (one finger, 2485.7 ps) has a product 0.25 % smaller. Two carry fingers with two CO inverter fingers would need 21 sites. A second circuit, whose carry gate drives only the CO inverter while the sum is formed from A ^ B and CI, was drawn at commit d08c103 and reached 2000.9 ps, faster than the composite, but it takes 24 sites. `cells/fa/fa.py` gives both circuits with the runs that scored them.
 
 ### Pins
 
@@ -118,7 +122,7 @@ The same 3588 points took 591 s at commit 0dcb6a1 on the same two cores, so this
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing loop took 2.0 s a candidate for XOR2_X1 (129.9 s for 64 candidates), 3.4 s for MAJ3_X1 (181.5 s for 54), 25.5 s for FA_X1 (1633 s for 64, on the ripple path) and 7.2 s for C2R_X1 (387.7 s for 54) on 8 cores that other jobs shared, as `make size` printed them, with signoff's DRC and LVS on each front member. It never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The last sizing runs took 8.5 s a candidate for XOR2_X1 (407.6 s for 48 candidates), 5.4 s for MAJ3_X1 (294.2 s for 54), 26.7 s for FA_X1 (853.3 s for 32, on the ripple path) and 19.5 s for C2R_X1 (938.0 s for 48) on 8 cores that other jobs shared heavily, as `make size` printed them, with signoff's DRC and LVS on each front member. It never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 
