@@ -126,6 +126,21 @@ def check_bands(canvas, widths, bounds):
     return n_top, p_low
 
 
+def diffusion(canvas, gates, left, nmos, pmos):
+    """NMOS and PMOS strips, each stepped at the shared contact of the NOR2 and the AOI21."""
+    n_low, n_top, n_right = nmos
+    p_low, p_high, p_break, p_restart, p_right = pmos
+    out_step = gates[2] - SOURCE_DRAIN
+    nor_step = gates[1] + kdb.GATE_L + SOURCE_DRAIN
+    n_step = out_step if n_top["out"] > n_top["nor"] else nor_step
+    p_step = out_step if p_low["out"] < p_low["nor"] else nor_step
+    canvas.activ(left, n_low, n_step, n_top["nor"])
+    canvas.activ(n_step, n_low, n_right, n_top["out"])
+    canvas.activ(left, p_low["nor"], p_step, p_high)
+    canvas.activ(p_step, p_low["out"], p_break, p_high)
+    canvas.activ(p_restart, p_low["out"], p_right, p_high)
+
+
 def layout(canvas, sizes):
     """One AOI21 finger in the compact drawing, more in the fingered one."""
     if sizes["nf_out"] == 1:
@@ -212,15 +227,7 @@ def compact(canvas, sizes):
 
     # Draw diffusion, stepped in the shared contact where the NOR2 and AOI21 widths differ
     # The step keeps Act.c to the gate of the wider device and Gat.d to the other.
-    out_step = gates[2] - SOURCE_DRAIN
-    nor_step = gates[1] + gate + SOURCE_DRAIN
-    n_step = out_step if n_top["out"] > n_top["nor"] else nor_step
-    p_step = out_step if p_low["out"] < p_low["nor"] else nor_step
-    canvas.activ(left, n_low, n_step, n_top["nor"])
-    canvas.activ(n_step, n_low, n_right, n_top["out"])
-    canvas.activ(left, p_low["nor"], p_step, p_high)
-    canvas.activ(p_step, p_low["out"], p_break, p_high)
-    canvas.activ(p_restart, p_low["out"], p_right, p_high)
+    diffusion(canvas, gates, left, (n_low, n_top, n_right), (p_low, p_high, p_break, p_restart, p_right))
 
     # Draw gates B A B A through both strips
     low_end = n_low - kdb.POLY_ENDCAP
@@ -288,7 +295,7 @@ def compact(canvas, sizes):
 
     # Route input A on the upper track, down to its AOI21 gate beside the B contact
     # The first A contact keeps Cnt.e to a wider AOI21 PMOS reaching left of its gate.
-    a_first = min(gates[1] + gate // 2, out_step - half - kdb.POLY_CONT_ACT)
+    a_first = min(gates[1] + gate // 2, gates[2] - SOURCE_DRAIN - half - kdb.POLY_CONT_ACT)
     a_second = gates[3] + gate // 2
     canvas.poly_contact(a_first, a_y)
     canvas.poly_contact(a_second, b_y)
@@ -375,15 +382,7 @@ def fingered(canvas, sizes):
         raise kdb.LayoutError(f"{name}: nf_out = {count} puts a VSS contact under the stack strap")
 
     # Draw diffusion, stepped where the NOR2 and AOI21 widths differ
-    out_step = gates[2] - SOURCE_DRAIN
-    nor_step = gates[1] + gate + SOURCE_DRAIN
-    n_step = out_step if n_top["out"] > n_top["nor"] else nor_step
-    p_step = out_step if p_low["out"] < p_low["nor"] else nor_step
-    canvas.activ(LEFT, n_low, n_step, n_top["nor"])
-    canvas.activ(n_step, n_low, n_right, n_top["out"])
-    canvas.activ(LEFT, p_low["nor"], p_step, p_high)
-    canvas.activ(p_step, p_low["out"], p_break, p_high)
-    canvas.activ(p_restart, p_low["out"], p_right, p_high)
+    diffusion(canvas, gates, LEFT, (n_low, n_top, n_right), (p_low, p_high, p_break, p_restart, p_right))
 
     # Draw the input gates through both strips and the nor fingers onto their bar
     low_end = n_low - kdb.POLY_ENDCAP
