@@ -168,3 +168,19 @@ def test_undrawable_grid_stops_loop(tmp_path):
     assert "cells/xor2/xor2.py" in str(error.value) and "nf_out = 3" in str(error.value)
     assert {path: path.read_bytes() for path in cell.folder.iterdir() if path.is_file()} == committed
     assert not (tmp_path / "runs" / "XOR2_X1" / "c001").exists()
+
+
+@pytest.mark.parametrize("terms", [("delay_ps", "speed"), ()])
+def test_report_refuses_unknown_choice(terms):
+    print(f"\nfingers: the sizing report refuses a family whose CHOICE is {terms}")
+    family = type("Family", (), {"CHOICE": terms, "SOURCE": Path("cells/case/case.py")})
+    with pytest.raises(SizingError) as error:
+        sizing.choice_words(family)
+    print(f"  {error.value}")
+    assert "CHOICE" in str(error.value)
+
+
+def test_report_names_the_choice():
+    family = type("Family", (), {"CHOICE": ("delay_ps", "energy_fJ"), "SOURCE": Path("cells/case/case.py")})
+    assert sizing.choice_words(family) == "delay score and energy"
+    assert sizing.choice_words(type("Plain", (), {})) == "delay score, energy and area"

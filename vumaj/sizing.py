@@ -454,6 +454,10 @@ def status_counts(rows, path):
 def choice_words(family):
     terms = getattr(family, "CHOICE", SCORES)
     words = {"delay_ps": "delay score", "energy_fJ": "energy", "area_um2": "area"}
+    unknown = [term for term in terms if term not in words]
+    if unknown or not terms:
+        raise SizingError(f"{cells.shown(family.SOURCE)}: CHOICE must name scores among {', '.join(SCORES)}, "
+                          f"not {', '.join(map(str, terms))}")
     named = [words[term] for term in terms]
     return ", ".join(named[:-1]) + " and " + named[-1] if len(named) > 1 else named[0]
 
