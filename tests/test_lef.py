@@ -340,3 +340,29 @@ def test_openroad_reads_the_lef(tmp_path):
     assert "size 1920 3780 CoreSite" in output
     for line in ("pin A INPUT SIGNAL", "pin Y OUTPUT SIGNAL", "pin VDD INOUT POWER", "pin VSS INOUT GROUND"):
         assert line in output
+
+
+def side_case(left, right, use="SIGNAL"):
+    """A 4-site macro with one pin box from left to right, in nm."""
+    pin = lef.Pin("A", "INPUT", use, [db.Box(left, 1000, right, 1210)])
+    return lef.Macro("case_side", "CoreSite", 1920, 3780, [pin])
+
+
+@pytest.mark.parametrize("left, right, side", [(230, 1000, "left"), (920, 1690, "right")])
+def test_pin_just_inside_the_limit_fails(left, right, side):
+    print(f"\nlef: pin metal 0.23 um from the {side} side, 0.005 um inside the limit")
+    with pytest.raises(LefError) as caught:
+        lef.check_sides(side_case(left, right))
+    print(f"  refused: {caught.value}")
+    assert f"pin A has Metal1 0.23 um from the {side} side" in str(caught.value)
+
+
+@pytest.mark.parametrize("left, right, side", [(235, 1000, "left"), (920, 1685, "right"), (235, 1685, "both")])
+def test_pin_at_the_limit_passes(left, right, side):
+    print(f"\nlef: pin metal 0.235 um from the {side} side")
+    lef.check_sides(side_case(left, right))
+
+
+def test_supply_pin_at_the_side_passes():
+    print("\nlef: a supply pin may reach the cell sides")
+    lef.check_sides(side_case(0, 1920, use="POWER"))
