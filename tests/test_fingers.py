@@ -132,7 +132,7 @@ def candidate_for(name, changes, folder):
     schematic.write(copy, folder)
     layout.draw(cell, sizes, folder, candidate.name)
     lef.write([copy], folder, folder / f"{candidate.name}.lef")
-    candidate.config.write_text(sizing.config_text(candidate))
+    candidate.config.write_text(sizing.config_text(candidate.name, candidate.folder))
     return cell, candidate
 
 
@@ -170,17 +170,15 @@ def test_undrawable_grid_stops_loop(tmp_path):
     assert not (tmp_path / "runs" / "XOR2_X1" / "c001").exists()
 
 
-@pytest.mark.parametrize("terms", [("delay_ps", "speed"), ()])
+@pytest.mark.parametrize("terms", [("delay_ps", "speed"), (), "delay_ps"])
 def test_report_refuses_unknown_choice(terms):
-    print(f"\nfingers: the sizing report refuses a family whose CHOICE is {terms}")
-    family = type("Family", (), {"CHOICE": terms, "SOURCE": Path("cells/case/case.py")})
+    print(f"\nfingers: the sizing report refuses a choice of {terms!r}")
     with pytest.raises(SizingError) as error:
-        sizing.choice_words(family)
+        sizing.choice_words(terms, "cells/case/CASE_X1.toml")
     print(f"  {error.value}")
-    assert "CHOICE" in str(error.value)
+    assert "cells/case/CASE_X1.toml" in str(error.value)
 
 
 def test_report_names_the_choice():
-    family = type("Family", (), {"CHOICE": ("delay_ps", "energy_fJ"), "SOURCE": Path("cells/case/case.py")})
-    assert sizing.choice_words(family) == "delay score and energy"
-    assert sizing.choice_words(type("Plain", (), {})) == "delay score, energy and area"
+    assert sizing.choice_words(("delay_ps", "energy_fJ"), "case") == "delay score and energy"
+    assert sizing.choice_words(sizing.SCORES, "case") == "delay score, energy and area"

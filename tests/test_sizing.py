@@ -4,8 +4,12 @@ import csv
 import json
 import math
 import os
+import re
 import subprocess
+import threading
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -214,7 +218,7 @@ def test_extracted_choice(tmp_path, driver):
     # Simulate every arc of both extracted netlists again
     again = []
     for candidate in candidates:
-        netlist = ROOT / "build" / "extracted" / f"{candidate.name}.spice"
+        netlist = candidate.folder / "build" / "extracted" / f"{candidate.name}.spice"
         target = scoring.Target(candidate.name, (str(netlist),), ("A", "B"), ("Y",), (("Y", "A ^ B"),))
         result = scoring.score(target, sim.corner(sizing.CORNER), driver, tmp_path / "again" / candidate.name)
         recorded = {sizing.arc_key(arc): arc["delay_ps"] for arc in candidate.arcs}
@@ -226,13 +230,15 @@ def test_extracted_choice(tmp_path, driver):
         print(f"  {candidate.name} again: {result['delay_ps']:.2f} ps, {result['energy_fJ']:.3f} fJ")
 
     # Recompute the front and the choice from the fresh figures, apart from the loop's own code
+    # The case family chooses by delay times area
     front_again = [(name, scores) for name, scores in again
                    if not any(all(x <= y for x, y in zip(other, scores)) and other != scores for _, other in again)]
-    expected = min(front_again, key=lambda entry: math.prod(entry[1]))[0]
+    expected = min(front_again, key=lambda entry: entry[1][0] * entry[1][2])[0]
     print(f"  the loop chose {chosen.name}; the fresh figures choose {expected}")
     assert chosen.name == expected, f"the loop chose {chosen.name}, the re-simulated figures choose {expected}"
     written = tomllib.loads((tmp_path / "out" / f"{NAME}.toml").read_text())
     assert written["chosen"]["candidate"] == expected
+    assert written["chosen"]["choice"] == ["delay_ps", "area_um2"]
     assert written["sizes"] == next(candidate.sizes for candidate in candidates if candidate.name == expected)
 
 
@@ -277,11 +283,12 @@ def test_infeasible_and_dropped(tmp_path):
     assert rows[f"{NAME}__c002"]["status"] == "dropped" and "M1.b" in rows[f"{NAME}__c002"]["reason"]
     assert rows[f"{NAME}__c003"]["status"] == "infeasible" and rows[f"{NAME}__c003"]["delay_ps"] == ""
 
-    # The report counts each of the three candidates once
+    # The report counts each candidate once and names the run's own choice
     report = sizing.report([NAME], tmp_path / "sizing.md", runs_dir=tmp_path / "out", cells_dir=CASES)
     text = report.read_text()
     print("  report: " + next(line for line in text.splitlines() if line.startswith("The run")))
     assert "scored 1 candidates. Of the others, 1 could not be drawn, extracted or simulated, and 1 were dropped" in text
+    assert "The choice took the least product of delay score and area." in text
 
 
 def test_missing_lef_stops_the_loop(tmp_path, monkeypatch):
@@ -324,7 +331,7 @@ def test_driver_effect(tmp_path, driver):
     driver_slew = interpolate(table[f"{edge}_transition"], 0.0966, pin)
 
     # The cell alone, its pin driven by a ramp of the driver's output slew
-    netlist = ROOT / "build" / "extracted" / f"{candidate.name}.spice"
+    netlist = candidate.folder / "build" / "extracted" / f"{candidate.name}.spice"
     target = scoring.Target(candidate.name, (str(netlist),), ("A", "B"), ("Y",), (("Y", "A ^ B"),))
     ideal = scoring.score(target, sim.corner(sizing.CORNER), driver, tmp_path / "ideal", driven=False,
                           slew_ns=driver_slew)
@@ -346,3 +353,190 @@ def interpolate(table, slew, load):
     column = max(position for position, value in enumerate(index_2[:-1]) if value <= load)
     share = (load - index_2[column]) / (index_2[column + 1] - index_2[column])
     return values[row][column] * (1 - share) + values[row][column + 1] * share
+
+
+# The sizing report, from records written here
+
+FRONT_HEADER = ["candidate", "status", "variant", "delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2", "front",
+                "chosen", "checks", "reason"]
+RECORD = {"candidate": f"{NAME}__c001", "command": "tests/test_sizing.py", "commit": "0000000",
+          "choice": '["delay_ps", "area_um2"]'}
+
+
+def write_run(folder, rows, record=None, text=None):
+    """A front file of rows and a CELL.toml with the record's [chosen] keys, or the text given."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{NAME}.front.csv", "w", newline="") as stream:
+        stream.write(f"# {NAME} candidates, written by tests/test_sizing.py\n")
+        csv.writer(stream, lineterminator="\n").writerows([FRONT_HEADER] + rows)
+    if text is None:
+        entries = RECORD if record is None else record
+        text = "[sizes]\nvariant = 1\n\n[chosen]\n" + "".join(
+            f"{key} = {value}\n" if key == "choice" else f'{key} = "{value}"\n' for key, value in entries.items())
+    (folder / f"{NAME}.toml").write_text(text)
+    return folder
+
+
+# Two scored rows, one 10 ps over its schematic delay and one 6 ps under, and one that could not be drawn
+ROWS = [[f"{NAME}__c001", "scored", "1", "200", "190", "18", "14.5152", "yes", "yes", "clean", ""],
+        [f"{NAME}__c002", "scored", "2", "180", "186", "19", "14.5152", "yes", "", "clean", ""],
+        [f"{NAME}__c003", "infeasible", "3", "", "", "", "", "", "", "", "drawing: no room"]]
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_report_gap_by_hand(tmp_path, order):
+    print(f"\nsizing: report of gaps +10 ps and -6 ps, {order}")
+    rows = ROWS[:2] if order == "as given" else ROWS[1::-1]
+    folder = write_run(tmp_path / "run", rows + ROWS[2:])
+    text = sizing.report([NAME], tmp_path / "sizing.md", runs_dir=folder, cells_dir=CASES).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Over the"))
+    print(f"  {line}")
+    assert line == ("Over the 2 scored candidates the extracted delay score is on average +2.0 ps from the "
+                    "schematic one (-6.0 to +10.0 ps).")
+    assert "| variant | um | 1, 2, 3 |" in text
+    assert "The run `tests/test_sizing.py` at commit 0000000 scored 2 candidates." in text
+
+
+@pytest.mark.parametrize("case", ["no_chosen", "no_command", "no_commit", "no_choice", "unknown_choice", "garbled",
+                                  "missing"])
+def test_report_refuses_a_record_that_names_no_run(tmp_path, case):
+    print(f"\nsizing: the report refuses a sizing record ({case})")
+    record = dict(RECORD)
+    text = None
+    if case == "no_chosen":
+        text = "[sizes]\nvariant = 1\n"
+    elif case == "garbled":
+        text = "[chosen\ncandidate = "
+    elif case == "unknown_choice":
+        record["choice"] = '["delay_ps", "speed"]'
+    elif case != "missing":
+        del record[case.split("_", 1)[1]]
+    folder = write_run(tmp_path / "run", ROWS, record, text)
+    if case == "missing":
+        (folder / f"{NAME}.toml").unlink()
+    with pytest.raises(SizingError) as caught:
+        sizing.report([NAME], tmp_path / "sizing.md", runs_dir=folder, cells_dir=CASES)
+    print(f"  refused: {caught.value}")
+    assert f"{NAME}.toml" in str(caught.value)
+    assert not (tmp_path / "sizing.md").exists()
+
+
+def test_report_refuses_a_front_with_no_scored_row(tmp_path):
+    print("\nsizing: the report refuses a run whose candidates all failed")
+    folder = write_run(tmp_path / "run", ROWS[2:])
+    with pytest.raises(SizingError) as caught:
+        sizing.report([NAME], tmp_path / "sizing.md", runs_dir=folder, cells_dir=CASES)
+    print(f"  refused: {caught.value}")
+    assert f"{NAME}.front.csv" in str(caught.value)
+
+
+def test_report_of_the_library_lists_counts():
+    print("\nsizing: the committed records of every library cell read as runs, finger counts as counts")
+    for cell in cells.library():
+        record = sizing.read_record(cell.folder / f"{cell.name}.toml")
+        print(f"  {cell.name}: {record['command']} at {record['commit']}, choice {record['choice']}")
+    text = (ROOT / "reports" / "sizing.md").read_text()
+    assert "| nf_out | fingers | 1, 2 |" in text
+    assert not any(line.startswith("| nf_") and "| um |" in line for line in text.splitlines())
+
+
+# The front plot
+
+def test_plot_coordinates_by_hand(tmp_path):
+    print("\nsizing: plot of three candidates at 100, 150 and 200 ps and 10, 12 and 11 fJ")
+    candidates = [made(1, 100, 10, 5), made(2, 150, 12, 5), made(3, 200, 11, 5)]
+    path = sizing.plot(candidates, candidates, candidates[0], tmp_path / "front.svg", "case")
+    points = [(float(x), float(y)) for x, y in re.findall(r'<circle cx="([\d.]+)" cy="([\d.]+)" r="4"', path.read_text())]
+    print(f"  points: {points}")
+
+    # 60 px margins on a 640 by 440 picture
+    assert points == [(60.0, 380.0), (320.0, 60.0), (580.0, 220.0)]
+
+
+# Run folders
+
+@pytest.fixture(scope="module")
+def side_by_side(tmp_path_factory):
+    """Two runs of variants 1 and 4 at once, each in its own run folder, and the extraction folder of the tree
+    before and after."""
+    top = tmp_path_factory.mktemp("side_by_side")
+    shared = ROOT / "build" / "extracted"
+
+    def listing():
+        return {path.name: path.stat().st_mtime_ns for path in shared.glob("*.spice")} if shared.is_dir() else {}
+
+    def one(label):
+        return sizing.size(NAME, {"variant": [1, 4]}, CASES, top / label / "out", top / label / "run", workers=2,
+                           command="tests/test_sizing.py")
+
+    before = listing()
+    with ThreadPoolExecutor(2) as pool:
+        runs = dict(zip("ab", [future.result() for future in [pool.submit(one, "a"), pool.submit(one, "b")]]))
+    return top, runs, before, listing()
+
+
+def test_two_runs_side_by_side(side_by_side):
+    print("\nsizing: two runs of the case family at once, each in its own run folder")
+    top, runs, before, after = side_by_side
+    for label, (candidates, _, chosen) in runs.items():
+        print(f"  run {label}: chose {chosen.name}, {chosen.delay_ps:.2f} ps, {chosen.energy_fJ:.3f} fJ")
+        for candidate in candidates:
+            assert (candidate.folder / "build" / "extracted" / f"{candidate.name}.spice").is_file()
+        assert (top / label / "run" / NAME / "driver" / "build" / "extracted" / f"{scoring.DRIVER}.spice").is_file()
+    assert [sizing.objectives(candidate) for candidate in runs["a"][0]] == \
+        [sizing.objectives(candidate) for candidate in runs["b"][0]]
+
+    # Neither run wrote into the tree's own extraction folder
+    assert after == before
+
+
+def test_family_choice_is_recorded(side_by_side):
+    print("\nsizing: the case family chooses by delay times area, where the product of all three scores picks the other")
+    top, runs, _, _ = side_by_side
+    candidates, front, chosen = runs["a"]
+    first, fourth = candidates
+    for candidate in candidates:
+        print(f"  {candidate.name}: {candidate.delay_ps:.2f} ps, {candidate.energy_fJ:.3f} fJ, "
+              f"{candidate.area_um2:.3f} um2")
+    assert names(front) == names(candidates)
+    assert min(candidates, key=lambda candidate: math.prod(sizing.objectives(candidate))) is fourth, \
+        "the case no longer separates the two-term choice from the three-term one"
+    assert first.delay_ps * first.area_um2 < fourth.delay_ps * fourth.area_um2
+    assert chosen is first
+    record = sizing.read_record(top / "a" / "out" / f"{NAME}.toml")
+    assert (record["candidate"], record["choice"]) == (first.name, ["delay_ps", "area_um2"])
+
+
+def test_second_run_in_one_folder_stops(tmp_path):
+    print("\nsizing: a run into a folder that another run holds stops before it draws")
+    with sizing.run_lock(tmp_path / "run" / NAME):
+        with pytest.raises(SizingError) as caught:
+            sizing.size(NAME, {"variant": [1]}, CASES, tmp_path / "out", tmp_path / "run", workers=1)
+    print(f"  stopped: {caught.value}")
+    assert "another sizing run" in str(caught.value)
+    assert not (tmp_path / "run" / NAME / "c001").exists()
+
+
+def test_workers_follow_the_allowed_cores(tmp_path, monkeypatch):
+    print("\nsizing: under an affinity of two cores the loop and the job pool take two workers")
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    seen = {}
+    monkeypatch.setattr(sizing, "loop", lambda cell, sizes, terms, folder, out_dir, workers, *rest:
+                        seen.setdefault("workers", workers))
+    sizing.size(NAME, {"variant": [1]}, CASES, tmp_path / "out", tmp_path / "run")
+    assert seen["workers"] == 2
+
+    # The pool runs at most two jobs at once
+    active, most, lock = [0], [0], threading.Lock()
+
+    def job(_):
+        with lock:
+            active[0] += 1
+            most[0] = max(most[0], active[0])
+        time.sleep(0.05)
+        with lock:
+            active[0] -= 1
+
+    sim.run_all(job, range(6))
+    print(f"  at most {most[0]} jobs at once")
+    assert most[0] == 2

@@ -12,7 +12,11 @@ class ExtractError(Exception):
 
 
 def extract(names, config=CONFIG, root=ROOT):
-    """Run signoff extract for the cells and return each netlist, build/extracted/NAME.spice under root."""
+    """Run signoff extract from root for the cells and return each netlist, build/extracted/NAME.spice under root.
+
+    signoff reads the configuration's relative paths from root and writes its netlists and work folders there,
+    so a run folder of its own as root needs a configuration with absolute paths.
+    """
     names = list(names)
     if not names:
         return {}

@@ -149,10 +149,15 @@ def one_row(lines, tag, count, deck):
     return rows[0]
 
 
+def cores():
+    """The cores that this process may run on, which taskset or a batch scheduler may hold below the machine's."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def run_all(function, jobs, workers=None):
     """function over the jobs in their order, on threads, because each job waits on its own ngspice process."""
     jobs = list(jobs)
-    workers = min(workers or os.cpu_count() or 1, len(jobs) or 1)
+    workers = min(workers or cores(), len(jobs) or 1)
     if workers == 1:
         return [function(job) for job in jobs]
     with ThreadPoolExecutor(workers) as pool:

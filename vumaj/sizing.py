@@ -1,12 +1,13 @@
 # Sizing loop
 
 import argparse
+import contextlib
 import csv
 import dataclasses
+import fcntl
 import itertools
 import json
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -123,20 +124,22 @@ def points(grid, symbols, where):
     return [dict(zip(symbols, values)) for values in itertools.product(*(grid[symbol] for symbol in symbols))]
 
 
-def config_text(candidate):
-    folder = cells.shown(candidate.folder)
-    return "\n".join([
-        f"# Sizing candidate {candidate.name}, written by vumaj/sizing.py",
-        f'include = "{LIMITS}"',
-        f'name = "size_{candidate.name}"',
-        "",
-        "[library]",
-        f'cells = ["{candidate.name}"]',
-        f'layout = "{folder}/{{cell}}.gds"',
-        f'schematic = "{folder}/{{cell}}.spice"',
-        f'lef = ["{folder}/{{cell}}.lef"]',
-        "",
-    ])
+def config_text(name, folder, library=True):
+    """A signoff configuration run from its own folder, so every path in it is absolute."""
+    folder = Path(folder).resolve()
+    lines = [f"# Sizing configuration {name}, written by vumaj/sizing.py",
+             f'include = "{ROOT / LIMITS}"',
+             f'name = "size_{name}"',
+             "",
+             "[library]"]
+    if library:
+        lines += [f'cells = ["{name}"]',
+                  f'layout = "{folder}/{{cell}}.gds"',
+                  f'schematic = "{folder}/{{cell}}.spice"',
+                  f'lef = ["{folder}/{{cell}}.lef"]']
+    else:
+        lines.append("cells = []")
+    return "\n".join(lines + [""])
 
 
 def boundary_area(gds, name):
@@ -188,11 +191,11 @@ def evaluate(cell, candidate, driver, corner, workers=1):
         lef.write([copy], candidate.folder, candidate.folder / f"{candidate.name}.lef")
     except (kdb.LayoutError, cells.CellError, lef.LefError) as error:
         return infeasible(candidate, f"drawing: {error}", start)
-    candidate.config.write_text(config_text(candidate))
+    candidate.config.write_text(config_text(candidate.name, candidate.folder))
 
-    # Extraction and the LVS match
+    # Extraction and the LVS match, in the candidate's own folder
     try:
-        netlist = extract.extract([candidate.name], cells.shown(candidate.config))[candidate.name]
+        netlist = extract.extract([candidate.name], candidate.config.name, candidate.folder)[candidate.name]
     except extract.ExtractError as error:
         return infeasible(candidate, f"extraction: {error}", start)
 
@@ -230,10 +233,9 @@ def judge(candidate):
     out = candidate.folder / "signoff"
     log = candidate.folder / "signoff.log"
     shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "run", str(cells.shown(candidate.config)), "--only", ",".join(CHECKS),
-               "--out", str(cells.shown(out))]
+    command = ["signoff", "run", candidate.config.name, "--only", ",".join(CHECKS), "--out", str(out.resolve())]
     try:
-        process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        process = subprocess.run(command, cwd=candidate.folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise SizingError("signoff is not on the path") from None
     log.write_text(process.stdout + process.stderr)
@@ -346,7 +348,7 @@ def plot(candidates, front, chosen, path, title):
     return path
 
 
-def sizes_text(cell, chosen, command):
+def sizes_text(cell, chosen, command, terms):
     lines = [f"# {cell.name} sizes, chosen by vumaj/sizing.py",
              "",
              "[sizes]"]
@@ -356,6 +358,7 @@ def sizes_text(cell, chosen, command):
               f'candidate = "{chosen.name}"',
               f'command = "{command}"',
               f'commit = "{files.commit(["vumaj", "template", LIMITS, cells.shown(cell.family.SOURCE)])}"',
+              "choice = [" + ", ".join(f'"{term}"' for term in terms) + "]",
               f"delay_ps = {chosen.delay_ps:.6g}",
               f"energy_fJ = {chosen.energy_fJ:.6g}",
               f"area_um2 = {chosen.area_um2:.6g}",
@@ -375,14 +378,47 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
         if not hasattr(family, "GRID"):
             raise SizingError(f"{source}: family has no GRID")
         grid = family.GRID
+    terms = tuple(getattr(family, "CHOICE", SCORES))
+    choice_words(terms, source)
     sizes = points(grid, list(family.SYMBOLS), source)
-    workers = workers or os.cpu_count() or 1
-    candidates = [Candidate(index, f"{name}__c{index:03d}", point, Path(run_dir) / name / f"c{index:03d}")
+    workers = workers or sim.cores()
+    folder = Path(run_dir) / name
+    with run_lock(folder):
+        return loop(cell, sizes, terms, folder, out_dir, workers, command, start)
+
+
+@contextlib.contextmanager
+def run_lock(folder):
+    """Hold the run folder for this run alone; a second run into the same folder stops."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "run.lock", "w") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise SizingError(f"{folder}: another sizing run is working in this folder") from None
+        yield folder
+
+
+def extract_driver(folder):
+    """The driver inverter extracted into the run's own folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "driver.toml"
+    config.write_text(config_text("driver", folder, library=False))
+    return extract.extract([scoring.DRIVER], config.name, folder)[scoring.DRIVER]
+
+
+def loop(cell, sizes, terms, folder, out_dir, workers, command, start):
+    """Draw, score and judge every size point in the run folder, then write the record of the choice."""
+    name = cell.name
+    family = cell.family
+    source = cells.shown(family.SOURCE)
+    candidates = [Candidate(index, f"{name}__c{index:03d}", point, folder / f"c{index:03d}")
                   for index, point in enumerate(sizes, 1)]
     print(f"size {name}: {len(candidates)} candidates from {source}, {workers} workers", flush=True)
-    preflight(cell, candidates, Path(run_dir) / name / "preflight")
+    preflight(cell, candidates, folder / "preflight")
     corner = sim.corner(CORNER)
-    driver = extract.extract([scoring.DRIVER])[scoring.DRIVER]
+    driver = extract_driver(folder / "driver")
 
     # Score every candidate, sharing the workers out where there are fewer candidates than workers
     inner = max(1, workers // len(candidates))
@@ -406,16 +442,16 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
 
     # Front, DRC and LVS on its members, choice
     front = clean_front(candidates, workers)
-    chosen = choose(front, getattr(family, "CHOICE", SCORES))
+    chosen = choose(front, terms)
     out_dir = Path(out_dir) if out_dir else cell.folder
     out_dir.mkdir(parents=True, exist_ok=True)
     sizes_path = out_dir / f"{name}.toml"
-    sizes_path.write_text(sizes_text(cell, chosen, command))
+    sizes_path.write_text(sizes_text(cell, chosen, command, terms))
     front_path = out_dir / f"{name}.front.csv"
     with open(front_path, "w", newline="") as stream:
         stream.write(f"# {name} candidates of the last sizing run, written by vumaj/sizing.py ({command})\n")
         csv.writer(stream, lineterminator="\n").writerows(csv_rows(candidates, front, chosen, list(family.SYMBOLS)))
-    picture = plot(candidates, front, chosen, Path(run_dir) / name / "front.svg",
+    picture = plot(candidates, front, chosen, folder / "front.svg",
                    f"{name}: black on the front, red dropped by DRC or LVS, blue ring chosen")
     seconds = time.monotonic() - start
     print(f"size {name}: chose {chosen.name} "
@@ -451,15 +487,45 @@ def status_counts(rows, path):
     return counts
 
 
-def choice_words(family):
-    terms = getattr(family, "CHOICE", SCORES)
+def choice_words(terms, where):
+    """The scores that a choice multiplies, in words; terms that name no score are refused."""
     words = {"delay_ps": "delay score", "energy_fJ": "energy", "area_um2": "area"}
-    unknown = [term for term in terms if term not in words]
-    if unknown or not terms:
-        raise SizingError(f"{cells.shown(family.SOURCE)}: CHOICE must name scores among {', '.join(SCORES)}, "
-                          f"not {', '.join(map(str, terms))}")
+    if isinstance(terms, str) or not terms or any(term not in words for term in terms):
+        shown = terms if isinstance(terms, str) else ", ".join(map(str, terms))
+        raise SizingError(f"{where}: the choice must multiply scores among {', '.join(SCORES)}, not {shown or 'none'}")
     named = [words[term] for term in terms]
     return ", ".join(named[:-1]) + " and " + named[-1] if len(named) > 1 else named[0]
+
+
+RECORD_KEYS = ("candidate", "command", "commit", "choice")
+
+
+def read_record(path):
+    """The [chosen] table of a CELL.toml, which must name its candidate, command, commit and choice."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: cannot be read as a sizing record ({error})") from None
+    chosen = data.get("chosen")
+    if not isinstance(chosen, dict):
+        raise SizingError(f"{path}: has no [chosen] table, so it records no sizing run")
+    missing = [key for key in RECORD_KEYS if not chosen.get(key)]
+    if missing:
+        raise SizingError(f"{path}: [chosen] gives no {', '.join(missing)}")
+    choice_words(chosen["choice"], path)
+    return chosen
+
+
+def run_grid(rows, symbols, path):
+    """The values of each symbol over the rows of a front file, which hold every point of the run's grid."""
+    grid = {}
+    for symbol in symbols:
+        try:
+            grid[symbol] = sorted({float(row[symbol]) for row in rows})
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: the column {symbol} is missing or holds a value that is not a number") from None
+    return grid
 
 
 def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
@@ -487,20 +553,24 @@ def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
         folder = Path(runs_dir) if runs_dir else cell.folder
         front_path = folder / f"{name}.front.csv"
         rows = read_front(front_path)
-        chosen = tomllib.loads((folder / f"{name}.toml").read_text()).get("chosen", {})
+        chosen = read_record(folder / f"{name}.toml")
         counts = status_counts(rows, front_path)
         scored = [row for row in rows if row["status"] == "scored"]
+        if not scored:
+            raise SizingError(f"{front_path}: no candidate of the run was scored")
         gaps = [float(row["delay_ps"]) - float(row["schematic_delay_ps"]) for row in scored]
-        grid = cell.family.GRID
+        grid = run_grid(rows, symbols, front_path)
         lines += [f"## {name}", "",
-                  f"Grid of {len(rows)} candidates from `{cells.shown(cell.family.SOURCE)}`, widths in um:", "",
-                  "| Symbol | Values |", "|---|---|"]
-        lines += [f"| {symbol} | {', '.join(f'{value:g}' for value in grid[symbol])} |" for symbol in symbols]
+                  f"Grid of {len(rows)} candidates of the run, from `{cells.shown(cell.family.SOURCE)}`:", "",
+                  "| Symbol | Unit | Values |", "|---|---|---|"]
+        lines += [f"| {symbol} | {'fingers' if cells.is_fingers(symbol) else 'um'} | "
+                  f"{', '.join(f'{value:g}' for value in grid[symbol])} |" for symbol in symbols]
         lines += ["",
-                  f"The run `{chosen.get('command', 'unknown')}` at commit {chosen.get('commit', 'unknown')} scored "
+                  f"The run `{chosen['command']}` at commit {chosen['commit']} scored "
                   f"{counts['scored']} candidates. Of the others, {counts['infeasible']} could not be drawn, "
                   f"extracted or simulated, and {counts['dropped']} were dropped by DRC or LVS. "
-                  f"The choice takes the least product of {choice_words(cell.family)}. The front:", "",
+                  f"The choice took the least product of {choice_words(chosen['choice'], folder / f'{name}.toml')}. "
+                  "The front:", "",
                   "| Candidate | " + " | ".join(symbols) + " | Delay score (ps) | Schematic (ps) | Energy (fJ) | "
                   "Area (um2) | DRC and LVS |",
                   "|---|" + "---|" * (len(symbols) + 5)]

@@ -35,6 +35,9 @@ BACKEND = "kdb"
 SITES = 8
 GRID = {"variant": [1, 2]}
 
+# Energy is left out of the choice, so variant 1 wins over variant 4, which the three-term product picks
+CHOICE = ("delay_ps", "area_um2")
+
 
 def devices(sizes):
     """A NOR2 into an AOI21: Y = !(A B + !(A + B))."""
