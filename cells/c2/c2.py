@@ -1,21 +1,4 @@
 # C2 family
-#
-# C2R_X1 is the majority C-element with a reset, 14 transistors. A mirror majority gate drives
-# q_b = !MAJ(A, B, Q), with Q fed back to the input that MAJ3 calls C, and an inverter drives Q from
-# q_b, so Q is driven on every change. An NMOS on RESET_B joins the pull-down network to VSS and a
-# PMOS on RESET_B pulls q_b up beside the pull-up network, so Q is held low while RESET_B is low.
-#
-# The pull-down is MAJ3's, and the pull-up is MAJ3's with both stacks reversed, Q and A next to VDD.
-# In MAJ3's order the PMOS row, with the reset PMOS and the inverter, has four nodes of odd degree,
-# so its diffusion needs a break, and the 0.51 um that a break adds takes the cell past 9 sites.
-# Reversed, both rows run unbroken in 9 sites with one output finger. The order costs speed on the
-# falling arcs. In ngspice at typ_1p20V_25C on schematics with wn1 0.66, wp1 0.84, wn2 0.55,
-# wp2 0.90, wn_r 0.55 and wp_r 0.60 um, an inv_1 driver and four inv_1 loads, the slowest arc is
-# 287.5 ps (A fall to Q fall) against 249.4 ps in MAJ3's order, while the rising arcs are faster.
-#
-# 8 sites do not fit. Each row carries seven gates with only one uncontacted node between them, so
-# its diffusion is at least 3.67 um long, and 0.105 um more at each side for Act.b against a
-# neighbour makes 3.88 um, more than the 3.84 um of 8 sites.
 
 from vumaj.cells import Device
 from vumaj.layout import kdb
