@@ -6,19 +6,19 @@ Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores
 
 ## C2R_X1
 
-Grid of 48 candidates from `cells/c2/c2.py`, widths in um:
+Grid of 48 candidates of the run, from `cells/c2/c2.py`:
 
-| Symbol | Values |
-|---|---|
-| wn1 | 0.58 |
-| wp1 | 0.84 |
-| wn2 | 0.46, 0.55 |
-| wp2 | 0.74, 0.9 |
-| nf_out | 1, 2 |
-| wn_r | 0.55, 0.75, 0.96 |
-| wp_r | 0.6, 1.075 |
+| Symbol | Unit | Values |
+|---|---|---|
+| wn1 | um | 0.58 |
+| wp1 | um | 0.84 |
+| wn2 | um | 0.46, 0.55 |
+| wp2 | um | 0.74, 0.9 |
+| nf_out | fingers | 1, 2 |
+| wn_r | um | 0.55, 0.75, 0.96 |
+| wp_r | um | 0.6, 1.075 |
 
-The run `make size CELL=C2R_X1` at commit 89b01fa scored 48 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice takes the least product of delay score, energy and area. The front:
+The run `make size CELL=C2R_X1` at commit d291b39 scored 48 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice took the least product of delay score, energy and area. The front:
 
 | Candidate | wn1 | wp1 | wn2 | wp2 | nf_out | wn_r | wp_r | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC and LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -33,20 +33,20 @@ Over the 48 scored candidates the extracted delay score is on average -6.4 ps fr
 
 ## FA_X1
 
-Grid of 32 candidates from `cells/fa/fa.py`, widths in um:
+Grid of 32 candidates of the run, from `cells/fa/fa.py`:
 
-| Symbol | Values |
-|---|---|
-| wn_c | 0.5, 0.56 |
-| wp_c | 0.91, 0.99 |
-| nf_c | 1, 2 |
-| wn_s | 0.3 |
-| wp_s | 0.4, 0.65 |
-| wn_o | 0.74, 0.96 |
-| wp_o | 0.99 |
-| nf_o | 1 |
+| Symbol | Unit | Values |
+|---|---|---|
+| wn_c | um | 0.5, 0.56 |
+| wp_c | um | 0.91, 0.99 |
+| nf_c | fingers | 1, 2 |
+| wn_s | um | 0.3 |
+| wp_s | um | 0.4, 0.65 |
+| wn_o | um | 0.74, 0.96 |
+| wp_o | um | 0.99 |
+| nf_o | fingers | 1 |
 
-The run `make size CELL=FA_X1` at commit a714789 scored 32 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice takes the least product of delay score and energy. The front:
+The run `make size CELL=FA_X1` at commit 2105b38 scored 32 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice took the least product of delay score and energy. The front:
 
 | Candidate | wn_c | wp_c | nf_c | wn_s | wp_s | wn_o | wp_o | nf_o | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC and LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -62,17 +62,17 @@ Over the 32 scored candidates the extracted delay score is on average +348.2 ps 
 
 ## MAJ3_X1
 
-Grid of 54 candidates from `cells/maj3/maj3.py`, widths in um:
+Grid of 54 candidates of the run, from `cells/maj3/maj3.py`:
 
-| Symbol | Values |
-|---|---|
-| wn1 | 0.42, 0.52, 0.64 |
-| wp1 | 0.88 |
-| wn2 | 0.42, 0.56, 0.74 |
-| wp2 | 0.64, 0.84, 1.12 |
-| nf_out | 1, 2 |
+| Symbol | Unit | Values |
+|---|---|---|
+| wn1 | um | 0.42, 0.52, 0.64 |
+| wp1 | um | 0.88 |
+| wn2 | um | 0.42, 0.56, 0.74 |
+| wp2 | um | 0.64, 0.84, 1.12 |
+| nf_out | fingers | 1, 2 |
 
-The run `make size CELL=MAJ3_X1` at commit 89b01fa scored 54 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice takes the least product of delay score, energy and area. The front:
+The run `make size CELL=MAJ3_X1` at commit d291b39 scored 54 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice took the least product of delay score, energy and area. The front:
 
 | Candidate | wn1 | wp1 | wn2 | wp2 | nf_out | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC and LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -88,17 +88,17 @@ Over the 54 scored candidates the extracted delay score is on average -5.6 ps fr
 
 ## XOR2_X1
 
-Grid of 48 candidates from `cells/xor2/xor2.py`, widths in um:
+Grid of 48 candidates of the run, from `cells/xor2/xor2.py`:
 
-| Symbol | Values |
-|---|---|
-| wn_nor | 0.54, 0.64 |
-| wp_nor | 1 |
-| wn_out | 0.54, 0.74, 0.84 |
-| wp_out | 0.88, 1, 1.12, 1.24 |
-| nf_out | 1, 2 |
+| Symbol | Unit | Values |
+|---|---|---|
+| wn_nor | um | 0.54, 0.64 |
+| wp_nor | um | 1 |
+| wn_out | um | 0.54, 0.74, 0.84 |
+| wp_out | um | 0.88, 1, 1.12, 1.24 |
+| nf_out | fingers | 1, 2 |
 
-The run `make size CELL=XOR2_X1` at commit 89b01fa scored 48 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice takes the least product of delay score, energy and area. The front:
+The run `make size CELL=XOR2_X1` at commit d291b39 scored 48 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice took the least product of delay score, energy and area. The front:
 
 | Candidate | wn_nor | wp_nor | wn_out | wp_out | nf_out | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC and LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
