@@ -189,3 +189,49 @@ A review of the second landing read the ripple score, the scoring bench, the com
      - A dense block with XOR2_X1 beside FA_X1 ended detailed routing with one Metal1 spacing violation on XOR2_X1's B net at the cell's left edge.
      - Signal pin metal keeps 0.235 um from the cell sides (half of M1.b plus half of the Via1 landing), and the LEF writer refuses a cell that breaks this. FA_X1 takes 17 sites with its row centred, and MAJ3_X1 moves its Y and B pins in. The showcase block holds fixed rows in which every ordered pair of library cells abuts in both flips, in N and FS rows, among kit cells placed at density 0.88, and reproduced the violation before the change.
      - signoff ``routed`` on the dense showcase block; ``tests/test_showcase.py`` for the junction plan and ``tests/test_lef.py`` for the refusal; kit cells beside library cells are covered only where the placer puts them (``plan:routed:kit_junctions``)
+
+Repair of the landings up to 5b04fd6
+------------------------------------
+
+A review read the diff from 23e5cbb to 5b04fd6 and ran ``.ci/run`` on a clean clone. It found the eight faults below, each with a failing case, and each was repaired as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The pin-side refusal of the LEF writer was tested on the right side only, 0.12 um from it, so a refusal that measured the right side alone or a limit 0.1 um looser passed every test.
+     - Tests on both sides at the limit.
+     - ``tests/test_lef.py``: 0.230 um from the left and from the right side is refused, 0.235 um from either or both is accepted, a supply pin at the side is accepted
+   * - 2
+     - The README's sign-off claim and the showcase block's figures named no command or commit, and the only full run behind them predated the redrawn FA_X1 and C2R_X1.
+     - Each figure names the run that made it, a run of ``.ci/run`` on a clean clone of the commit that landed with this repair.
+     - the README and ``blocks/showcase/README.md``
+   * - 3
+     - A ``CELL.toml`` without ``[chosen]`` was reported as a run of command ``unknown`` at commit ``unknown``; the report named the family's present ``CHOICE`` rather than the run's; a front file with no scored row divided by zero; finger counts were listed as widths in um.
+     - The loop writes its choice terms into ``[chosen]``. The report refuses a record without ``[chosen]``, its candidate, command, commit or choice, names the recorded choice, refuses a front with no scored row by its file name, takes the grid from the run's own rows, and lists ``nf_`` symbols in fingers. The four cells were sized again to carry their choice, with the same choices.
+     - ``tests/test_sizing.py``: the refusals, one a missing or garbled key; the case family chooses by delay times area, and two runs pick variant 1 where the three-term product picks variant 4; the committed records of the library read as runs
+   * - 4
+     - No test ran ``scoring.leakage``, which gives the leakage of the comparison.
+     - The figure is compared with plain operating-point decks written apart from the scoring code.
+     - ``tests/test_leakage.py``: XOR2_X1 at A = B = 0 and A = B = 1, and C2R_X1 with Q held high and held low at A = 1, B = 0, RESET_B = 1 (set by ``.nodeset``, with no holding source), each within 2 %
+   * - 5
+     - The FA_X1 pending row called FA_X1__c021 the fastest point within 20 sites, but it is the fastest point of the grid, and no run scored two CO inverter fingers. The family gave a wrong reason for leaving them out.
+     - The pending row and the README say what was run. The family and ``doc/fa.md`` say that the loop stops on a grid point it cannot draw, so a Cartesian grid with two carry fingers cannot hold two CO inverter fingers.
+     - ``signoff/pending``, ``doc/fa.md``
+   * - 6
+     - Two sizing runs in one tree both extracted the driver into ``build/extracted/sg13g2_inv_1.spice``, and a C2R_X1 run crashed when an XOR2_X1 run wrote it again. Under ``taskset`` the loop and the characteriser still took ``os.cpu_count()`` workers.
+     - Each run extracts its driver and every candidate inside its own run folder, with configurations of absolute paths, and holds a lock on that folder, so a second run into the same folder stops. The workers are the cores that the process may use.
+     - ``tests/test_sizing.py``: two runs of the case family at once, each with its netlists in its own folder and nothing written to ``build/extracted``; a run into a held folder stops; an affinity of two cores gives two workers and at most two jobs at once
+   * - 7
+     - ``cells/fa/fa.py`` and ``cells/c2/c2.py`` opened with their history, a table of figures and runs that nothing regenerates.
+     - Each source begins with its title. The circuit notes and the tried circuits are in ``doc/fa.md`` and ``doc/c2.md``, each figure with its run or with the plain statement that its run was not kept.
+     - ``doc/fa.md``, ``doc/c2.md``
+   * - 8
+     - Four one-operator mutants lived: the sign of the extracted-minus-schematic gap in the sizing report, ``max`` turned into ``min`` in its spread, the order check of the leakage states inverted, and the x coordinate of the front plot.
+     - Each has a test that fails on it.
+     - ``tests/test_sizing.py``: the gap report of +10 ps and -6 ps by hand, in both orders, and the plot coordinates by hand; ``tests/test_leakage.py`` for the leakage order check

@@ -67,7 +67,7 @@ The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and
 
 Every grid now holds two finger counts of the output stage (XOR2_X1, MAJ3_X1, C2R_X1) or of the carry stage (FA_X1), and each X1 cell keeps one finger. The X1 cells drive four inverter inputs, where a second finger buys less delay than it costs in energy and area.
 
-FA_X1 takes the front point with the least product of ripple path and energy, leaving area out, because it is already far smaller than the composite (17 sites against 29). Two carry fingers give the fastest point within 20 sites, FA_X1__c021 at 2281.8 ps, but draw 9 % more energy, and the choice FA_X1__c025 (one finger, 2485.7 ps) has a product 0.25 % smaller. Two carry fingers with two CO inverter fingers would need 21 sites. A second circuit, whose carry gate drives only the CO inverter while the sum is formed from A ^ B and CI, was drawn at commit d08c103 and reached 2000.9 ps, faster than the composite, but it takes 24 sites. `cells/fa/fa.py` gives both circuits with the runs that scored them.
+FA_X1 takes the front point with the least product of ripple path and energy, leaving area out, because it is already far smaller than the composite (17 sites against 29). In the run `make size CELL=FA_X1` recorded in `cells/fa/FA_X1.toml`, the fastest point of the grid is FA_X1__c021 (two carry fingers, 20 sites) at 2281.8 ps, but it draws 9 % more energy, and the choice FA_X1__c025 (one finger, 2485.7 ps) has a product 0.25 % smaller. The grid holds one CO inverter finger only, because it is Cartesian and two CO inverter fingers beside two carry fingers need 21 sites, more than the recipe draws, and the loop stops on any grid point that it cannot draw. No run has scored two CO inverter fingers. A second circuit, whose carry gate drives only the CO inverter while the sum is formed from A ^ B and CI, was drawn at commit d08c103 and reached 2000.9 ps, faster than the composite, but it takes 24 sites. `doc/fa.md` gives both circuits with the runs that scored them.
 
 ### Pins
 
@@ -122,7 +122,7 @@ The same 3588 points took 591 s at commit 0dcb6a1 on the same two cores, so this
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The last sizing runs took 8.5 s a candidate for XOR2_X1 (407.6 s for 48 candidates), 5.4 s for MAJ3_X1 (294.2 s for 54), 26.7 s for FA_X1 (853.3 s for 32, on the ripple path) and 19.5 s for C2R_X1 (938.0 s for 48) on 8 cores that other jobs shared heavily, as `make size` printed them, with signoff's DRC and LVS on each front member. It never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The last sizing runs, at d291b39 and 2105b38 (the same sizing code), ran two at a time on four cores each (`taskset -c 0-3` and `taskset -c 4-7`), XOR2_X1 beside C2R_X1 and then FA_X1 beside MAJ3_X1 and beside a CI run. As `make size` printed them, with signoff's DRC and LVS on each front member, they took 4.6 s a candidate for XOR2_X1 (220.7 s for 48 candidates), 5.6 s for MAJ3_X1 (302.5 s for 54), 54.8 s for FA_X1 (1753.3 s for 32, on the ripple path) and 13.9 s for C2R_X1 (667.7 s for 48). Each run works in its own folder under `build/size/CELL/`, extracts its driver there, and takes as many workers as the cores that it may use, so runs of different cells can go side by side. A second run of the same cell into the same folder stops at once. It never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 
