@@ -397,8 +397,8 @@ def test_report_gap_by_hand(tmp_path, order):
     assert "The run `tests/test_sizing.py` at commit 0000000 scored 2 candidates." in text
 
 
-@pytest.mark.parametrize("case", ["no_chosen", "no_command", "no_commit", "no_choice", "unknown_choice", "garbled",
-                                  "missing"])
+@pytest.mark.parametrize("case", ["no_chosen", "no_candidate", "no_command", "no_commit", "no_choice", "unknown_choice",
+                                  "garbled", "missing"])
 def test_report_refuses_a_record_that_names_no_run(tmp_path, case):
     print(f"\nsizing: the report refuses a sizing record ({case})")
     record = dict(RECORD)
@@ -428,6 +428,17 @@ def test_report_refuses_a_front_with_no_scored_row(tmp_path):
         sizing.report([NAME], tmp_path / "sizing.md", runs_dir=folder, cells_dir=CASES)
     print(f"  refused: {caught.value}")
     assert f"{NAME}.front.csv" in str(caught.value)
+
+
+def test_report_refuses_a_garbled_grid_column(tmp_path):
+    print("\nsizing: the report refuses a front file whose size column holds text")
+    rows = [list(row) for row in ROWS]
+    rows[1][2] = "wide"
+    folder = write_run(tmp_path / "run", rows)
+    with pytest.raises(SizingError) as caught:
+        sizing.report([NAME], tmp_path / "sizing.md", runs_dir=folder, cells_dir=CASES)
+    print(f"  refused: {caught.value}")
+    assert f"{NAME}.front.csv" in str(caught.value) and "variant" in str(caught.value)
 
 
 def test_report_of_the_library_lists_counts():
