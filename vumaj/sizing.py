@@ -88,16 +88,21 @@ def choose(front, terms=SCORES):
         value for score, value in zip(SCORES, objectives(candidate)) if score in terms))
 
 
-def read_grid(path):
-    """A grid from a TOML file with a [grid] table of symbol lists."""
+def read_table(path, table):
+    """One table of a TOML file, refused when the file cannot be read or lacks the table."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: cannot be read ({error})") from None
-    if not isinstance(data.get("grid"), dict):
-        raise SizingError(f"{path}: has no [grid] table")
-    return data["grid"]
+    if not isinstance(data.get(table), dict):
+        raise SizingError(f"{path}: has no [{table}] table")
+    return data[table]
+
+
+def read_grid(path):
+    """A grid from a TOML file with a [grid] table of symbol lists."""
+    return read_table(path, "grid")
 
 
 def points(grid, symbols, where):
@@ -502,14 +507,7 @@ RECORD_KEYS = ("candidate", "command", "commit", "choice")
 
 def read_record(path):
     """The [chosen] table of a CELL.toml, which must name its candidate, command, commit and choice."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: cannot be read as a sizing record ({error})") from None
-    chosen = data.get("chosen")
-    if not isinstance(chosen, dict):
-        raise SizingError(f"{path}: has no [chosen] table, so it records no sizing run")
+    chosen = read_table(path, "chosen")
     missing = [key for key in RECORD_KEYS if not chosen.get(key)]
     if missing:
         raise SizingError(f"{path}: [chosen] gives no {', '.join(missing)}")
