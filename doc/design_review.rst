@@ -209,7 +209,7 @@ A review read the diff from 23e5cbb to 5b04fd6 and ran ``.ci/run`` on a clean cl
      - ``tests/test_lef.py``: 0.230 um from the left and from the right side is refused, 0.235 um from either or both is accepted, a supply pin at the side is accepted
    * - 2
      - The README's sign-off claim and the showcase block's figures named no command or commit, and the only full run behind them predated the redrawn FA_X1 and C2R_X1.
-     - Each figure names the run that made it, a run of ``.ci/run`` on a clean clone of the commit that landed with this repair.
+     - Each figure names the run that made it: ``.ci/run`` on a clean clone of 0d4326a, held to two cores. The later commits of this repair add two report tests, share one TOML reader between grids and records, and change documents.
      - the README and ``blocks/showcase/README.md``
    * - 3
      - A ``CELL.toml`` without ``[chosen]`` was reported as a run of command ``unknown`` at commit ``unknown``; the report named the family's present ``CHOICE`` rather than the run's; a front file with no scored row divided by zero; finger counts were listed as widths in um.

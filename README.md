@@ -13,7 +13,7 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 17 sites (8.16 um, 30.845 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
 | C2R_X1 | C-element, Q cleared while RESET_B is low | 9 sites (4.32 um, 16.330 um2) | sized by the loop, characterised at both corners with a statetable, routed in the showcase block |
 
-Every check of `signoff run signoff/vumaj.toml` passes for XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1, with the three planted faults caught. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
+`.ci/run` on a clean clone of 0d4326a with an empty HOME ran `signoff run signoff/vumaj.toml` on XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1 and ended `SIGNOFF PASS vumaj: 13 passed; not applicable: spec, goals`. Its `faults` check caught all three planted faults. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
 
 ### Against the kit
 
@@ -95,16 +95,16 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The `plan:`
 
 ### Time on two cores
 
-`.ci/run` on a clean clone with an empty HOME, held to two cores of the build machine with `taskset -c 6,7`, took 36 min 54 s at commit 548011a, including the package installs. The stages as `make test` printed them:
+`.ci/run` on a clean clone of 0d4326a with an empty HOME, held to two cores of the build machine with `taskset -c 0,1`, took 44 min 23 s including the package installs. The other six cores were idle but for a few seconds of unit tests. The stages as `make` and `make test` printed them:
 
 | Stage | Count | Time |
 |---|---|---|
-| Characterisation | 80 decks, 3588 table points, 4 cells at 2 corners | 955 s |
-| Dense showcase block through the flow | 1 flow | 320 s |
-| Project tests | 435 tests | 665 s |
-| `signoff run signoff/vumaj.toml` | 4 cells, 15 checks, 3 planted faults | 223 s |
+| Characterisation | 80 decks, 3588 table points, 4 cells at 2 corners | 850.0 s |
+| Dense showcase block through the flow | 1 flow | 420.3 s |
+| Project tests | 501 tests | 1114.4 s |
+| `signoff run signoff/vumaj.toml` | 4 cells, 15 checks, 3 planted faults | 224.7 s |
 
-The same 3588 points took 591 s at commit 0dcb6a1 on the same two cores, so this run found the machine about 60 % slower, and the other stages should be read with that in mind. The tests grew by the sixteen-instance ripple decks, and the block by its junction rows.
+Characterisation took 0.47 core-seconds a table point in that run.
 
 ## Working on a cell
 

@@ -54,9 +54,9 @@ The driver copies the ihp-sg13g2 platform from `$FLOW_HOME` to `build/blocks/pla
 
 The run fails when a view is missing, when the flow fails, when the flow's logs show a vumaj Liberty file other than the two named or miss one of them, and when a cell of the library has no instance in the routed netlist. It also reads `6_final.def` and fails when a junction instance is not fixed where the plan put it, or when any of the ordered pairs does not abut in a row of each orientation.
 
-`config.mk` sets PLACE_DENSITY to 0.88. The core holds 10680 um² of rows, and after global placement the cells take 8724 um² of it (82 %), of which 2591 um² are the fixed junction rows. Timing repair and the clock tree raise this to 9671 um² (91 %) after routing, in 449 cells besides the fill. Detailed routing ends with no violation after four iterations.
+`config.mk` sets PLACE_DENSITY to 0.88. The core holds 10680 um² of rows, of which the fixed junction rows take 2591 um² (1428 sites). In the run of `.ci/run` on a clean clone of 0d4326a under `taskset -c 0,1`, the cells took 8638 um² of the core (81 %) after global placement, and timing repair and the clock tree raised this to 9629 um² (90 %) after routing, in 456 cells besides 205 fill cells. Detailed routing left 313, 72 and 62 violations after its first three iterations and none after the fourth. These figures are read from that run's `3_3_place_gp.json`, `5_2_route.json` and `6_report.json` under `build/blocks/showcase/flow/logs/`.
 
-The whole run took 364 s with `taskset -c 6,7 .venv/bin/python -m vumaj.block`, that is on two cores of a machine that other jobs loaded. The earlier sparse block of eight lanes took 319 s in the same conditions. The router's pin access takes about 100 s of it in global routing and again in detailed routing, and grows with the number of distinct cell placements.
+The block stage of that run took 420.3 s on its two cores. The router's pin access took 104 s of it in global routing and 130 s in detailed routing, as `5_1_grt.log` and `5_2_route.log` give them.
 
 You check the result with:
 
