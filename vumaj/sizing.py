@@ -81,9 +81,7 @@ def choose(front, terms=SCORES):
     """The point of the front with the least product of the terms, by default delay, energy and area."""
     if not front:
         raise SizingError("the front is empty, so no size can be chosen")
-    unknown = [term for term in terms if term not in SCORES]
-    if unknown or not terms:
-        raise SizingError(f"the choice must multiply scores among {', '.join(SCORES)}, not {', '.join(terms)}")
+    choice_words(terms, "sizing choice")
     return min(front, key=lambda candidate: math.prod(
         value for score, value in zip(SCORES, objectives(candidate)) if score in terms))
 
