@@ -32,6 +32,10 @@ GRID = {
     "nf_o": [1],
 }
 
+# Node between the carry gate and the CO inverter, here and in the kit composite
+CARRY_NODE = "co_b"
+COMPOSITE_CARRY_NODE = "abc_b"
+
 # Kit composite: S = xor2(xor2(A, B), CI), CO = nand(nand(A, B), o21ai(A, B, CI))
 COMPOSITE = [
     ("sg13g2_xor2_1", {"A": "A", "B": "B", "X": "ab_x"}),
