@@ -195,3 +195,155 @@ def test_report_refuses_a_missing_pin():
         compare.held_section([(cells.cell("C2R_X1"), figures, dict(figures, name="C2_TILE_AO"))])
     print(f"  refused: {caught.value}")
     assert "no arc from B" in str(caught.value)
+
+
+# Wiring capacitors
+
+CASES = ROOT / "tests" / "cases"
+WIRE_CASE = CASES / "wiring_case.spice"
+PAIR_CASE = CASES / "wiring_composite.spice"
+
+
+def case_copy(tmp_path, old, new, name="wiring_case.spice"):
+    """The wiring case with one piece of text replaced, under tmp_path."""
+    text = WIRE_CASE.read_text()
+    assert old in text, old
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_strip_removes_every_capacitor(tmp_path):
+    print("\ncompare: the wiring case without its capacitors")
+    out = extract.strip_wiring(WIRE_CASE, tmp_path / "bare")
+    original = WIRE_CASE.read_bytes().split(b"\n")
+    stripped = out.read_bytes().split(b"\n")
+
+    # Compare every line byte for byte, the capacitors picked by their first letter alone
+    kept = [row for row in original if not row[:1] in (b"C", b"c")]
+    print(f"  {len(original)} lines, {len(original) - len(kept)} capacitors removed, first line {stripped[0]!r}")
+    assert out == tmp_path / "bare" / "wiring_case.spice"
+    assert len(original) - len(kept) == 8
+    assert stripped[0].startswith(b"* wiring_case.spice") and b"vumaj/extract.py" in stripped[0]
+    assert stripped[1:] == kept
+    assert b"+ w=0.4u l=0.13u pre_layout=0" in stripped and any(b"ad=57f" in row for row in stripped)
+    assert extract.wiring([out], "CASE_WIRE", "mid") == 0.0
+
+
+def test_strip_refuses_to_overwrite(tmp_path):
+    print("\ncompare: a copy without wiring into the netlist's own folder")
+    path = case_copy(tmp_path, "Cw0", "Cw0")
+    with pytest.raises(extract.ExtractError) as caught:
+        extract.strip_wiring(path, tmp_path)
+    print(f"  refused: {caught.value}")
+    assert "overwrite" in str(caught.value)
+    assert path.read_text() == WIRE_CASE.read_text()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("Cw3 Y mid 2.5e-16", "Cw3 Y mid", "cannot read the capacitor 'Cw3"),
+    ("Cw3 Y mid 2.5e-16", "Cw3 Y mid 2.5x", "cannot read the capacitor 'Cw3"),
+    ("Cw3 Y mid 2.5e-16", "Cw3 Y mid 2.5e-16 m=2", "cannot read the capacitor 'Cw3"),
+    ("Cw3 Y mid 2.5e-16", "Cw3 Y mid {cwire}", "cannot read the capacitor 'Cw3"),
+    ("Cw3 Y mid 2.5e-16", "Cw3 Y Y 2.5e-16", "both ends on Y"),
+    ("Cw3 Y mid 2.5e-16", "Cw3 Y mid 2.5e-16\n+ 1f", "continuation"),
+    ("X1 mid A VDD VDD", "* pmos\n+ mid A VDD VDD", "continuation"),
+    ("sg13_lv_nmos ad=0.2516p", "sg13_lv_nmos ad= 0.2516p", "cannot read the instance 'X2"),
+    ("Cw5 A VSS", "L5 A VSS", "of a kind"),
+    ("Cw5 A VSS 3.2394e-16", ".include 'more.spice'", "not read here"),
+    (".ends CASE_WIRE", "", "has no .ends"),
+    (".subckt CASE_WIRE A Y VDD VSS", "", "outside every subcircuit"),
+], ids=["no_value", "garbled_value", "extra_field", "parameter_value", "both_ends_on_one_net",
+        "continued_capacitor", "continuation_after_comment", "garbled_instance", "inductor", "include",
+        "no_ends", "no_subckt_line"])
+def test_strip_refuses_a_garbled_netlist(tmp_path, old, new, words):
+    print(f"\ncompare: the wiring case with {old!r} made {new!r}")
+    path = case_copy(tmp_path, old, new)
+    for action in (lambda: extract.strip_wiring(path, tmp_path / "bare"),
+                   lambda: extract.wiring([path], "CASE_WIRE", "A")):
+        with pytest.raises(extract.ExtractError) as caught:
+            action()
+        print(f"  refused: {caught.value}")
+        assert words in str(caught.value)
+    assert not (tmp_path / "bare").exists()
+
+
+@pytest.mark.parametrize("text, words", [("* a netlist of comments alone\n", "holds no .subckt"),
+                                         (None, "netlist not found")], ids=["comments_alone", "missing"])
+def test_strip_refuses_a_file_without_subcircuit(tmp_path, text, words):
+    print(f"\ncompare: stripping a netlist that is {'missing' if text is None else 'comments alone'}")
+    path = tmp_path / "empty.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(extract.ExtractError) as caught:
+        extract.strip_wiring(path, tmp_path / "bare")
+    print(f"  refused: {caught.value}")
+    assert words in str(caught.value)
+
+
+def swapped(tmp_path):
+    """The wiring case with the two nodes of every capacitor exchanged."""
+    rows = []
+    for row in WIRE_CASE.read_text().split("\n"):
+        fields = row.split()
+        rows.append(" ".join([fields[0], fields[2], fields[1], fields[3]]) if row[:1] in "Cc" and row else row)
+    path = tmp_path / "wiring_swapped.spice"
+    path.write_text("\n".join(rows))
+    return path
+
+
+@pytest.mark.parametrize("order", ["as written", "nodes exchanged"])
+def test_net_wiring_by_hand(tmp_path, order):
+    print(f"\ncompare: wiring of each net of the wiring case, capacitor nodes {order}")
+    path = WIRE_CASE if order == "as written" else swapped(tmp_path)
+
+    # mid: A 1.36197, VDD 0.25, VSS 0.41, Y 0.25, ground 0.7 fF, on either node of its capacitors
+    hand = {"mid": 1.36197 + 0.25 + 0.41 + 0.25 + 0.7, "A": 1.36197 + 0.32394, "Y": 0.25 + 0.12 + 0.075,
+            "VDD": 0.25 + 0.075, "vss": 0.41 + 0.32394}
+    for net, value in hand.items():
+        found = extract.wiring([path], "CASE_WIRE", net)
+        print(f"  {net}: {found:.5f} fF, by hand {value:.5f} fF")
+        assert found == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("net, name", [("nonet", "CASE_WIRE"), ("mid", "CASE_NONE")], ids=["net", "subcircuit"])
+def test_net_wiring_of_a_missing_net(net, name):
+    print(f"\ncompare: wiring of net {net} in {name}, which the wiring case lacks")
+    with pytest.raises(extract.ExtractError) as caught:
+        extract.wiring([WIRE_CASE], name, net)
+    print(f"  refused: {caught.value}")
+    assert (net if name == "CASE_WIRE" else name) in str(caught.value)
+
+
+def test_composite_wiring_by_hand():
+    print("\ncompare: wiring of the nets of a two-instance composite through both cells")
+
+    # link: CASE_WIRE's Y 0.445, CASE_BUF's I 0.61 and the top's own 0.5 fF to OUT
+    hand = {"link": (0.25 + 0.12 + 0.075) + (0.3 + 0.11 + 0.2) + 0.5, "IN": 1.36197 + 0.32394,
+            "OUT": 0.11 + 0.6 + 0.5}
+    for net, value in hand.items():
+        found = extract.wiring([WIRE_CASE, PAIR_CASE], "CASE_PAIR", net)
+        print(f"  {net}: {found:.5f} fF, by hand {value:.5f} fF")
+        assert found == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["leaf_missing", "leaf_twice", "ports", "resistor"])
+def test_composite_wiring_refused(tmp_path, case):
+    print(f"\ncompare: composite wiring with a fault: {case.replace('_', ' ')}")
+    netlists = [WIRE_CASE, PAIR_CASE]
+    words = {"leaf_missing": "no netlist defines CASE_WIRE", "leaf_twice": "again", "ports": "gives 3 nodes",
+             "resistor": "resistor R0"}[case]
+    if case == "leaf_missing":
+        netlists = [PAIR_CASE]
+    elif case == "leaf_twice":
+        netlists = [WIRE_CASE, WIRE_CASE, PAIR_CASE]
+    else:
+        old, new = {"ports": ("x0 IN link VDD VSS", "x0 IN link VSS"),
+                    "resistor": ("Ctop link OUT 0.5f", "R0 link link_1 12.5\nCtop link_1 OUT 0.5f")}[case]
+        path = tmp_path / PAIR_CASE.name
+        path.write_text(PAIR_CASE.read_text().replace(old, new))
+        netlists = [WIRE_CASE, path]
+    with pytest.raises(extract.ExtractError) as caught:
+        extract.wiring(netlists, "CASE_PAIR", "link")
+    print(f"  refused: {caught.value}")
+    assert words in str(caught.value)
