@@ -347,3 +347,65 @@ def test_composite_wiring_refused(tmp_path, case):
         extract.wiring(netlists, "CASE_PAIR", "link")
     print(f"  refused: {caught.value}")
     assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("case", ["missing", "same_name"])
+def test_bare_target_refused(tmp_path, case):
+    print(f"\ncompare: a target without wiring from netlists that {'are missing' if case == 'missing' else 'share a name'}")
+    if case == "missing":
+        netlists = (str(WIRE_CASE), str(tmp_path / "absent.spice"))
+    else:
+        (tmp_path / "other").mkdir()
+        netlists = (str(WIRE_CASE), str(case_copy(tmp_path / "other", "Cw0", "Cw0")))
+    target = scoring.Target("CASE_WIRE", netlists, ("A",), ("Y",), (("Y", "A"),))
+    with pytest.raises((compare.CompareError, extract.ExtractError)) as caught:
+        compare.bare_target(target, tmp_path / "bare")
+    print(f"  refused: {caught.value}")
+    assert {"missing": "netlist not found", "same_name": "two netlists named wiring_case.spice"}[case] \
+        in str(caught.value)
+
+
+def test_carry_node_named_by_the_family(tmp_path):
+    print("\ncompare: the carry nodes of FA_X1 and its composite, and a family that names none")
+    assert compare.carry_node(cells.cell("FA_X1"), False) == "co_b"
+    assert compare.carry_node(cells.cell("FA_X1"), True) == "abc_b"
+    with pytest.raises(compare.CompareError) as caught:
+        compare.carry_node(case_cell(tmp_path, []), True)
+    print(f"  refused: {caught.value}")
+    assert "COMPOSITE_CARRY_NODE" in str(caught.value)
+
+
+def ripple_figures(ripple_ps, bare_ps):
+    """Figures of an adder row, the terms made up so the paths add up."""
+    figures = {"carry_node": "co_b", "wiring_fF": {"CI": 2.64489, "co_b": 3.19112, "CO": 0.64841}}
+    for suffix, scale in (("", 1.0), ("_slow", 1.6)):
+        for kind, total in (("ripple", ripple_ps), ("ripple_bare", bare_ps)):
+            stage = (total * scale - 500.0) / 14
+            figures[f"{kind}{suffix}_ps"] = total * scale
+            figures[f"{kind}{suffix}_terms"] = (220.0, stage, 280.0, "rise")
+        figures[f"carry_bare{suffix}_ps"] = (bare_ps * scale - 500.0) / 14
+        figures[f"wiring{suffix}_ps"] = (ripple_ps - bare_ps) * scale
+    return figures
+
+
+def test_wiring_rows():
+    print("\ncompare: the rows of the ripple path without wiring and of the wiring")
+    rows = compare.wiring_rows("FA_X1", ripple_figures(2485.7, 2200.0))
+    print("\n".join(f"  {row}" for row in rows))
+
+    # 285.7 ps over 2200.0 ps is 13.0 %, the same share at the slow corner
+    assert len(rows) == 3
+    assert "| FA_X1, ripple path without wiring | | | 121.4 (CI to CO); ripple path of 16 bits 2200.0 = 220.0 + " \
+           "14 x 121.4 + 280.0 (carry rise); wiring cost 285.7 ps, 13.0 % |" in rows[0]
+    assert "without wiring at slow_1p08V_125C" in rows[1] and "wiring cost 457.1 ps, 13.0 %" in rows[1]
+    assert rows[2] == "| FA_X1, wiring on CI, carry node (co_b), CO (fF) | | | | | CI 2.64, co_b 3.19, CO 0.65 | |"
+
+
+def test_wiring_rows_refuse_missing_figures():
+    print("\ncompare: the wiring rows of an adder whose path without wiring at the slow corner is missing")
+    figures = ripple_figures(2485.7, 2200.0)
+    del figures["ripple_bare_slow_ps"]
+    with pytest.raises(compare.CompareError) as caught:
+        compare.wiring_rows("FA_X1", figures)
+    print(f"  refused: {caught.value}")
+    assert "ripple_bare_slow_ps" in str(caught.value)

@@ -1,6 +1,7 @@
 # Comparison with the kit
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -105,35 +106,65 @@ def composite_sites(entries):
     return round(sum(sizes[name] for name, _ in entries) / 0.48)
 
 
-def measure(target, sites, corner, driver, folder, carry):
-    """The figures of one row: the scoring point, leakage and, for an adder, its carry stage."""
+def bare_target(target, folder):
+    """The target on copies of its netlists with every wiring capacitor removed, written under folder."""
+    names = [Path(netlist).name for netlist in target.netlists]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise CompareError(f"{target.name}: two netlists named {', '.join(repeated)} cannot share {folder}")
+    return dataclasses.replace(target, netlists=tuple(str(extract.strip_wiring(netlist, folder))
+                                                      for netlist in target.netlists))
+
+
+def carry_node(cell, composite):
+    """The node between the carry gate and CO that the family names, in the cell or in its composite."""
+    key = "COMPOSITE_CARRY_NODE" if composite else "CARRY_NODE"
+    node = getattr(cell.family, key, None)
+    if not isinstance(node, str) or not node:
+        raise CompareError(f"{cells.shown(cell.family.SOURCE)}: a family scored on its ripple path must name "
+                           f"{key}")
+    return node
+
+
+def measure(target, sites, corner, driver, folder, carry=None):
+    """The figures of one row: the scoring point, leakage and, for an adder, its carry stage and ripple path.
+
+    carry names the adder's carry node, or is None for any other cell.
+    """
+    figures = {"name": target.name, "sites": sites, "area_um2": sites * 0.48 * 3.78}
+
+    # Sum the wiring first, so a net that the netlist lacks stops before any simulation
+    if carry:
+        figures["carry_node"] = carry
+        figures["wiring_fF"] = {net: extract.wiring(target.netlists, target.name, net) for net in ("CI", carry, "CO")}
+
     result = scoring.score(target, corner, driver, folder / "score")
-    figures = {
-        "name": target.name,
-        "sites": sites,
-        "area_um2": sites * 0.48 * 3.78,
+    figures.update({
         "delay_ps": result["delay_ps"],
         "slowest": result["slowest"],
         "energy_fJ": result["energy_fJ"],
         "capacitance_fF": result["capacitance_fF"],
         "leakage_pW": scoring.leakage(target, corner, folder / "leakage")["mean_pW"],
-    }
+    })
     if target.state:
         figures["pin_delay_ps"] = pin_delays(target, result["arcs"])
         figures["reset_ps"] = reset_delays(target, result["reset_arcs"])
         figures["reset_worst_ps"] = max(figures["reset_ps"].values())
     if carry:
         from vumaj import ripple
-        chain = ripple.score(target, corner, driver, folder / "ripple")
-        figures["carry_ps"] = chain["slowest_carry_ps"]
-        figures["ripple_ps"] = chain["delay_ps"]
-        figures["ripple_terms"] = (chain["first_carry_ps"], chain["carry_ps"], chain["sum_ps"], chain["carry_edge"])
 
-        # Repeat the ripple path at the slow corner, where the goal also holds it
-        slow = ripple.score(target, sim.corner(SLOW), driver, folder / "ripple_slow")
-        figures["carry_slow_ps"] = slow["slowest_carry_ps"]
-        figures["ripple_slow_ps"] = slow["delay_ps"]
-        figures["ripple_slow_terms"] = (slow["first_carry_ps"], slow["carry_ps"], slow["sum_ps"], slow["carry_edge"])
+        # Run the ripple path at both corners, as extracted and without the wiring capacitors
+        bare = bare_target(target, folder / "bare")
+        runs = (("", target, corner), ("_slow", target, sim.corner(SLOW)),
+                ("_bare", bare, corner), ("_bare_slow", bare, sim.corner(SLOW)))
+        for suffix, scored, at in runs:
+            chain = ripple.score(scored, at, driver, folder / f"ripple{suffix}")
+            figures[f"carry{suffix}_ps"] = chain["slowest_carry_ps"]
+            figures[f"ripple{suffix}_ps"] = chain["delay_ps"]
+            figures[f"ripple{suffix}_terms"] = (chain["first_carry_ps"], chain["carry_ps"], chain["sum_ps"],
+                                                chain["carry_edge"])
+        figures["wiring_ps"] = figures["ripple_ps"] - figures["ripple_bare_ps"]
+        figures["wiring_slow_ps"] = figures["ripple_slow_ps"] - figures["ripple_bare_slow_ps"]
     return figures
 
 
@@ -171,20 +202,21 @@ def compare(names, out_dir=OUT):
         netlist = extract.extract([name])[name]
         if getattr(cell.family, "TILES", None):
             ours = measure(scoring.library_target(cell, netlist), cell.sites, corner, driver,
-                           Path(out_dir) / name, False)
+                           Path(out_dir) / name)
             for path in cell.family.TILES:
                 target, sites = tile(cell, path)
-                theirs = measure(target, sites, corner, driver, Path(out_dir) / target.name, False)
+                theirs = measure(target, sites, corner, driver, Path(out_dir) / target.name)
                 theirs["cells"] = [target.name]
                 pairs.append((cell, ours, theirs))
                 print(f"  {name}: {ours['delay_ps']:.1f} ps, {ours['energy_fJ']:.2f} fJ; {target.name} "
                       f"{theirs['delay_ps']:.1f} ps, {theirs['energy_fJ']:.2f} fJ", flush=True)
             continue
         kit_target, kit_sites = composite(cell, out_dir)
-        carry = getattr(cell.family, "SCORE", "") == "ripple"
+        adder = getattr(cell.family, "SCORE", "") == "ripple"
         ours = measure(scoring.library_target(cell, netlist), cell.sites, corner, driver,
-                       Path(out_dir) / name, carry)
-        theirs = measure(kit_target, kit_sites, corner, driver, Path(out_dir) / kit_target.name, carry)
+                       Path(out_dir) / name, carry_node(cell, False) if adder else None)
+        theirs = measure(kit_target, kit_sites, corner, driver, Path(out_dir) / kit_target.name,
+                         carry_node(cell, True) if adder else None)
         theirs["cells"] = [kit for kit, _ in composite_entries(cell)]
         pairs.append((cell, ours, theirs))
         print(f"  {name}: {ours['delay_ps']:.1f} ps, {ours['energy_fJ']:.2f} fJ; kit "
@@ -215,6 +247,13 @@ def report_text(pairs, command, commit):
              "driven by the second CO. Each term is the slowest over the states of its own bit, and the path takes "
              "the slower edge of the rippling carry. The carry stage and the ripple path are also given at "
              f"{SLOW}; every other figure is at typ_1p20V_25C.", "",
+             "The ripple path is run again on the same extracted netlists with every wiring capacitor removed. "
+             "Devices and their junction areas stay as extracted, and so do the driver and load inverters. The "
+             "difference between the two runs is the cost of the layout's wiring, given in ps and in % of the path "
+             "without wiring. A schematic would be no basis for it, because the kit's device models add their own "
+             "parasitic estimate to a schematic. The wiring on CI, the carry node and CO is the sum of the extracted "
+             "capacitors with one end on that net in one bit, to a rail or to another net. In a composite the sum "
+             "runs through every kit cell on the net, so it holds only the wiring inside the kit cells.", "",
              f"Made by `{command}` at commit {commit}.", "",
              "| Cell | Sites | Area (um2) | Slowest arc (ps) | Energy (fJ) | Input capacitance (fF) | Leakage (pW) |",
              "|---|---|---|---|---|---|---|"]
@@ -237,18 +276,42 @@ def report_text(pairs, command, commit):
                 lines.append(f"| {label}, at {SLOW} | | | {figures['carry_slow_ps']:.1f} (CI to CO); ripple path of "
                              f"16 bits {figures['ripple_slow_ps']:.1f} = {first:.1f} + 14 x {stage:.1f} + {last:.1f} "
                              f"(carry {edge}) | | | |")
+                lines += wiring_rows(label, figures)
         notes.append(f"{cell.name} against its kit {'cell' if len(theirs['cells']) == 1 else 'composite'}: "
                      f"{verdict(ours, theirs, 'delay_ps', 'delay')}, {verdict(ours, theirs, 'energy_fJ', 'energy')}, "
                      f"{verdict(ours, theirs, 'area_um2', 'area')}, {verdict(ours, theirs, 'leakage_pW', 'leakage')}"
                      + (f", {verdict(ours, theirs, 'carry_ps', 'carry-stage delay')}, "
                         f"{verdict(ours, theirs, 'ripple_ps', 'ripple-path delay')}, "
-                        f"{verdict(ours, theirs, 'ripple_slow_ps', f'ripple-path delay at {SLOW}')}"
+                        f"{verdict(ours, theirs, 'ripple_slow_ps', f'ripple-path delay at {SLOW}')}, "
+                        f"{verdict(ours, theirs, 'ripple_bare_ps', 'ripple-path delay without wiring')}, "
+                        f"{verdict(ours, theirs, 'wiring_ps', 'wiring cost on the ripple path')}"
                         if "carry_ps" in ours else "")
                      + ".")
     lines += [""] + [f"- {note}" for note in notes] + [""]
     if held:
         lines += held_section(held)
     return "\n".join(lines)
+
+
+def wiring_rows(label, figures):
+    """The ripple path without wiring at both corners, its cost, and the wiring on CI, the carry node and CO."""
+    needed = ["carry_node", "wiring_fF"] + [f"{key}{suffix}_{unit}" for suffix in ("", "_slow")
+                                            for key, unit in (("carry_bare", "ps"), ("ripple_bare", "ps"),
+                                                              ("ripple_bare", "terms"), ("wiring", "ps"))]
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise CompareError(f"{label}: no {', '.join(missing)} for the ripple path without wiring")
+    lines = []
+    for suffix, place in (("", ""), ("_slow", f" at {SLOW}")):
+        first, stage, last, edge = figures[f"ripple_bare{suffix}_terms"]
+        bare = figures[f"ripple_bare{suffix}_ps"]
+        cost = figures[f"wiring{suffix}_ps"]
+        lines.append(f"| {label}, ripple path without wiring{place} | | | {figures[f'carry_bare{suffix}_ps']:.1f} "
+                     f"(CI to CO); ripple path of 16 bits {bare:.1f} = {first:.1f} + 14 x {stage:.1f} + {last:.1f} "
+                     f"(carry {edge}); wiring cost {cost:.1f} ps, {cost / bare * 100:.1f} % | | | |")
+    nets = ", ".join(f"{net} {value:.2f}" for net, value in figures["wiring_fF"].items())
+    lines.append(f"| {label}, wiring on CI, carry node ({figures['carry_node']}), CO (fF) | | | | | {nets} | |")
+    return lines
 
 
 def held_section(held):
