@@ -60,6 +60,42 @@ def test_carry_stage_against_plain_deck(scores, tmp_path):
     assert result["delay_ps"] == pytest.approx(result["first_carry_ps"] + 14 * result["carry_ps"] + result["sum_ps"])
 
 
+# Carry stage without wiring
+
+def bare_copies(netlists, folder):
+    """Copies of the netlists with every line that starts with C dropped, written apart from vumaj/extract.py."""
+    folder.mkdir(parents=True)
+    for netlist in netlists:
+        rows = Path(netlist).read_text().split("\n")
+        (folder / Path(netlist).name).write_text("\n".join(row for row in rows if row[:1] not in ("C", "c")))
+    return folder
+
+
+@pytest.mark.parametrize("key, deck", [("FA_X1", "ripple_fa_bare_plain.sp"), ("composite", "ripple_kit_bare_plain.sp")])
+def test_bare_carry_stage_against_plain_deck(targets, netlists, tmp_path, key, deck):
+    target = targets[key]
+    print(f"\nripple: {target.name}'s middle carry stage without wiring against a plain deck written apart")
+    corner = sim.corner(TYPICAL)
+    bare = compare.bare_target(target, tmp_path / "bare")
+
+    # Run the comparison's carry deck, both edges, as extracted and without wiring
+    job = next(job for job in ripple.chain_jobs(bare) if job[1] == "carry_A1_B0")
+    stages = {}
+    for name, scored in (("extracted", target), ("bare", bare)):
+        stages[name] = ripple.run_chain((scored, corner, netlists["sg13g2_inv_1"], tmp_path / name, job[2],
+                                         job[3]))["delays_ps"]
+
+    # Run the plain deck on its own copies without capacitors
+    folder = bare_copies(target.netlists, tmp_path / "plain_bare")
+    text = (Path(__file__).parent / "cases" / deck).read_text().replace("BARE", str(folder))
+    plain = [value * 1e12 for value in run_text(text, tmp_path / "plain", "plain_stage", 2)]
+    for index, edge in enumerate(("rise", "fall")):
+        print(f"  carry {edge}: extracted {stages['extracted'][index]:.2f} ps, without wiring "
+              f"{stages['bare'][index]:.2f} ps, plain deck {plain[index]:.2f} ps")
+        assert abs(stages["bare"][index] - plain[index]) <= 0.01 * plain[index]
+        assert stages["bare"][index] < 0.99 * stages["extracted"][index]
+
+
 # Sixteen instances in one deck
 
 def levels(name, prefix):
