@@ -85,8 +85,13 @@ def test_finger_limit(c2, tmp_path):
     path = layout.draw(c2, sizes, tmp_path, "C2R_X1", template_path=TEMPLATE)
     sites = cells.sites(c2.family, sizes)
     check_drawing(read(path, "C2R_X1"), SIGNALS, sites * SITE)
-    assert sites <= MOST_SITES
+    assert sites <= MOST_SITES == c2.family.SITE_BUDGET
     print(f"  nf_out = {high}: {sites} sites")
+
+    # sites() gives the width of one more finger, over the budget, and the recipe refuses to draw it
+    over = cells.sites(c2.family, {**REFERENCE, "nf_out": high + 1})
+    print(f"  nf_out = {high + 1} needs {over} sites")
+    assert over > MOST_SITES
 
     (tmp_path / "C2R_X1.gds").unlink()
     with pytest.raises(FingerError) as caught:

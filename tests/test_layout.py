@@ -213,9 +213,13 @@ def test_finger_limit(xor2, tmp_path):
     result.read(str(path))
     sites = cells.sites(xor2.family, sizes)
     print(f"  nf_out = 2 on {sites} sites")
-    assert sites <= xor2.family.MOST_SITES
+    assert sites <= xor2.family.SITE_BUDGET
     assert region((result, result.cell("XOR2_X1")), "prBoundary").bbox() == db.Box(0, 0, sites * SITE, HEIGHT)
 
+    # sites() gives the width of three fingers, over the budget, and the recipe refuses to draw them
+    over = cells.sites(xor2.family, {**REFERENCE, "nf_out": 3})
+    print(f"  nf_out = 3 needs {over} sites, the budget is {xor2.family.SITE_BUDGET}")
+    assert over > xor2.family.SITE_BUDGET
     outside = tmp_path / "three"
     with pytest.raises(FingerError) as caught:
         draw_sizes(xor2, outside, nf_out=3)

@@ -102,8 +102,12 @@ def test_finger_limit(maj3, tmp_path):
     path = layout.draw(maj3, sizes, tmp_path, "MAJ3_X1", template_path=TEMPLATE)
     pins = check_drawing(read(path, "MAJ3_X1"), ("A", "B", "C", "Y"), sites * SITE)
     print(f"  {sites} sites, Y pin {pins['Y'][0]}")
-    assert sites == maj3.family.MOST_SITES
+    assert sites == maj3.family.SITE_BUDGET
 
+    # sites() gives the width of one more finger, over the budget, and the recipe refuses to draw it
+    over = cells.sites(maj3.family, {**sizes, "nf_out": high + 1})
+    print(f"  nf_out = {high + 1} needs {over} sites")
+    assert over > maj3.family.SITE_BUDGET
     outside = tmp_path / "outside"
     with pytest.raises(FingerError) as caught:
         layout.draw(maj3, {**sizes, "nf_out": high + 1}, outside, "MAJ3_X1", template_path=TEMPLATE)

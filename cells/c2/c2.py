@@ -15,7 +15,7 @@ SITES = 9
 
 # Site width in nm, and the widest row that nf_out may take
 SITE_WIDTH = 480
-MOST_SITES = 12
+SITE_BUDGET = 12
 
 # The three C-elements of the Chisel Async Test tile, built of kit cells, for the comparison
 TILES = [
@@ -139,10 +139,8 @@ def row_length(sizes, name=CELLS[0]):
 
 
 def sites(sizes):
-    """Least whole number of sites for the row, refusing a count that needs more than MOST_SITES."""
-    needed = row_length(sizes)
-    kdb.check_room(CELLS[0], "nf_out", sizes["nf_out"], needed, MOST_SITES * SITE_WIDTH)
-    return -(-needed // SITE_WIDTH)
+    """Least whole number of sites for the row, whether or not it fits the budget."""
+    return -(-row_length(sizes) // SITE_WIDTH)
 
 
 def poly_pad(canvas, x, y):
@@ -156,7 +154,7 @@ def layout(canvas, sizes):
     wn2 = kdb.finger_width(canvas.name, sizes, "wn2", "nf_out")
     wp2 = kdb.finger_width(canvas.name, sizes, "wp2", "nf_out")
     count = sizes["nf_out"]
-    kdb.check_room(canvas.name, "nf_out", count, row_length(sizes, canvas.name), canvas.width)
+    kdb.check_room(canvas.name, "nf_out", count, row_length(sizes, canvas.name), SITE_BUDGET * SITE_WIDTH)
     canvas.frame()
     bounds = canvas.limits()
     x, fingers, contacts = columns(canvas.width, count)

@@ -14,7 +14,7 @@ FUNCTIONS = {"Y": "(A & B) | (A & C) | (B & C)"}
 SYMBOLS = ["wn1", "wp1", "wn2", "wp2", "nf_out"]
 BACKEND = "kdb"
 SITES = 8
-MOST_SITES = 12
+SITE_BUDGET = 12
 
 # Sizing grid, widths in um, 3 x 1 x 3 x 3 x 2 = 54 points
 # The first stage keeps one PMOS width, so that the output inverter can take two finger counts.
@@ -86,14 +86,12 @@ def inverter_right(count):
 
 
 def sites(sizes):
-    """Sites that the row needs for the output inverter's fingers."""
+    """Sites that the row needs for the output inverter's fingers, whether or not they fit the budget."""
     count = sizes["nf_out"]
     problem = cells.finger_problem(count)
     if problem:
         raise kdb.FingerError(f"{CELLS[0]}: finger count nf_out = {count!r} {problem}")
-    needed = inverter_right(count) + SIDE
-    kdb.check_room(CELLS[0], "nf_out", count, needed, MOST_SITES * SITE)
-    return max(SITES, math.ceil(needed / SITE))
+    return max(SITES, math.ceil((inverter_right(count) + SIDE) / SITE))
 
 
 def nm(sizes, symbol):
@@ -120,6 +118,7 @@ def layout(canvas, sizes):
     wn2 = kdb.finger_width(canvas.name, sizes, "wn2", "nf_out")
     wp2 = kdb.finger_width(canvas.name, sizes, "wp2", "nf_out")
     count = sizes["nf_out"]
+    kdb.check_room(canvas.name, "nf_out", count, inverter_right(count) + SIDE, SITE_BUDGET * SITE)
     canvas.frame()
     bounds = canvas.limits()
     gate = kdb.GATE_L

@@ -15,7 +15,7 @@ SYMBOLS = ["wn_nor", "wp_nor", "wn_out", "wp_out", "nf_out"]
 WIDTHS = SYMBOLS[:4]
 BACKEND = "kdb"
 SITES = 8
-MOST_SITES = 12
+SITE_BUDGET = 12
 COMPOSITE = [("sg13g2_xor2_1", {"A": "A", "B": "B", "X": "Y"})]
 
 # Act.c, diffusion beyond a gate, in nm
@@ -77,16 +77,19 @@ def columns(count):
     return gates, contacts, (n_gates, n_contacts), (p_gates, p_contacts)
 
 
+def row_length(count):
+    """Row in nm that the cell needs for count AOI21 fingers."""
+    p_contacts = columns(count)[3][1]
+    return p_contacts[-1] + kdb.CONT // 2 + kdb.CONT_ACT_ENC + RIGHT
+
+
 def sites(sizes):
-    """Sites that the row needs for the AOI21's fingers."""
+    """Sites that the row needs for the AOI21's fingers, whether or not they fit the budget."""
     count = sizes["nf_out"]
     problem = cells.finger_problem(count)
     if problem:
         raise kdb.FingerError(f"{CELLS[0]}: finger count nf_out = {count!r} {problem}")
-    p_contacts = columns(count)[3][1]
-    needed = p_contacts[-1] + kdb.CONT // 2 + kdb.CONT_ACT_ENC + RIGHT
-    kdb.check_room(CELLS[0], "nf_out", count, needed, MOST_SITES * SITE)
-    return max(SITES, math.ceil(needed / SITE))
+    return max(SITES, math.ceil(row_length(count) / SITE))
 
 
 def strap(canvas, x, low, high, bottom=None, top=None):
@@ -143,7 +146,9 @@ def diffusion(canvas, gates, left, nmos, pmos):
 
 def layout(canvas, sizes):
     """One AOI21 finger in the compact drawing, more in the fingered one."""
-    if sizes["nf_out"] == 1:
+    count = sizes["nf_out"]
+    kdb.check_room(canvas.name, "nf_out", count, row_length(count), SITE_BUDGET * SITE)
+    if count == 1:
         return compact(canvas, sizes)
     return fingered(canvas, sizes)
 
