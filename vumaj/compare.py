@@ -37,14 +37,18 @@ def kit_cells():
     return {line.split()[1] for line in path.read_text().splitlines() if line.startswith("MACRO ")}
 
 
-def composite(cell, out_dir=OUT):
-    """A subcircuit NAME_kit of extracted kit cells with the cell's ports, and the netlists it needs."""
+def composite(cell, out_dir=OUT, config=extract.CONFIG, root=extract.ROOT):
+    """A subcircuit NAME_kit of extracted kit cells with the cell's ports, and the netlists it needs.
+
+    The kit cells are extracted from root with config, so a run folder of its own as root needs a
+    configuration with absolute paths.
+    """
     entries = composite_entries(cell)
     known = kit_cells()
     unknown = sorted({name for name, _ in entries if name not in known})
     if unknown:
         raise CompareError(f"{cell.name}: the composite names {', '.join(unknown)}, which the kit does not have")
-    netlists = extract.extract(sorted({name for name, _ in entries}))
+    netlists = extract.extract(sorted({name for name, _ in entries}), config, root)
     name = f"{cell.name}_kit"
     lines = [f"* {name}: the kit composite of {cell.name}, written by vumaj/compare.py",
              f".subckt {name} {' '.join(cell.family.PORTS)}"]
