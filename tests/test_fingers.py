@@ -154,19 +154,29 @@ def test_largest_count_is_clean(name, tmp_path):
     assert f"{symbol} = {changes[symbol] + 1}" in str(error.value)
 
 
-# A grid that cannot be drawn
+# A grid over the site budget
 
-def test_undrawable_grid_stops_loop(tmp_path):
-    print("\nfingers: a grid holding nf_out = 3 for XOR2_X1 stops the loop before any candidate is scored")
+def test_count_over_the_budget_is_never_drawn(tmp_path):
+    print("\nfingers: nf_out = 3 needs 15 sites of XOR2_X1's budget of 12, so the loop records it and never draws it")
     cell = cells.cell("XOR2_X1")
     committed = {path: path.read_bytes() for path in cell.folder.iterdir() if path.is_file()}
+    candidates = [Candidate(index, f"XOR2_X1__c{index:03d}", {**cell.sizes, "nf_out": count}, tmp_path / f"c{index:03d}")
+                  for index, count in enumerate((1, 3), 1)]
+    pending = sizing.check_budget(cell, candidates, cell.family.SITE_BUDGET)
+    print(f"  {candidates[1].name}: {candidates[1].status}, {candidates[1].reason}")
+    assert pending == candidates[:1] and candidates[0].sites == 8
+    assert (candidates[1].status, candidates[1].sites) == ("infeasible", 15)
+    assert candidates[1].reason == "needs 15 sites, over the budget of 12"
+
+    # A grid of that count alone stops the loop before anything is drawn or written
     grid = {symbol: [value] for symbol, value in cell.sizes.items()}
-    grid["nf_out"] = [1, 3]
+    grid["nf_out"] = [3]
     with pytest.raises(SizingError) as error:
         sizing.size("XOR2_X1", grid=grid, run_dir=tmp_path / "runs")
     print(f"  {error.value}")
-    assert "cells/xor2/xor2.py" in str(error.value) and "nf_out = 3" in str(error.value)
+    assert "cells/xor2/xor2.py" in str(error.value) and "budget of 12 sites" in str(error.value)
     assert {path: path.read_bytes() for path in cell.folder.iterdir() if path.is_file()} == committed
+    assert not (tmp_path / "runs" / "XOR2_X1" / "preflight").exists()
     assert not (tmp_path / "runs" / "XOR2_X1" / "c001").exists()
 
 

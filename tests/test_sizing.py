@@ -5,12 +5,14 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -20,6 +22,7 @@ from vumaj.sizing import Candidate, SizingError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
 NAME = "XORCASE_X1"
+BUDGET_NAME = "BUDGETCASE_X1"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" \
     / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -72,6 +75,63 @@ def test_empty_front_refused():
     print("\nsizing: no choice from an empty front")
     with pytest.raises(SizingError):
         sizing.choose([])
+
+
+# Choice under the composite's energy
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_bound_excludes_a_point_just_over(order):
+    print(f"\nsizing: a faster point at 38.60 fJ against a bound of 38.59 fJ, {order}")
+    fast, slow = made(1, 90, 38.60, 5), made(2, 100, 38.0, 5)
+    given = [fast, slow] if order == "as given" else [slow, fast]
+    chosen = sizing.choose_under_bound(given, 38.59)
+    print(f"  chose {chosen.name}")
+    assert chosen is slow
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_bound_accepts_a_point_at_the_bound(order):
+    print(f"\nsizing: a faster point at exactly the bound of 38.59 fJ, {order}")
+    fast, slow = made(1, 90, 38.59, 5), made(2, 100, 38.0, 5)
+    given = [fast, slow] if order == "as given" else [slow, fast]
+    chosen = sizing.choose_under_bound(given, 38.59)
+    print(f"  chose {chosen.name}")
+    assert chosen is fast
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_bound_delay_tie(order):
+    print(f"\nsizing: two points at 90 ps under the bound, 38.2 and 38.1 fJ, and a later twin of the second, {order}")
+    first, second, twin = made(1, 90, 38.2, 5), made(2, 90, 38.1, 6), made(3, 90, 38.1, 4)
+    given = [first, second, twin] if order == "as given" else [twin, second, first]
+    chosen = sizing.choose_under_bound(given, 38.59)
+    print(f"  chose {chosen.name}")
+    assert chosen is second
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_bound_with_no_point_under(order):
+    print(f"\nsizing: a front of 38.60 and 39.20 fJ against a bound of 38.59 fJ, {order}")
+    given = [made(1, 90, 39.2, 5), made(2, 100, 38.60, 5)]
+    with pytest.raises(SizingError) as caught:
+        sizing.choose_under_bound(given if order == "as given" else given[::-1], 38.59)
+    message = str(caught.value)
+    print(f"  stopped: {message}")
+    assert "38.59 fJ" in message and "38.6 fJ (C2)" in message
+
+
+@pytest.mark.parametrize("bound", [math.nan, -1.0, 0, "38.59", True, None])
+def test_garbled_bound_refused(bound):
+    print(f"\nsizing: an energy bound of {bound!r}")
+    with pytest.raises(SizingError) as caught:
+        sizing.choose_under_bound([made(1, 90, 38.0, 5)], bound)
+    print(f"  refused: {caught.value}")
+
+
+def test_empty_front_under_a_bound_refused():
+    print("\nsizing: no choice under a bound from an empty front")
+    with pytest.raises(SizingError):
+        sizing.choose_under_bound([], 38.59)
 
 
 # Grids
@@ -355,6 +415,175 @@ def interpolate(table, slew, load):
     return values[row][column] * (1 - share) + values[row][column + 1] * share
 
 
+# Site budget and energy bound in the loop, on the budget case family
+
+@pytest.fixture
+def stubbed(monkeypatch):
+    """The loop with its extraction, scores, signoff and composite stubbed, and every drawing recorded.
+
+    Each scored candidate takes 100 ps and the energy given for it in figures, 38.59 fJ unless told.
+    """
+    state = SimpleNamespace(drawn=[], energies={}, bound=38.59)
+    real = sizing.layout.draw
+
+    def draw(cell, sizes, *rest, **options):
+        state.drawn.append(sizes["variant"])
+        return real(cell, sizes, *rest, **options)
+
+    def extract(names, config=None, root=None):
+        return {name: Path(root) / "build" / "extracted" / f"{name}.spice" for name in names}
+
+    def score(target, corner, driver, folder, workers=None):
+        return {"delay_ps": 100.0, "energy_fJ": state.energies.get(target.name, 38.59),
+                "capacitance_fF": {"A": 5.0, "B": 5.0}, "arcs": []}
+
+    def judge(candidate):
+        candidate.checks = "clean"
+        return candidate
+
+    monkeypatch.setattr(sizing.layout, "draw", draw)
+    monkeypatch.setattr(sizing.extract, "extract", extract)
+    monkeypatch.setattr(sizing, "extract_driver", lambda folder: Path(folder) / "driver.spice")
+    monkeypatch.setattr(sizing, "scorer", lambda family: score)
+    monkeypatch.setattr(sizing, "judge", judge)
+    monkeypatch.setattr(sizing, "composite_energy", lambda *arguments: state.bound)
+    return state
+
+
+def budget_run(tmp_path, variants):
+    return sizing.size(BUDGET_NAME, {"variant": variants}, CASES, tmp_path / "out", tmp_path / "run", workers=2,
+                       command="tests/test_sizing.py")
+
+
+@pytest.mark.parametrize("stop, words", [(2, "cannot be wired"), (5, "nf_out = 1.5")],
+                         ids=["preflight_at_24_sites", "sites_call"])
+def test_unwired_count_stops_the_loop(tmp_path, stubbed, stop, words):
+    print(f"\nsizing: variant {stop}, whose finger count can never be wired, stops the loop")
+    with pytest.raises(SizingError) as caught:
+        budget_run(tmp_path, [1, stop])
+    message = str(caught.value)
+    print(f"  stopped: {message}")
+    print(f"  drawn: {stubbed.drawn}")
+    assert f"{BUDGET_NAME}__c002" in message and words in message and "over the budget" not in message
+    assert not (tmp_path / "out").exists()
+    assert not (tmp_path / "run" / BUDGET_NAME / "c001").exists()
+
+    # The sites of every point come before any drawing
+    assert stubbed.drawn == ([1, 2] if stop == 2 else [])
+
+
+def test_over_budget_and_undrawable(tmp_path, stubbed):
+    print("\nsizing: a point of 25 sites over a budget of 24, and a point whose AOI21 NMOS takes no contact")
+    candidates, front, chosen = budget_run(tmp_path, [1, 3, 4])
+    drawn, over, narrow = candidates
+    for candidate in candidates:
+        print(f"  {candidate.name}: {candidate.status}, {candidate.sites} sites, {candidate.reason[:90]}")
+    print(f"  drawn: {stubbed.drawn}")
+
+    # The point over the budget is never drawn
+    assert over.status == "infeasible" and over.sites == 25
+    assert over.reason == "needs 25 sites, over the budget of 24"
+    assert 3 not in stubbed.drawn and 4 in stubbed.drawn
+    assert not over.folder.exists()
+    assert not (tmp_path / "run" / BUDGET_NAME / "preflight" / f"{over.name}.gds").exists()
+
+    # The undrawable width fails as a candidate, and the loop goes on
+    assert narrow.status == "infeasible" and narrow.sites == 8
+    assert narrow.reason.startswith("drawing:") and "wn_out = 200 nm is narrower than one contact" in narrow.reason
+    assert chosen is drawn and names(front) == [drawn.name]
+
+    # Every row gives its sites and reason
+    rows = {row["candidate"]: row for row in read_front(tmp_path / "out" / f"{BUDGET_NAME}.front.csv")}
+    assert [rows[candidate.name]["sites"] for candidate in candidates] == ["8", "25", "8"]
+    assert rows[over.name]["status"] == "infeasible" and rows[over.name]["delay_ps"] == ""
+    assert "narrower than one contact" in rows[narrow.name]["reason"]
+
+    # The record states the budget and the bound, and the report counts the point over the budget apart
+    record = sizing.read_record(tmp_path / "out" / f"{BUDGET_NAME}.toml")
+    assert (record["site_budget"], record["energy_bound_fJ"], record["choice"]) == (24, 38.59, ["delay_ps"])
+    text = sizing.report([BUDGET_NAME], tmp_path / "sizing.md", runs_dir=tmp_path / "out",
+                         cells_dir=CASES).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("The run"))
+    print(f"  report: {line}")
+    assert ("Of the others, 1 could not be drawn, extracted or simulated, 1 needed more than the budget of 24 sites "
+            "and were never drawn (1 at 25 sites), and 0 were dropped by DRC or LVS.") in line
+    assert "energy is at most 38.59 fJ" in line
+
+
+def test_no_point_under_the_bound_stops_the_loop(tmp_path, stubbed):
+    print("\nsizing: a run whose only front point draws 38.60 fJ against a bound of 38.59 fJ")
+    stubbed.energies[f"{BUDGET_NAME}__c001"] = 38.60
+    with pytest.raises(SizingError) as caught:
+        budget_run(tmp_path, [1])
+    message = str(caught.value)
+    print(f"  stopped: {message}")
+    assert "38.59 fJ" in message and "38.6 fJ" in message
+    assert not (tmp_path / "out").exists()
+    assert (tmp_path / "run" / BUDGET_NAME / "front.csv").is_file()
+
+
+# Each case edits one line of the family and sizes the variants given
+FAMILY_EDITS = {
+    "no_budget": ("SITE_BUDGET = 24\n", "", [1]),
+    "budget_text": ("SITE_BUDGET = 24", 'SITE_BUDGET = "24"', [1]),
+    "budget_zero": ("SITE_BUDGET = 24", "SITE_BUDGET = 0", [1]),
+    "unknown_bound": ('ENERGY_BOUND = "composite"', 'ENERGY_BOUND = "kit"', [1]),
+    "bound_and_choice": ('ENERGY_BOUND = "composite"', 'ENERGY_BOUND = "composite"\nCHOICE = ("delay_ps",)', [1]),
+    "sites_not_whole": ('"sites": 25}', '"sites": 25.0}', [3]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FAMILY_EDITS))
+def test_family_refused(tmp_path, stubbed, case):
+    old, new, variants = FAMILY_EDITS[case]
+    print(f"\nsizing: a family refused before anything is drawn ({case})")
+    tree = tmp_path / "cells"
+    shutil.copytree(CASES / "budgetcase", tree / "budgetcase")
+    source = tree / "budgetcase" / "budgetcase.py"
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    with pytest.raises(SizingError) as caught:
+        sizing.size(BUDGET_NAME, {"variant": variants}, tree, tmp_path / "out", tmp_path / "run", workers=1)
+    message = str(caught.value)
+    print(f"  refused: {message}")
+    assert "budgetcase.py" in message
+    assert stubbed.drawn == [] and not (tmp_path / "out").exists()
+
+
+def test_bound_without_a_composite(tmp_path):
+    print("\nsizing: the energy bound of a family that has no kit composite")
+    cell = cells.cell(NAME, CASES)
+    with pytest.raises(SizingError) as caught:
+        sizing.composite_energy(cell, tmp_path / "composite", tmp_path / "driver.spice", sim.corner(sizing.CORNER), 1)
+    print(f"  stopped: {caught.value}")
+    assert NAME in str(caught.value) and "composite" in str(caught.value)
+
+
+def extracted_listing():
+    shared = ROOT / "build" / "extracted"
+    return {path.name: path.stat().st_mtime_ns for path in shared.glob("*.spice")} if shared.is_dir() else {}
+
+
+def test_composite_bound_from_the_run_folder(tmp_path):
+    print("\nsizing: the XOR2 composite's energy, extracted in the run folder, against the figure of make compare")
+    cell = cells.cell(BUDGET_NAME, CASES)
+    before = extracted_listing()
+    driver = sizing.extract_driver(tmp_path / "driver")
+    bound = sizing.composite_energy(cell, tmp_path / "composite", driver, sim.corner(sizing.CORNER), workers=2)
+
+    # The kit's xor2_1 row of the comparison report
+    lines = (ROOT / "reports" / "cells.md").read_text().splitlines()
+    header = next(line for line in lines if line.startswith("| Cell | Sites | Area (um2) |"))
+    column = [cell.strip() for cell in header.split("|")].index("Energy (fJ)")
+    row = next(line for line in lines if line.startswith("| kit: sg13g2_xor2_1 |"))
+    reported = float(row.split("|")[column])
+    print(f"  bound {bound:.4f} fJ, make compare {reported:.2f} fJ")
+    assert abs(bound - reported) <= 0.005 + 1e-9
+    assert (tmp_path / "composite" / "build" / "extracted" / "sg13g2_xor2_1.spice").is_file()
+    assert extracted_listing() == before
+
+
 # The sizing report, from records written here
 
 FRONT_HEADER = ["candidate", "status", "variant", "delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2", "front",
@@ -363,16 +592,20 @@ RECORD = {"candidate": f"{NAME}__c001", "command": "tests/test_sizing.py", "comm
           "choice": '["delay_ps", "area_um2"]'}
 
 
-def write_run(folder, rows, record=None, text=None):
+# Record keys whose values are written as TOML values, not as strings
+RAW_KEYS = ("choice", "energy_bound_fJ", "site_budget", "energy_fJ")
+
+
+def write_run(folder, rows, record=None, text=None, header=FRONT_HEADER):
     """A front file of rows and a CELL.toml with the record's [chosen] keys, or the text given."""
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / f"{NAME}.front.csv", "w", newline="") as stream:
         stream.write(f"# {NAME} candidates, written by tests/test_sizing.py\n")
-        csv.writer(stream, lineterminator="\n").writerows([FRONT_HEADER] + rows)
+        csv.writer(stream, lineterminator="\n").writerows([header] + rows)
     if text is None:
         entries = RECORD if record is None else record
         text = "[sizes]\nvariant = 1\n\n[chosen]\n" + "".join(
-            f"{key} = {value}\n" if key == "choice" else f'{key} = "{value}"\n' for key, value in entries.items())
+            f"{key} = {value}\n" if key in RAW_KEYS else f'{key} = "{value}"\n' for key, value in entries.items())
     (folder / f"{NAME}.toml").write_text(text)
     return folder
 
@@ -449,6 +682,65 @@ def test_report_of_the_library_lists_counts():
     text = (ROOT / "reports" / "sizing.md").read_text()
     assert "| nf_out | fingers | 1, 2 |" in text
     assert not any(line.startswith("| nf_") and "| um |" in line for line in text.splitlines())
+
+
+# A run under a site budget and an energy bound: one scored row at the bound, one over the budget, one undrawable
+BOUND_HEADER = FRONT_HEADER[:3] + ["sites"] + FRONT_HEADER[3:]
+BOUND_ROWS = [[f"{NAME}__c001", "scored", "1", "8", "200", "190", "38.59", "14.5152", "yes", "yes", "clean", ""],
+              [f"{NAME}__c002", "infeasible", "3", "25", "", "", "", "", "", "", "",
+               "needs 25 sites, over the budget of 24"],
+              [f"{NAME}__c003", "infeasible", "4", "8", "", "", "", "", "", "", "", "drawing: no room for a contact"]]
+BOUND_RECORD = dict(RECORD, choice='["delay_ps"]', energy_bound_fJ="38.59", site_budget="24", energy_fJ="38.59")
+
+
+def test_record_with_a_bound_accepted(tmp_path):
+    print("\nsizing: a record chosen under a bound of 38.59 fJ, with a front of 8 and 25 sites")
+    folder = write_run(tmp_path / "run", BOUND_ROWS, BOUND_RECORD, header=BOUND_HEADER)
+    record = sizing.read_record(folder / f"{NAME}.toml")
+    assert (record["energy_bound_fJ"], record["site_budget"]) == (38.59, 24)
+    text = sizing.report([NAME], tmp_path / "sizing.md", runs_dir=folder, cells_dir=CASES).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("The run"))
+    print(f"  report: {line}")
+    assert "1 needed more than the budget of 24 sites and were never drawn (1 at 25 sites)" in line
+    assert ("least delay score among the front points whose energy is at most 38.59 fJ, the energy of the kit "
+            "composite from the same bench on its extracted kit cells") in line
+    assert f"| {NAME}__c001 (chosen) | 1 | 8 | 200.0 |" in text
+
+
+@pytest.mark.parametrize("case, blamed", [
+    ("bound_text", "toml"), ("bound_negative", "toml"), ("bound_nan", "toml"), ("bound_with_product", "toml"),
+    ("chosen_over_its_bound", "toml"), ("budget_text", "toml"), ("no_budget", "toml"), ("no_sites_column", "toml"),
+    ("sites_text", "front.csv"), ("scored_over_budget", "front.csv")])
+def test_garbled_bound_record_refused(tmp_path, case, blamed):
+    print(f"\nsizing: the report refuses a run under a bound ({case})")
+    record, rows, header = dict(BOUND_RECORD), [list(row) for row in BOUND_ROWS], BOUND_HEADER
+    if case == "bound_text":
+        record["energy_bound_fJ"] = '"38.59"'
+    elif case == "bound_negative":
+        record["energy_bound_fJ"] = "-38.59"
+    elif case == "bound_nan":
+        record["energy_bound_fJ"] = "nan"
+    elif case == "bound_with_product":
+        record["choice"] = '["delay_ps", "energy_fJ"]'
+    elif case == "chosen_over_its_bound":
+        record["energy_fJ"] = "38.60"
+    elif case == "budget_text":
+        record["site_budget"] = '"24"'
+    elif case == "no_budget":
+        del record["site_budget"]
+    elif case == "no_sites_column":
+        header = FRONT_HEADER
+        rows = [row[:3] + row[4:] for row in rows]
+    elif case == "sites_text":
+        rows[2][3] = "wide"
+    else:
+        rows[0][3] = "25"
+    folder = write_run(tmp_path / "run", rows, record, header=header)
+    with pytest.raises(SizingError) as caught:
+        sizing.report([NAME], tmp_path / "sizing.md", runs_dir=folder, cells_dir=CASES)
+    print(f"  refused: {caught.value}")
+    assert f"{NAME}.{blamed}" in str(caught.value)
+    assert not (tmp_path / "sizing.md").exists()
 
 
 # The front plot

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vumaj import cells, extract, files, layout, lef, logic, ripple, schematic, scoring, sim
+from vumaj import cells, compare, extract, files, layout, lef, logic, ripple, schematic, scoring, sim
 from vumaj.layout import kdb
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,7 @@ class Candidate:
     folder: Path
     status: str = "new"            # scored, infeasible or dropped
     reason: str = ""
+    sites: int | None = None
     delay_ps: float = math.nan
     energy_fJ: float = math.nan
     area_um2: float = math.nan
@@ -84,6 +85,28 @@ def choose(front, terms=SCORES):
     choice_words(terms, "sizing choice")
     return min(front, key=lambda candidate: math.prod(
         value for score, value in zip(SCORES, objectives(candidate)) if score in terms))
+
+
+def positive(value):
+    """A finite number above zero, and not a truth value."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def choose_under_bound(front, bound_fJ):
+    """The front point with the least delay score among those whose energy is at most the bound.
+
+    A tie in delay goes to the lesser energy, then to the lower candidate index.
+    """
+    if not positive(bound_fJ):
+        raise SizingError(f"the energy bound {bound_fJ!r} is not a positive number of fJ")
+    if not front:
+        raise SizingError("the front is empty, so no size can be chosen")
+    under = [candidate for candidate in front if candidate.energy_fJ <= bound_fJ]
+    if not under:
+        least = min(front, key=lambda candidate: (candidate.energy_fJ, candidate.index))
+        raise SizingError(f"no front point draws at most the bound of {bound_fJ:.6g} fJ, the composite's extracted "
+                          f"energy; the least energy found is {least.energy_fJ:.6g} fJ ({least.name})")
+    return min(under, key=lambda candidate: (candidate.delay_ps, candidate.energy_fJ, candidate.index))
 
 
 def read_table(path, table):
@@ -158,8 +181,54 @@ def boundary_area(gds, name):
     return box.width() * box.height() * drawn.dbu * drawn.dbu
 
 
+def site_budget(family, source):
+    """The family's site budget, which its sites() and its recipe's room check share."""
+    if not hasattr(family, "SITE_BUDGET"):
+        raise SizingError(f"{source}: family has no SITE_BUDGET")
+    budget = family.SITE_BUDGET
+    if isinstance(budget, bool) or not isinstance(budget, int) or budget < 1:
+        raise SizingError(f"{source}: SITE_BUDGET = {budget!r} is not a whole number of sites")
+    return budget
+
+
+def choice_rule(family, source):
+    """The scores that the choice takes and the energy bound that limits it, if the family names one."""
+    bound = getattr(family, "ENERGY_BOUND", None)
+    if bound is None:
+        terms = tuple(getattr(family, "CHOICE", SCORES))
+        choice_words(terms, source)
+        return terms, None
+    if bound != "composite":
+        raise SizingError(f'{source}: ENERGY_BOUND = {bound!r} names no bound; the one known is "composite"')
+    if hasattr(family, "CHOICE"):
+        raise SizingError(f"{source}: the family gives both CHOICE and ENERGY_BOUND, which choose differently")
+    return ("delay_ps",), bound
+
+
+def check_budget(cell, candidates, budget):
+    """The width of every grid point; a point over the budget is infeasible and is never drawn."""
+    source = cells.shown(cell.family.SOURCE)
+    for candidate in candidates:
+        try:
+            sites = cells.sites(cell.family, candidate.sizes)
+        except kdb.LayoutError as error:
+            raise SizingError(f"{candidate.name}: {source}: {error}") from None
+        if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+            raise SizingError(f"{candidate.name}: {source} gives {sites!r} sites, not a whole number")
+        candidate.sites = sites
+        if sites > budget:
+            infeasible(candidate, f"needs {sites} sites, over the budget of {budget}", time.monotonic())
+            print(f"  {candidate.name} {shown_sizes(candidate)}: infeasible, {candidate.reason}", flush=True)
+    return [candidate for candidate in candidates if candidate.status == "new"]
+
+
+def shown_sizes(candidate):
+    return " ".join(f"{symbol}={value}" for symbol, value in candidate.sizes.items())
+
+
 def preflight(cell, candidates, folder):
-    """Draw every grid point before any is scored; a finger count that cannot be drawn stops the loop."""
+    """Draw every grid point within the budget before any is scored; a finger count that cannot be wired stops
+    the loop."""
     for candidate in candidates:
         try:
             layout.draw(cell, candidate.sizes, folder, candidate.name)
@@ -289,7 +358,8 @@ def clean_front(candidates, workers):
 def csv_rows(candidates, front, chosen, symbols):
     arcs = sorted({arc_key(arc) for candidate in candidates for arc in candidate.arcs})
     parts = [key for key in PARTS if any(key in candidate.parts for candidate in candidates)]
-    header = (["candidate", "status"] + symbols + ["delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2"] + parts
+    header = (["candidate", "status"] + symbols + ["sites", "delay_ps", "schematic_delay_ps", "energy_fJ", "area_um2"]
+              + parts
               + [f"cap_{pin}_fF" for pin in sorted({pin for candidate in candidates for pin in candidate.capacitance_fF})]
               + [f"delay_{key}_ps" for key in arcs] + ["front", "chosen", "checks", "reason"])
     rows = [header]
@@ -297,7 +367,7 @@ def csv_rows(candidates, front, chosen, symbols):
     for candidate in candidates:
         by_arc = {arc_key(arc): arc["delay_ps"] for arc in candidate.arcs}
         rows.append([candidate.name, candidate.status] + [candidate.sizes[symbol] for symbol in symbols]
-                    + [fmt(candidate.delay_ps), fmt(candidate.schematic_delay_ps), fmt(candidate.energy_fJ),
+                    + ["" if candidate.sites is None else candidate.sites, fmt(candidate.delay_ps), fmt(candidate.schematic_delay_ps), fmt(candidate.energy_fJ),
                        fmt(candidate.area_um2)] + [fmt(candidate.parts.get(key, math.nan)) for key in parts]
                     + [fmt(candidate.capacitance_fF.get(pin, math.nan)) for pin in pins]
                     + [fmt(by_arc.get(key, math.nan)) for key in arcs]
@@ -351,7 +421,7 @@ def plot(candidates, front, chosen, path, title):
     return path
 
 
-def sizes_text(cell, chosen, command, terms):
+def sizes_text(cell, chosen, command, terms, budget, bound=None):
     lines = [f"# {cell.name} sizes, chosen by vumaj/sizing.py",
              "",
              "[sizes]"]
@@ -361,7 +431,10 @@ def sizes_text(cell, chosen, command, terms):
               f'candidate = "{chosen.name}"',
               f'command = "{command}"',
               f'commit = "{files.commit(["vumaj", "template", LIMITS, cells.shown(cell.family.SOURCE)])}"',
-              "choice = [" + ", ".join(f'"{term}"' for term in terms) + "]",
+              "choice = [" + ", ".join(f'"{term}"' for term in terms) + "]"]
+    if bound is not None:
+        lines.append(f"energy_bound_fJ = {bound:.6g}")
+    lines += [f"site_budget = {budget}",
               f"delay_ps = {chosen.delay_ps:.6g}",
               f"energy_fJ = {chosen.energy_fJ:.6g}",
               f"area_um2 = {chosen.area_um2:.6g}",
@@ -381,13 +454,13 @@ def size(name, grid=None, cells_dir=cells.CELLS_DIR, out_dir=None, run_dir=RUN_D
         if not hasattr(family, "GRID"):
             raise SizingError(f"{source}: family has no GRID")
         grid = family.GRID
-    terms = tuple(getattr(family, "CHOICE", SCORES))
-    choice_words(terms, source)
+    budget = site_budget(family, source)
+    terms, bound_kind = choice_rule(family, source)
     sizes = points(grid, list(family.SYMBOLS), source)
     workers = workers or sim.cores()
     folder = Path(run_dir) / name
     with run_lock(folder):
-        return loop(cell, sizes, terms, folder, out_dir, workers, command, start)
+        return loop(cell, sizes, terms, folder, out_dir, workers, command, start, budget, bound_kind)
 
 
 @contextlib.contextmanager
@@ -411,58 +484,95 @@ def extract_driver(folder):
     return extract.extract([scoring.DRIVER], config.name, folder)[scoring.DRIVER]
 
 
-def loop(cell, sizes, terms, folder, out_dir, workers, command, start):
+def composite_energy(cell, folder, driver, corner, workers):
+    """The kit composite's energy from the candidates' own bench, its kit cells extracted in the run's folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "composite.toml"
+    config.write_text(config_text("composite", folder, library=False))
+    try:
+        target, _ = compare.composite(cell, folder, config.name, folder)
+        result = scoring.score(target, corner, driver, folder / "score", workers=workers)
+    except (compare.CompareError, extract.ExtractError, scoring.ScoringError, sim.SimError) as error:
+        raise SizingError(f"{cell.name}: the composite's energy bound cannot be found ({error})") from None
+    return result["energy_fJ"]
+
+
+def write_front(path, name, command, candidates, front, chosen, symbols):
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# {name} candidates of the last sizing run, written by vumaj/sizing.py ({command})\n")
+        csv.writer(stream, lineterminator="\n").writerows(csv_rows(candidates, front, chosen, symbols))
+    return path
+
+
+def loop(cell, sizes, terms, folder, out_dir, workers, command, start, budget, bound_kind=None):
     """Draw, score and judge every size point in the run folder, then write the record of the choice."""
     name = cell.name
     family = cell.family
     source = cells.shown(family.SOURCE)
+    symbols = list(family.SYMBOLS)
     candidates = [Candidate(index, f"{name}__c{index:03d}", point, folder / f"c{index:03d}")
                   for index, point in enumerate(sizes, 1)]
-    print(f"size {name}: {len(candidates)} candidates from {source}, {workers} workers", flush=True)
-    preflight(cell, candidates, folder / "preflight")
+    print(f"size {name}: {len(candidates)} candidates from {source}, {workers} workers, "
+          f"a budget of {budget} sites", flush=True)
+    pending = check_budget(cell, candidates, budget)
+    if not pending:
+        raise SizingError(f"{source}: every point of the grid needs more than the budget of {budget} sites")
+    preflight(cell, pending, folder / "preflight")
     corner = sim.corner(CORNER)
     driver = extract_driver(folder / "driver")
 
+    # Bound the energy once for the run
+    bound = None
+    if bound_kind == "composite":
+        bound = composite_energy(cell, folder / "composite", driver, corner, workers)
+        print(f"size {name}: energy bound {bound:.2f} fJ, the composite's on its extracted kit cells", flush=True)
+
     # Score every candidate, sharing the workers out where there are fewer candidates than workers
-    inner = max(1, workers // len(candidates))
+    inner = max(1, workers // len(pending))
 
     def run(candidate):
         evaluate(cell, candidate, driver, corner, inner)
-        shown_sizes = " ".join(f"{symbol}={value}" for symbol, value in candidate.sizes.items())
         if candidate.status == "scored":
             result = (f"{candidate.delay_ps:.1f} ps, {candidate.energy_fJ:.2f} fJ, {candidate.area_um2:.3f} um2, "
                       f"schematic {candidate.schematic_delay_ps:.1f} ps")
         else:
             result = f"infeasible, {candidate.reason[:160]}"
-        print(f"  {candidate.name} ({candidate.index}/{len(candidates)}) {shown_sizes}: {result}, "
+        print(f"  {candidate.name} ({candidate.index}/{len(candidates)}) {shown_sizes(candidate)}: {result}, "
               f"{candidate.seconds:.1f} s", flush=True)
         return candidate
 
-    sim.run_all(run, candidates, workers)
+    sim.run_all(run, pending, workers)
     scored = [candidate for candidate in candidates if candidate.status == "scored"]
     if not scored:
         raise SizingError(f"{name}: no candidate could be scored; see the reasons above")
 
     # Front, DRC and LVS on its members, choice
+    # The run folder keeps the candidates before the choice, so a run that finds no choice still leaves them.
     front = clean_front(candidates, workers)
-    chosen = choose(front, terms)
+    kept = write_front(folder / "front.csv", name, command, candidates, front, None, symbols)
+    if bound is None:
+        chosen = choose(front, terms)
+    else:
+        try:
+            chosen = choose_under_bound(front, bound)
+        except SizingError as error:
+            raise SizingError(f"{name}: {error}; the candidates are in {kept}") from None
     out_dir = Path(out_dir) if out_dir else cell.folder
     out_dir.mkdir(parents=True, exist_ok=True)
     sizes_path = out_dir / f"{name}.toml"
-    sizes_path.write_text(sizes_text(cell, chosen, command, terms))
-    front_path = out_dir / f"{name}.front.csv"
-    with open(front_path, "w", newline="") as stream:
-        stream.write(f"# {name} candidates of the last sizing run, written by vumaj/sizing.py ({command})\n")
-        csv.writer(stream, lineterminator="\n").writerows(csv_rows(candidates, front, chosen, list(family.SYMBOLS)))
+    sizes_path.write_text(sizes_text(cell, chosen, command, terms, budget, bound))
+    front_path = write_front(out_dir / f"{name}.front.csv", name, command, candidates, front, chosen, symbols)
     picture = plot(candidates, front, chosen, folder / "front.svg",
                    f"{name}: black on the front, red dropped by DRC or LVS, blue ring chosen")
     seconds = time.monotonic() - start
-    print(f"size {name}: chose {chosen.name} "
-          f"({' '.join(f'{symbol}={value}' for symbol, value in chosen.sizes.items())}): "
-          f"{chosen.delay_ps:.1f} ps, {chosen.energy_fJ:.2f} fJ, {chosen.area_um2:.3f} um2; "
+    print(f"size {name}: chose {chosen.name} ({shown_sizes(chosen)}): "
+          f"{chosen.delay_ps:.1f} ps, {chosen.energy_fJ:.2f} fJ, {chosen.area_um2:.3f} um2"
+          + (f" under the bound of {bound:.2f} fJ" if bound is not None else "") + "; "
           f"{sum(candidate.status == 'scored' for candidate in candidates)} scored, "
-          f"{sum(candidate.status == 'dropped' for candidate in candidates)} dropped, {len(front)} on the front",
-          flush=True)
+          f"{sum(candidate.status == 'dropped' for candidate in candidates)} dropped, "
+          f"{sum(candidate.status == 'infeasible' for candidate in candidates)} infeasible, "
+          f"{len(front)} on the front", flush=True)
     print(f"size {name}: {seconds:.1f} s in all, {seconds / len(candidates):.1f} s a candidate; "
           f"wrote {cells.shown(sizes_path)}, {cells.shown(front_path)} and {cells.shown(picture)}", flush=True)
     return candidates, front, chosen
@@ -510,7 +620,39 @@ def read_record(path):
     if missing:
         raise SizingError(f"{path}: [chosen] gives no {', '.join(missing)}")
     choice_words(chosen["choice"], path)
+    if "site_budget" in chosen:
+        budget = chosen["site_budget"]
+        if isinstance(budget, bool) or not isinstance(budget, int) or budget < 1:
+            raise SizingError(f"{path}: [chosen] site_budget = {budget!r} is not a whole number of sites")
+    if "energy_bound_fJ" in chosen:
+        bound = chosen["energy_bound_fJ"]
+        if not positive(bound):
+            raise SizingError(f"{path}: [chosen] energy_bound_fJ = {bound!r} is not a positive number of fJ")
+        if chosen["choice"] != ["delay_ps"]:
+            raise SizingError(f"{path}: a choice under an energy bound takes the delay score alone, "
+                              f"not {', '.join(map(str, chosen['choice']))}")
+        energy = chosen.get("energy_fJ")
+        if not positive(energy) or energy > bound:
+            raise SizingError(f"{path}: [chosen] energy_fJ = {energy!r} is not a number at or under the bound of "
+                              f"{bound:.6g} fJ")
     return chosen
+
+
+def over_budget(rows, budget, path):
+    """The rows of a front file whose sites exceed the run's budget; every row must give its sites."""
+    over = []
+    for row in rows:
+        try:
+            sites = int(row["sites"])
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: candidate {row.get('candidate')} gives no whole number of sites "
+                              f"({row.get('sites')!r})") from None
+        if sites > budget:
+            if row["status"] != "infeasible":
+                raise SizingError(f"{path}: candidate {row['candidate']} needs {sites} sites, over the budget of "
+                                  f"{budget}, but is {row['status']}")
+            over.append(sites)
+    return over
 
 
 def run_grid(rows, symbols, path):
@@ -538,7 +680,11 @@ def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
              "middle one's CI to CO, and the third one's CI to S, on the slower edge of the carry). It keeps the "
              "candidates that no other beats in delay score, switching energy and area, runs signoff's DRC and LVS "
              "on those, and takes the one with the least "
-             "product of the three, unless the family names other terms for its choice. A finger count (a symbol "
+             "product of the three, unless the family names other terms for its choice. A family that bounds the "
+             "energy by its kit composite takes instead the front point with the least delay score among those whose "
+             "energy is at most the composite's, from the same bench on its extracted kit cells. Each family states "
+             "a budget of sites, and a grid point whose row needs more is recorded as infeasible and never drawn. "
+             "A finger count (a symbol "
              "beginning nf_) gives the number of gates of each device that it sizes, and each width the width of "
              "one finger. The schematic delay is the same bench on the schematic, recorded and never "
              "scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.",
@@ -549,8 +695,15 @@ def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
         folder = Path(runs_dir) if runs_dir else cell.folder
         front_path = folder / f"{name}.front.csv"
         rows = read_front(front_path)
-        chosen = read_record(folder / f"{name}.toml")
+        record_path = folder / f"{name}.toml"
+        chosen = read_record(record_path)
         counts = status_counts(rows, front_path)
+        budget = chosen.get("site_budget")
+        has_sites = "sites" in rows[0]
+        if has_sites != (budget is not None):
+            raise SizingError(f"{front_path}: {'a sites column' if has_sites else 'no sites column'} beside "
+                              f"{record_path}, which gives {'no' if budget is None else 'a'} site budget")
+        over = over_budget(rows, budget, front_path) if has_sites else []
         scored = [row for row in rows if row["status"] == "scored"]
         if not scored:
             raise SizingError(f"{front_path}: no candidate of the run was scored")
@@ -561,19 +714,32 @@ def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
                   "| Symbol | Unit | Values |", "|---|---|---|"]
         lines += [f"| {symbol} | {'fingers' if cells.is_fingers(symbol) else 'um'} | "
                   f"{', '.join(f'{value:g}' for value in grid[symbol])} |" for symbol in symbols]
+        if over:
+            widths = ", ".join(f"{over.count(sites)} at {sites}" for sites in sorted(set(over)))
+            others = (f"Of the others, {counts['infeasible'] - len(over)} could not be drawn, extracted or simulated, "
+                      f"{len(over)} needed more than the budget of {budget} sites and were never drawn ({widths} "
+                      f"sites), and {counts['dropped']} were dropped by DRC or LVS.")
+        else:
+            others = (f"Of the others, {counts['infeasible']} could not be drawn, extracted or simulated, and "
+                      f"{counts['dropped']} were dropped by DRC or LVS."
+                      + (f" Every point fits the budget of {budget} sites." if has_sites else ""))
+        if "energy_bound_fJ" in chosen:
+            rule = (f"The choice took the least delay score among the front points whose energy is at most "
+                    f"{chosen['energy_bound_fJ']:.2f} fJ, the energy of the kit composite from the same bench on its "
+                    "extracted kit cells, as `make compare` gives it. A tie in delay goes to the lesser energy.")
+        else:
+            rule = f"The choice took the least product of {choice_words(chosen['choice'], record_path)}."
+        extra = ["sites"] if has_sites else []
         lines += ["",
                   f"The run `{chosen['command']}` at commit {chosen['commit']} scored "
-                  f"{counts['scored']} candidates. Of the others, {counts['infeasible']} could not be drawn, "
-                  f"extracted or simulated, and {counts['dropped']} were dropped by DRC or LVS. "
-                  f"The choice took the least product of {choice_words(chosen['choice'], folder / f'{name}.toml')}. "
-                  "The front:", "",
-                  "| Candidate | " + " | ".join(symbols) + " | Delay score (ps) | Schematic (ps) | Energy (fJ) | "
-                  "Area (um2) | DRC and LVS |",
-                  "|---|" + "---|" * (len(symbols) + 5)]
+                  f"{counts['scored']} candidates. {others} {rule} The front:", "",
+                  "| Candidate | " + " | ".join(symbols + [column.capitalize() for column in extra])
+                  + " | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC and LVS |",
+                  "|---|" + "---|" * (len(symbols) + len(extra) + 5)]
         for row in rows:
             if row["front"] == "yes":
                 mark = " (chosen)" if row["chosen"] == "yes" else ""
-                lines.append(f"| {row['candidate']}{mark} | " + " | ".join(row[symbol] for symbol in symbols)
+                lines.append(f"| {row['candidate']}{mark} | " + " | ".join(row[column] for column in symbols + extra)
                              + f" | {float(row['delay_ps']):.1f} | {float(row['schematic_delay_ps']):.1f} | "
                              f"{float(row['energy_fJ']):.2f} | {float(row['area_um2']):.3f} | {row['checks']} |")
         mean = sum(gaps) / len(gaps)

@@ -15,6 +15,7 @@ FUNCTIONS = ADDER.FUNCTIONS
 SYMBOLS = ["variant"]
 BACKEND = "kdb"
 SCORE = "ripple"
+SITE_BUDGET = 24
 
 # Two points of the FA_X1 grid: the first has the faster ripple path, the second the faster slowest arc
 VARIANTS = {

@@ -33,6 +33,7 @@ def variant(sizes):
     return VARIANTS[number]
 BACKEND = "kdb"
 SITES = 8
+SITE_BUDGET = 8
 GRID = {"variant": [1, 2]}
 
 # Energy is left out of the choice, so variant 1 wins over variant 4, which the three-term product picks

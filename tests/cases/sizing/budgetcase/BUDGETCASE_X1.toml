@@ -1,0 +1,4 @@
+# BUDGETCASE_X1 sizes for the sizing tests
+
+[sizes]
+variant = 1

@@ -50,7 +50,11 @@ All figures come from `make compare`, which writes `reports/cells.md` with leaka
 
 ### Sizes
 
-The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and written to `cells/FAMILY/CELL.toml` with the command and commit that chose them. `reports/sizing.md` gives each grid, front and choice. A symbol that begins with nf_ is a finger count. It gives the number of gates that each device it sizes has on its diffusion strip, and the width symbols beside it give the width of one finger, so the schematic writes the device with `ng` equal to the count and the total width. A finger lets a device grow past the width that the row height leaves a single gate. A count below 1 or not a whole number, a finger under 0.15 um, or a count that does not fit the cell's sites is refused with the family, the symbol and the value, and the loop draws every grid point before it scores any, so such a grid stops it before anything is written.
+The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and written to `cells/FAMILY/CELL.toml` with the command and commit that chose them. `reports/sizing.md` gives each grid, front and choice. A symbol that begins with nf_ is a finger count. It gives the number of gates that each device it sizes has on its diffusion strip, and the width symbols beside it give the width of one finger, so the schematic writes the device with `ng` equal to the count and the total width. A finger lets a device grow past the width that the row height leaves a single gate. A count below 1 or not a whole number, or a finger under 0.15 um, is refused with the family, the symbol and the value.
+
+Each family states a budget of sites (`SITE_BUDGET`), which both its `sites()` and its recipe's room check use. The loop first asks `sites()` for the width of every grid point. A point that needs more sites than the budget is recorded in the front file as infeasible, with its width, and is never drawn, so a Cartesian grid may hold finger counts that fit only beside smaller ones. The loop then draws every other point before it scores any. A finger count that the recipe can never wire raises `FingerError` and stops the loop before anything under `cells/` is written. A width that the recipe cannot draw (one that leaves no room for a contact, for example) raises `LayoutError`, and that candidate stays in the front file as infeasible with its reason while the loop goes on.
+
+A family may bound the energy by its kit composite (`ENERGY_BOUND = "composite"`) in place of naming the terms of its choice. The loop then scores the composite once per run on the candidates' own bench, with its kit cells extracted in the run folder, which gives the energy that `make compare` reports for it. Of the front points whose energy is at most that bound, it takes the one with the least delay score, and a tie in delay goes to the lesser energy. The record gives the bound as `energy_bound_fJ`. A front with no point at or under the bound stops the loop with the bound and the least energy found, and the candidates are left in `build/size/CELL/front.csv`.
 
 | Cell | Symbol | Devices | Chosen |
 |---|---|---|---|
@@ -67,7 +71,7 @@ The sizes of each cell are chosen by the sizing loop (`make size CELL=NAME`) and
 
 Every grid now holds two finger counts of the output stage (XOR2_X1, MAJ3_X1, C2R_X1) or of the carry stage (FA_X1), and each X1 cell keeps one finger. The X1 cells drive four inverter inputs, where a second finger buys less delay than it costs in energy and area.
 
-FA_X1 takes the front point with the least product of ripple path and energy, leaving area out, because it is already far smaller than the composite (17 sites against 29). In the run `make size CELL=FA_X1` recorded in `cells/fa/FA_X1.toml`, the fastest point of the grid is FA_X1__c021 (two carry fingers, 20 sites) at 2281.8 ps, but it draws 9 % more energy, and the choice FA_X1__c025 (one finger, 2485.7 ps) has a product 0.25 % smaller. The grid holds one CO inverter finger only, because it is Cartesian and two CO inverter fingers beside two carry fingers need 21 sites, more than the recipe draws, and the loop stops on any grid point that it cannot draw. No run has scored two CO inverter fingers. A second circuit, whose carry gate drives only the CO inverter while the sum is formed from A ^ B and CI, was drawn at commit d08c103 and reached 2000.9 ps, faster than the composite, but it takes 24 sites. `doc/fa.md` gives both circuits with the runs that scored them.
+FA_X1 takes the front point with the least product of ripple path and energy, leaving area out, because it is already far smaller than the composite (17 sites against 29). In the run `make size CELL=FA_X1` recorded in `cells/fa/FA_X1.toml`, the fastest point of the grid is FA_X1__c021 (two carry fingers, 20 sites) at 2281.8 ps, but it draws 9 % more energy, and the choice FA_X1__c025 (one finger, 2485.7 ps) has a product 0.25 % smaller. The grid holds one CO inverter finger only, because it is Cartesian and two CO inverter fingers beside two carry fingers need 21 sites, more than the recipe then drew, and the loop of that run stopped on any grid point that it could not draw. No run has scored two CO inverter fingers. A second circuit, whose carry gate drives only the CO inverter while the sum is formed from A ^ B and CI, was drawn at commit d08c103 and reached 2000.9 ps, faster than the composite, but it takes 24 sites. `doc/fa.md` gives both circuits with the runs that scored them.
 
 ### Pins
 

@@ -2,7 +2,7 @@
 
 # Sizing
 
-Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the output loaded by four sg13g2_inv_1 inputs. Its delay score is the slowest arc, or for an adder the ripple path of a 16-bit ripple adder (three instances chained CO to CI: the first CO, 14 times the middle one's CI to CO, and the third one's CI to S, on the slower edge of the carry). It keeps the candidates that no other beats in delay score, switching energy and area, runs signoff's DRC and LVS on those, and takes the one with the least product of the three, unless the family names other terms for its choice. A finger count (a symbol beginning nf_) gives the number of gates of each device that it sizes, and each width the width of one finger. The schematic delay is the same bench on the schematic, recorded and never scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.
+Each cell is sized by `make size CELL=NAME`. The loop draws, extracts and scores every point of the family's grid at typ_1p20V_25C, with each input driven by a sg13g2_inv_1 from a 96.6 ps ramp and the output loaded by four sg13g2_inv_1 inputs. Its delay score is the slowest arc, or for an adder the ripple path of a 16-bit ripple adder (three instances chained CO to CI: the first CO, 14 times the middle one's CI to CO, and the third one's CI to S, on the slower edge of the carry). It keeps the candidates that no other beats in delay score, switching energy and area, runs signoff's DRC and LVS on those, and takes the one with the least product of the three, unless the family names other terms for its choice. A family that bounds the energy by its kit composite takes instead the front point with the least delay score among those whose energy is at most the composite's, from the same bench on its extracted kit cells. Each family states a budget of sites, and a grid point whose row needs more is recorded as infeasible and never drawn. A finger count (a symbol beginning nf_) gives the number of gates of each device that it sizes, and each width the width of one finger. The schematic delay is the same bench on the schematic, recorded and never scored. A plot of each front (energy against delay) is written to `build/size/CELL/front.svg`.
 
 ## C2R_X1
 
