@@ -17,10 +17,12 @@ BACKEND = "kdb"
 SCORE = "ripple"
 SITE_BUDGET = 24
 
-# Two points of the FA_X1 grid: the first has the faster ripple path, the second the faster slowest arc
+# Two FA_X1 points: the first has the faster ripple path, the second the faster slowest arc
 VARIANTS = {
-    1: {"wn_c": 0.46, "wp_c": 0.99, "nf_c": 1, "wn_s": 0.30, "wp_s": 0.40, "wn_o": 0.56, "wp_o": 0.99, "nf_o": 1},
-    2: {"wn_c": 0.61, "wp_c": 0.75, "nf_c": 1, "wn_s": 0.30, "wp_s": 0.40, "wn_o": 0.56, "wp_o": 0.99, "nf_o": 1},
+    1: {"wn_c": 0.56, "wp_c": 0.99, "nf_c": 1, "wn_o": 0.74, "wp_o": 0.99, "nf_o": 2, "wn_x": 0.30, "wp_x": 0.30,
+        "wn_i": 0.30, "wp_i": 0.30, "wn_s": 0.30, "wp_s": 0.30},
+    2: {"wn_c": 0.40, "wp_c": 0.60, "nf_c": 1, "wn_o": 0.74, "wp_o": 0.99, "nf_o": 2, "wn_x": 0.61, "wp_x": 0.65,
+        "wn_i": 0.40, "wp_i": 0.65, "wn_s": 0.61, "wp_s": 0.65},
 }
 GRID = {"variant": [1, 2]}
 
