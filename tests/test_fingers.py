@@ -54,17 +54,20 @@ def test_grid_counts_accepted():
 # Drawing limits
 
 @pytest.mark.parametrize("width, count, refused", [
-    (0.15, 1, False), (0.145, 1, True), (0.56, 1, False), (0.56, 0, True), (0.56, -1, True), (0.56, 1.0, True),
-    (0.5625, 2, True),
+    (0.15, 1, None), (0.145, 1, "width"), (0.56, 1, None), (0.56, 0, "count"), (0.56, -1, "count"),
+    (0.56, 1.0, "count"), (0.5625, 2, "width"),
 ])
 def test_finger_width_limits(width, count, refused):
     sizes = {"wn_o": width, "nf_o": count}
-    print(f"\nfingers: wn_o = {width}, nf_o = {count!r} is {'refused' if refused else 'drawn'}")
+    print(f"\nfingers: wn_o = {width}, nf_o = {count!r} is {'refused for its ' + refused if refused else 'drawn'}")
     if refused:
-        with pytest.raises(kdb.FingerError) as error:
+        with pytest.raises(kdb.LayoutError) as error:
             kdb.finger_width("CASE_X1", sizes, "wn_o", "nf_o")
         print(f"  {error.value}")
         assert "CASE_X1" in str(error.value)
+
+        # Only a count stops the sizing loop, a width fails its one candidate
+        assert isinstance(error.value, kdb.FingerError) == (refused == "count")
     else:
         assert kdb.finger_width("CASE_X1", sizes, "wn_o", "nf_o") == round(width * 1000)
 
@@ -118,7 +121,7 @@ def test_choice_unknown_term_refused():
 
 LARGEST = {
     "C2R_X1": ({"wn2": 0.55, "wp2": 1.075, "nf_out": 4, "wn_r": 0.96, "wp_r": 1.075}, "nf_out"),
-    "FA_X1": ({"wn_c": 0.56, "wp_c": 0.99, "nf_c": 2, "wp_s": 0.65, "wn_o": 0.96, "nf_o": 1}, "nf_c"),
+    "FA_X1": ({"wn_c": 0.61, "wp_c": 0.99, "nf_c": 1, "wp_s": 0.65, "wn_o": 0.96, "nf_o": 2}, "nf_o"),
     "MAJ3_X1": ({"wn2": 0.74, "wp2": 1.12, "nf_out": 5}, "nf_out"),
     "XOR2_X1": ({"wn_out": 0.84, "wp_out": 1.24, "nf_out": 2}, "nf_out"),
 }
@@ -147,7 +150,7 @@ def test_largest_count_is_clean(name, tmp_path):
     assert candidate.checks == "clean", candidate.reason
 
     # One finger more does not fit
-    with pytest.raises(kdb.FingerError) as error:
+    with pytest.raises(kdb.LayoutError) as error:
         layout.draw(cell, {**candidate.sizes, symbol: changes[symbol] + 1}, tmp_path / "more", "more")
     print(f"  one more: {error.value}")
     assert cells.shown(cell.family.SOURCE).as_posix() in str(error.value)

@@ -1,5 +1,6 @@
 # C2 family
 
+from vumaj import cells
 from vumaj.cells import Device
 from vumaj.layout import kdb
 
@@ -126,8 +127,10 @@ def columns(width, count):
 
 def row_length(sizes, name=CELLS[0]):
     """Row in nm that the cell needs at these sizes, Act.b to its neighbours included."""
-    kdb.finger_width(name, sizes, "wn2", "nf_out")
     count = sizes["nf_out"]
+    problem = cells.finger_problem(count)
+    if problem:
+        raise kdb.FingerError(f"{name}: finger count nf_out = {count!r} {problem}")
     x, _, contacts = columns(0, count)
     edge = HALF + ENCLOSURE
 

@@ -22,8 +22,8 @@ def draw(cell, sizes=None, out_dir=GDS_DIR, name=None, template_path=BUILT_TEMPL
         try:
             canvas = kdb.Canvas(template, name, cells.sites(cell.family, sizes))
             cell.family.layout(canvas, sizes)
-        except kdb.FingerError as error:
-            raise kdb.FingerError(f"{cells.shown(cell.family.SOURCE)}: {error}") from None
+        except kdb.LayoutError as error:
+            raise type(error)(f"{cells.shown(cell.family.SOURCE)}: {error}") from None
         return canvas.write(path)
     if backend == "flexcell":
         from vumaj.layout import flexcell

@@ -48,10 +48,11 @@ def finger_width(name, sizes, width_symbol, count_symbol):
         raise FingerError(f"{name}: finger count {count_symbol} = {count!r} {problem}")
     width = sizes[width_symbol]
     finger = round(width * 1000)
+    # A width that cannot be drawn fails the one candidate, so it is no FingerError
     if finger < FINGER_LEAST:
-        raise FingerError(f"{name}: fingers of {width_symbol} = {width} um are under {FINGER_LEAST / 1000} um")
+        raise LayoutError(f"{name}: fingers of {width_symbol} = {width} um are under {FINGER_LEAST / 1000} um")
     if finger % GRID or abs(finger - width * 1000) > 1e-6:
-        raise FingerError(f"{name}: fingers of {width_symbol} = {width} um are off the {GRID} nm grid")
+        raise LayoutError(f"{name}: fingers of {width_symbol} = {width} um are off the {GRID} nm grid")
     return finger
 
 
