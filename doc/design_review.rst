@@ -235,3 +235,38 @@ A review read the diff from 23e5cbb to 5b04fd6 and ran ``.ci/run`` on a clean cl
      - Four one-operator mutants lived: the sign of the extracted-minus-schematic gap in the sizing report, ``max`` turned into ``min`` in its spread, the order check of the leakage states inverted, and the x coordinate of the front plot.
      - Each has a test that fails on it.
      - ``tests/test_sizing.py``: the gap report of +10 ps and -6 ps by hand, in both orders, and the plot coordinates by hand; ``tests/test_leakage.py`` for the leakage order check
+
+Review of the FA_X1 budget and the comparison without wiring
+-------------------------------------------------------------
+
+FA_X1 stayed slower than its composite on the ripple path, so the plan gave the FA family a budget of 24 sites and a choice of its own (the fastest ripple path under the composite's energy), recorded grid points over a family's budget as infeasible, and added the ripple path without wiring to the comparison. A review of that change found the four faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The kit's CDL writes every device with the M prefix, while the kit's ngspice devices are subcircuits, so a composite deck built from it stops with "could not find a valid modelname". The same file holds every kit cell, and a second definition of sg13g2_inv_1 is ignored with a warning and exit 0, so one inverter measured 246.3 ps or 45.4 ps by include order alone.
+     - high
+     - No schematic of a kit cell is simulated. The wiring cost comes from the extracted netlists with their wiring capacitors removed, devices and junctions kept.
+     - ``tests/test_ripple.py::test_bare_carry_stage_against_plain_deck`` (the carry stage of FA_X1 and of the composite without wiring against decks written apart, within 1 %, and faster than the extracted stage); ``tests/test_compare.py`` (the stripped netlist line by line, a garbled or unreadable netlist refused, the wiring of a net and of a composite net against hand sums, a missing net refused)
+   * - 25
+     - A schematic runs with ``pre_layout=1``, where the kit's models add their own parasitic estimate, and an extracted netlist with ``pre_layout=0``. The composite's schematic ripple path is 2285.7 ps against 2029.0 ps extracted, so extracted minus schematic would credit the kit's wiring with -257 ps.
+     - medium
+     - The difference is taken between the extracted netlist with and without its wiring capacitors, at both corners.
+     - as finding 24, and ``make compare`` gives both paths and their difference in ``reports/cells.md``
+   * - 26
+     - There were two rules for a point within the budget that cannot be drawn: the loop reported a failed drawing and went on, while the change said that it stops. ``sites()`` could allow 24 sites while the recipe's room check stopped at 20, and nf_c = 3 at exactly 24 sites can never be wired.
+     - medium
+     - Each family states one ``SITE_BUDGET`` for ``sites()`` and the recipe's room check. A point over it is recorded as infeasible with its sites and never drawn. A width that cannot be drawn is a failed candidate. Only a finger count that can never be wired stops the loop.
+     - ``tests/test_sizing.py`` (``test_unwired_count_stops_the_loop`` at 24 sites, ``test_over_budget_and_undrawable`` with 25 sites never drawn and a width that fails its candidate, ``test_family_refused``); ``tests/test_fa.py::test_over_budget_refused`` (nf_o = 2 fills 24 sites, nf_o = 3 needs 25); ``tests/test_fingers.py::test_finger_width_limits`` (a width fails, a count stops)
+   * - 27
+     - The energy bound never binds on today's grid (31.8 to 36.7 fJ against the composite's 38.59 fJ), so no run shows a point excluded by it, and the kit's schematic would give a bound 7 % looser (41.32 fJ).
+     - low
+     - The bound is the composite's extracted energy from the candidates' own bench, found in the run's folder. A front with no point under it stops the loop with the bound and the least energy found.
+     - ``tests/test_sizing.py`` (``test_bound_excludes_a_point_just_over`` at 38.60 against 38.59 fJ in both orders, ``test_bound_accepts_a_point_at_the_bound``, ``test_bound_delay_tie``, ``test_bound_with_no_point_under``, ``test_no_point_under_the_bound_stops_the_loop``, ``test_composite_bound_from_the_run_folder``)

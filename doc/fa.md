@@ -1,24 +1,34 @@
 # FA_X1
 
-FA_X1 is the 28-transistor mirror adder. A mirror majority gate drives co_b = !MAJ(A, B, CI), the sum gate drives s_b = !(A B CI + co_b (A + B + CI)), and an inverter on each gives CO and S. Every node swings rail to rail, and the carry input sits next to co_b in the carry stage, so a rippled carry passes one complex gate and one inverter. The smaller adders (the 20-transistor transmission-gate adder and the 10- to 16-transistor pass-transistor adders) were not drawn, because they carry the ripple through transmission gates or lose a threshold on some nodes.
+FA_X1 takes the carry and the sum apart, 32 transistors. A mirror carry gate drives co_b = !MAJ(A, B, CI), and co_b drives the CO inverter alone. The sum comes from two XOR2 of the XOR2_X1 kind, each a NOR2 into an AOI21: p = A ^ B, then S = p ^ CI straight from the second AOI21, with the CI device next to S in its NMOS stack. A rippled carry passes one complex gate and one inverter to CO, and two stages to S.
+
+| Node | Driven by | Loads |
+|---|---|---|
+| co_b | carry gate | CO inverter |
+| CO | CO inverter | the next bit's CI |
+| CI | the previous bit's CO | carry gate, NOR2 and AOI21 of the S stage |
+| p | AOI21 of the p stage | NOR2 and AOI21 of the S stage |
 
 ## Layout
 
-One diffusion row holds all devices in two strips: the CO inverter and the carry stage, then the sum stage and the S inverter. The inputs run on three Metal1 tracks between the NMOS and the PMOS, co_b runs on a fourth, and the nodes that the row visits twice are strapped over the diffusion. To fit, the middle gate of the three-high sum stack takes its contact two tracks above that of the CI gate beside it, and the CI gate steps aside around it. The outputs cross the row on risers at its ends, so co_b and s_b turn into their inverter gates right beside them. Every output metal stands `kdb.PIN_SIDE` from the cell sides, and the row is centred in the cell.
+One diffusion row holds, from the left, the CO inverter, the carry stage, the p stage and the S stage. B, A and CI run on three Metal1 tracks between the NMOS and the PMOS, and CI runs through to the S stage. The other nets that join the NMOS to the PMOS run on a strap over the NMOS and on a track under the PMOS. co_b meets on a riser left of the input tracks and enters the inverter gate on a poly arm. nor, p and nor2 meet in a gate column that they drive, with one contact below CI and one above, so no Metal1 crosses CI. CO leaves at the left end of the row and S at the right end.
+
+The PMOS breaks four times (after the carry stage, inside each XOR2 and between them), because the NOR2 and AOI21 nodes cannot share diffusion. The row takes 23.75 sites of contact pitches and rule spaces, so the cell takes 24 sites at one and two CO inverter fingers, the budget of the family (`SITE_BUDGET`). Three fingers need 25 sites. The sizing loop records such a point as over the budget and never draws it.
+
+CI crosses the p stage because the row has no other order in which no Metal1 crosses another net. A, B and p join the p stage to the rest, CI joins the carry stage to the S stage, and CO and S each need a Metal1 column from the NMOS to the PMOS, which no input track can cross. With the S stage next to the carry stage, its S column would cut the A and B tracks on their way to the p stage, and every track level across the S stage is taken by its own nets. With the p stage first, the CO column would cut them. Placed as drawn, CI spans the carry stage, the p stage and half the S stage.
 
 ## Fingers
 
-nf_c fingers the A, B and CI devices of the carry stage, and nf_o the CO inverter. The carry fingers alternate around shared carry and VSS contacts, with a co_b contact at each end. The strap track under the inputs carries co_b from the first one to the CO inverter, and carry_n between them, so the second co_b contact reaches the co_b track through a poly jumper beside the sum stage. No third co_b contact can be wired this way, so nf_c stops at 2. Extra CO inverter fingers alternate around VSS and CO contacts, each CO contact crossing the row in its own column up to the CO pin, and co_b turns into the last finger.
-
-The cell takes 17 sites at nf_c = nf_o = 1, 20 sites at nf_c = 2 and 18 sites at nf_o = 2. Both at 2 would need 21 sites, more than the 20 that the recipe allows (`MOST_SITES`), and counted from the contact pitches alone, with no routing, that row cannot be shorter than 9.665 um. The loop stops on any grid point whose finger count the recipe cannot draw, and the grid is Cartesian, so a grid that holds nf_c = 2 cannot hold nf_o = 2 as well. The grid keeps nf_o at 1, and no sizing run has scored two CO inverter fingers.
+nf_o fingers the CO inverter. The carry stage takes one finger only. A second finger puts co_b at both ends of the carry strip, and the two ends would have to be joined over the whole strip on the one strap over the NMOS, which already carries carry_n. `sites()` refuses nf_c other than 1 as a count that can never be wired, and that stops the sizing loop before it writes anything.
 
 ## Circuits scored
 
-Two circuits were drawn and scored on the ripple path at typ_1p20V_25C, extracted. The mirror adder is kept, because the other does not fit the 20 sites that the recipe allows.
+Three circuits were drawn and scored on the ripple path at typ_1p20V_25C, extracted. The ripple path of the kit composite is 2029.0 ps in the same bench (`make compare` at 18fa21e).
 
 | Circuit | Run | Sites | Ripple path |
 |---|---|---|---|
-| mirror adder, fingered carry stage | `make size CELL=FA_X1` at a714789 | 17 to 20 | 2281.8 ps at the fastest point of the grid (FA_X1__c021, nf_c 2, 20 sites), 2485.7 ps at the chosen one (FA_X1__c025, nf_c 1) |
-| carry gate driving only the CO inverter, S = (A ^ B) ^ CI from two NOR2 + AOI21 | `python -m vumaj.sizing FA_X1 --grid GRID --out build/fa_sum_from_p` at d08c103 | 24 | 2000.9 ps |
+| mirror adder, co_b into the sum gate, fingered carry stage | `make size CELL=FA_X1` at a714789 | 17 to 20 | 2281.8 ps at the fastest point of its grid (two carry fingers, 20 sites), 2485.7 ps at the point chosen then (one finger) |
+| carry gate driving only the CO inverter, S = (A ^ B) ^ CI, four points | `python -m vumaj.sizing FA_X1 --grid GRID --out build/fa_sum_from_p` at d08c103 | 24 | 2000.9 ps at wn_c 0.56, wp_c 0.99, wn_o 0.74, wp_o 0.99, nf_o 1, wn_s 0.40, wp_s 0.60 um |
+| the same circuit on the grid of `cells/fa/fa.py`, 32 points drawn | `make size CELL=FA_X1` at 6dff3e2 | 24 | 1976.3 ps at the chosen point FA_X1__c044 (wn_c 0.61, wp_c 0.99, wn_o 0.74, wp_o 0.99, nf_o 1, wn_s 0.50, wp_s 0.60 um), 1976.3 to 2111.4 ps with one CO inverter finger and 2066.0 to 2212.2 ps with two |
 
-The second run scored four points (wn_c 0.56, wp_c 0.99, nf_c 1, wn_o 0.74, wp_o 0.99, wn_x 0.30, wp_x 0.40, wn_i 0.30, wp_i 0.30, wp_s 0.60, nf_o 1 and 2, wn_s 0.40 and 0.50), and its best point had nf_o 1 and wn_s 0.40. Its grid file was not committed. That circuit beats the composite (2029.0 ps, `make compare` at 18fa21e), but its PMOS row breaks at least three times between its NOR2 and AOI21 nodes and needs about 9.61 um before any routing, counted from the contact pitches, and its carry stage takes one finger only, because a second co_b contact in the NMOS cannot be strapped past the carry_n strap.
+The grid file of the d08c103 run was not committed. The mirror adder lost because co_b carried the sum gate and ran across the whole row to it (3.19 fF of wiring on co_b and 2.64 fF on CI, `python -m vumaj.compare FA_X1` at a34558b), and its last CI to S passed three stages.
