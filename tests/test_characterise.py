@@ -26,8 +26,8 @@ def xor2():
     return cells.cell("XOR2_X1")
 
 
-def netlist():
-    return built(characterise.EXTRACTED / "XOR2_X1.spice")
+def netlist(name="XOR2_X1"):
+    return built(characterise.EXTRACTED / f"{name}.spice")
 
 
 def result(cell, corner_name):
@@ -92,6 +92,35 @@ def test_deck_refuses_points_off_the_table(xor2, points):
         characterise.arc_deck(job, sim.corner(TYPICAL), netlist(), points)
     print(f"  refused: {caught.value}")
     assert "A_Y_B1" in str(caught.value)
+
+
+# Settling time of a family
+
+def test_family_settling_time(xor2):
+    print("\ncharacterise: the half window at point (0, 0) with the default settling time and with 1.2 ns")
+    ramp = characterise.SLEWS_NS[0] / 0.6
+    assert characterise.settle_time(xor2.family) == 0.4
+    assert characterise.window(characterise.SLEWS_NS[0], 0.001) == pytest.approx((ramp, ramp + 0.46))
+    assert characterise.window(characterise.SLEWS_NS[0], 0.001, 1.2) == pytest.approx((ramp, ramp + 1.26))
+
+    # The deck of FA_X1 runs its first point for twice the longer half window
+    adder = cells.cell("FA_X1")
+    job = next(job for job in characterise.arc_jobs(adder, TYPICAL, netlist("FA_X1")) if job.kind == "arc")
+    deck = characterise.arc_deck(job, sim.corner(TYPICAL), netlist("FA_X1"), [(0, 0)])
+    end = float(re.search(r"^tran \S+ (\S+)n ", deck, re.M).group(1))
+    print(f"  FA_X1 settles for {job.settle_ns} ns, its first point runs {end} ns")
+    assert job.settle_ns == 1.2
+    assert end == pytest.approx(characterise.START_NS + 2 * (ramp + 1.26), abs=1e-5)
+
+
+@pytest.mark.parametrize("value", [0, -0.4, 10, "1.2", True, None])
+def test_garbled_settling_time_refused(xor2, value):
+    print(f"\ncharacterise: SETTLE_NS = {value!r}")
+    family = type("Family", (), {"SETTLE_NS": value, "SOURCE": "cells/case/case.py"})
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.settle_time(family)
+    print(f"  refused: {caught.value}")
+    assert "cells/case/case.py" in str(caught.value) and "SETTLE_NS" in str(caught.value)
 
 
 # Reading a deck's printed points

@@ -99,66 +99,62 @@ MACRO FA_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN FA_X1 0 0 ;
-  SIZE 8.16 BY 3.78 ;
+  SIZE 11.52 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.585 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.598 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.585 1.96 2.295 2.17 ;
-        RECT 2.295 2.01 6.575 2.17 ;
+        RECT 1.945 1.62 2.655 1.83 ;
+        RECT 2.655 1.62 6.745 1.78 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.585 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.598 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.105 1.57 1.815 1.78 ;
-        RECT 1.815 1.62 7.055 1.78 ;
+        RECT 1.465 1.23 2.175 1.44 ;
+        RECT 2.175 1.23 6.235 1.39 ;
     END
   END B
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3835 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.429 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.01 1.23 2.72 1.44 ;
-        RECT 2.72 1.23 6.265 1.39 ;
+        RECT 2.405 2.01 10.315 2.17 ;
+        RECT 4.32 1.96 5.03 2.01 ;
     END
   END CI
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.475 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.095 2.64 7.56 2.85 ;
-        RECT 7.51 0.55 7.805 0.71 ;
-        RECT 7.56 2.54 7.805 2.85 ;
-        RECT 7.56 2.85 7.72 3.14 ;
-        RECT 7.645 0.71 7.805 2.54 ;
+        RECT 10.36 0.6 10.52 1.05 ;
+        RECT 10.455 1.23 11.005 1.44 ;
+        RECT 10.52 0.89 11.165 1.05 ;
+        RECT 11.005 1.05 11.165 3.13 ;
     END
   END S
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.76985 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5882 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 0.55 0.615 0.71 ;
-        RECT 0.355 0.71 0.515 2.54 ;
-        RECT 0.355 2.54 0.565 2.85 ;
-        RECT 0.405 2.85 0.565 3.14 ;
-        RECT 0.565 2.64 1.065 2.85 ;
+        RECT 0.235 0.55 0.395 3.275 ;
+        RECT 0.395 1.23 0.945 1.44 ;
     END
   END CO
   PIN VDD
@@ -167,17 +163,19 @@ MACRO FA_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 8.16 4 ;
-        RECT 0.9 3.07 1.16 3.23 ;
-        RECT 0.95 3.23 1.11 3.56 ;
-        RECT 2.775 3.07 3.035 3.23 ;
-        RECT 2.825 3.23 2.985 3.56 ;
-        RECT 3.795 3.07 4.055 3.23 ;
-        RECT 3.845 3.23 4.005 3.56 ;
-        RECT 4.815 3.07 5.075 3.23 ;
-        RECT 4.865 3.23 5.025 3.56 ;
-        RECT 6.98 3.07 7.24 3.23 ;
-        RECT 7.03 3.23 7.19 3.56 ;
+        RECT 0 3.56 11.52 4 ;
+        RECT 1.295 3.07 1.555 3.23 ;
+        RECT 1.345 3.23 1.505 3.56 ;
+        RECT 3.17 3.07 3.43 3.23 ;
+        RECT 3.22 3.23 3.38 3.56 ;
+        RECT 4.19 3.07 4.45 3.23 ;
+        RECT 4.24 3.23 4.4 3.56 ;
+        RECT 6.23 3.07 6.49 3.23 ;
+        RECT 6.28 3.23 6.44 3.56 ;
+        RECT 7.76 3.07 8.02 3.23 ;
+        RECT 7.81 3.23 7.97 3.56 ;
+        RECT 9.8 3.07 10.06 3.23 ;
+        RECT 9.85 3.23 10.01 3.56 ;
     END
   END VDD
   PIN VSS
@@ -186,47 +184,64 @@ MACRO FA_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 8.16 0.22 ;
-        RECT 0.9 0.55 1.16 0.71 ;
-        RECT 0.95 0.22 1.11 0.55 ;
-        RECT 2.775 0.55 3.035 0.71 ;
-        RECT 2.825 0.22 2.985 0.55 ;
-        RECT 3.795 0.55 4.055 0.71 ;
-        RECT 3.845 0.22 4.005 0.55 ;
-        RECT 4.815 0.55 5.075 0.71 ;
-        RECT 4.865 0.22 5.025 0.55 ;
-        RECT 6.98 0.55 7.24 0.71 ;
-        RECT 7.03 0.22 7.19 0.55 ;
+        RECT 0 -0.22 11.52 0.22 ;
+        RECT 1.295 0.55 1.555 0.71 ;
+        RECT 1.345 0.22 1.505 0.55 ;
+        RECT 3.17 0.55 3.43 0.71 ;
+        RECT 3.22 0.22 3.38 0.55 ;
+        RECT 4.19 0.55 4.45 0.71 ;
+        RECT 4.24 0.22 4.4 0.55 ;
+        RECT 5.21 0.55 5.47 0.71 ;
+        RECT 5.26 0.22 5.42 0.55 ;
+        RECT 7.25 0.55 7.51 0.71 ;
+        RECT 7.3 0.22 7.46 0.55 ;
+        RECT 7.76 0.55 8.02 0.71 ;
+        RECT 7.81 0.22 7.97 0.55 ;
+        RECT 8.78 0.55 9.04 0.71 ;
+        RECT 8.83 0.22 8.99 0.55 ;
+        RECT 10.955 0.55 11.215 0.71 ;
+        RECT 11.005 0.22 11.165 0.55 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.695 0.89 0.855 2.22 ;
-      RECT 0.855 0.89 1.805 1.05 ;
-      RECT 0.855 2.01 1.35 2.17 ;
-      RECT 1.19 2.17 1.35 2.51 ;
-      RECT 1.35 2.35 5.755 2.51 ;
-      RECT 1.805 0.63 1.965 1.05 ;
-      RECT 1.805 2.51 1.965 3.115 ;
-      RECT 2.315 0.63 2.475 0.89 ;
-      RECT 2.315 0.89 3.335 1.05 ;
-      RECT 2.315 2.69 3.335 2.85 ;
-      RECT 2.315 2.85 2.475 3.115 ;
-      RECT 3.335 0.63 3.495 1.05 ;
-      RECT 3.335 2.69 3.495 3.115 ;
-      RECT 4.355 0.5 4.515 0.89 ;
-      RECT 4.355 0.89 5.375 1.05 ;
-      RECT 4.355 2.69 5.375 2.85 ;
-      RECT 4.355 2.85 4.515 3.23 ;
-      RECT 5.375 0.5 5.535 1.05 ;
-      RECT 5.375 2.69 5.535 3.23 ;
-      RECT 5.885 0.5 6.045 1.05 ;
-      RECT 5.885 2.69 6.045 3.23 ;
-      RECT 6.045 0.89 7.305 1.05 ;
-      RECT 6.045 2.69 6.755 2.85 ;
-      RECT 6.755 2.01 7.305 2.17 ;
-      RECT 6.755 2.17 6.915 2.85 ;
-      RECT 7.305 0.89 7.465 2.22 ;
+      RECT 1.125 0.89 2.165 1.05 ;
+      RECT 1.125 1.05 1.285 2.35 ;
+      RECT 1.125 2.35 2.165 2.51 ;
+      RECT 2.165 0.645 2.325 1.05 ;
+      RECT 2.165 2.35 2.325 3.115 ;
+      RECT 2.71 0.645 2.87 0.89 ;
+      RECT 2.71 0.89 3.73 1.05 ;
+      RECT 2.71 2.69 3.73 2.85 ;
+      RECT 2.71 2.85 2.87 3.115 ;
+      RECT 3.73 0.645 3.89 1.05 ;
+      RECT 3.73 2.69 3.89 3.115 ;
+      RECT 4.75 0.5 4.91 1.05 ;
+      RECT 4.91 0.89 6.435 1.05 ;
+      RECT 5.26 2.35 5.42 3.23 ;
+      RECT 5.42 2.35 7.255 2.51 ;
+      RECT 5.77 2.69 6.79 2.85 ;
+      RECT 5.77 2.85 5.93 3.23 ;
+      RECT 6.435 0.89 6.595 1.39 ;
+      RECT 6.595 1.23 7.255 1.39 ;
+      RECT 6.79 0.5 6.95 1.05 ;
+      RECT 6.79 2.69 6.95 3.23 ;
+      RECT 6.95 0.89 7.97 1.05 ;
+      RECT 7.3 2.69 7.46 3.23 ;
+      RECT 7.46 2.69 8.065 2.85 ;
+      RECT 7.81 1.05 7.97 1.39 ;
+      RECT 7.97 1.23 9.805 1.39 ;
+      RECT 8.015 2.35 8.275 2.51 ;
+      RECT 8.065 2.51 8.225 2.85 ;
+      RECT 8.32 0.5 8.48 1.05 ;
+      RECT 8.48 0.89 10.005 1.05 ;
+      RECT 8.83 2.35 8.99 3.28 ;
+      RECT 8.99 2.35 10.825 2.51 ;
+      RECT 9.34 2.69 10.36 2.85 ;
+      RECT 9.34 2.85 9.5 3.13 ;
+      RECT 10.005 0.89 10.165 1.62 ;
+      RECT 10.005 1.62 10.825 1.78 ;
+      RECT 10.36 2.69 10.52 3.13 ;
   END
 END FA_X1
 

@@ -33,6 +33,9 @@ SETTLED = 0.02
 STEPS = 1000
 START_NS = 0.02
 
+# Settling time of a half window at no load, in ns; a family with a deeper path states its own SETTLE_NS
+SETTLE_NS = 0.4
+
 
 class CharacteriseError(Exception):
     pass
@@ -52,6 +55,7 @@ class Job:
     states: tuple = field(default=())   # leakage: every input vector
     sequence: tuple = ()                # state-holding cells: input vectors, the last one measured
     held: int = 0                       # state-holding cells: the output before the measured edge
+    settle_ns: float = SETTLE_NS
 
     @property
     def name(self):
@@ -69,11 +73,19 @@ class Job:
         return RUN_DIR / self.cell / self.corner / self.name
 
 
-def window(slew_ns, load_pf):
+def window(slew_ns, load_pf, settle_ns=SETTLE_NS):
     """Ramp and half window of one table point, in ns: ramp, then settling for the load."""
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
-    settle = 0.4 + 60.0 * load_pf
+    settle = settle_ns + 60.0 * load_pf
     return ramp, ramp + settle
+
+
+def settle_time(family):
+    """The family's settling time at no load, refused unless a positive number of ns."""
+    value = getattr(family, "SETTLE_NS", SETTLE_NS)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
+        raise CharacteriseError(f"{family.SOURCE}: SETTLE_NS = {value!r} is not a time between 0 and 10 ns")
+    return float(value)
 
 
 def arc_jobs(cell, corner_name, netlist):
@@ -83,12 +95,13 @@ def arc_jobs(cell, corner_name, netlist):
     state = sequential.spec(cell)
     if state:
         return held_jobs(cell, corner_name, order, state)
+    settle = settle_time(family)
     jobs = []
     for output in family.OUTPUTS:
         for pin in family.INPUTS:
             for state, sense in logic.sensitising_states(family.FUNCTIONS[output], pin, family.INPUTS):
                 jobs.append(Job(cell.name, corner_name, "arc", pin, output, tuple(state.items()), sense,
-                                order, tuple(family.INPUTS)))
+                                order, tuple(family.INPUTS), settle_ns=settle))
     jobs.append(Job(cell.name, corner_name, "leakage", ports=order, inputs=tuple(family.INPUTS),
                     states=tuple(tuple(vector.items()) for vector in logic.vectors(family.INPUTS))))
     return jobs
@@ -167,7 +180,7 @@ def arc_deck(job, corner, netlist, points=POINTS):
 
     for row, column in points:
         load_pf = LOADS_PF[column]
-        ramp, half = window(SLEWS_NS[row], load_pf)
+        ramp, half = window(SLEWS_NS[row], load_pf, job.settle_ns)
         t1 = START_NS + half
         end = t1 + half
         step = end / STEPS
@@ -222,7 +235,7 @@ def run_arc(job, corner, netlist):
             row, column = int(values[0]), int(values[1])
             d, s, q, c, v, leak = values[2 + 6 * tag: 8 + 6 * tag]
             load = LOADS_PF[column] * 1e-12
-            ramp, half = window(SLEWS_NS[row], LOADS_PF[column])
+            ramp, half = window(SLEWS_NS[row], LOADS_PF[column], job.settle_ns)
             final = vdd if output_edge == "rise" else 0.0
             if abs(v - final) > SETTLED * vdd:
                 raise CharacteriseError(f"{path}: {job.output} ends at {v:.3f} V, not {final:g} V, after the "

@@ -14,6 +14,10 @@ SYMBOLS = ["wn_c", "wp_c", "nf_c", "wn_o", "wp_o", "nf_o", "wn_x", "wp_x", "wn_i
 BACKEND = "kdb"
 SCORE = "ripple"
 
+# A to S passes four gates, up to 0.47 ns at typ_1p20V_25C in the sizing bench, so the
+# characterisation windows settle for 1.2 ns at no load instead of 0.4 ns
+SETTLE_NS = 1.2
+
 # The fastest ripple path among the front points whose energy is at most the composite's
 ENERGY_BOUND = "composite"
 
