@@ -706,6 +706,10 @@ def test_record_with_a_bound_accepted(tmp_path):
             "composite from the same bench on its extracted kit cells") in line
     assert f"| {NAME}__c001 (chosen) | 1 | 8 | 200.0 |" in text
 
+    # A point on the grid's edge could be faster under the bound, not a smaller product
+    assert "a wider grid might find a faster point under the bound there" in text
+    assert "smaller product" not in text
+
 
 @pytest.mark.parametrize("case, blamed", [
     ("bound_text", "toml"), ("bound_negative", "toml"), ("bound_nan", "toml"), ("bound_with_product", "toml"),

@@ -750,8 +750,9 @@ def report(names, out_path, runs_dir=None, cells_dir=cells.CELLS_DIR):
                      f"grid value" for symbol in symbols
                      if len(grid[symbol]) > 1 and float(picked[symbol]) in (min(grid[symbol]), max(grid[symbol]))]
             if edges:
+                better = "a faster point under the bound" if "energy_bound_fJ" in chosen else "a smaller product"
                 lines += ["", f"The chosen point lies on the edge of the grid ({', '.join(edges)}), so a wider grid "
-                              "might find a smaller product there, where the recipe can draw it."]
+                              f"might find {better} there, where the recipe can draw it."]
         lines += ["",
                   f"Over the {len(scored)} scored candidates the extracted delay score is on average {mean:+.1f} ps "
                   f"from the schematic one ({spread[0]:+.1f} to {spread[1]:+.1f} ps).", ""]

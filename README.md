@@ -10,7 +10,7 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 |---|---|---|---|
 | XOR2_X1 | Y = A ^ B | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at typ_1p20V_25C and slow_1p08V_125C, routed in the showcase block |
 | MAJ3_X1 | Y = AB + AC + BC | 8 sites (3.84 um, 14.515 um2) | sized by the loop, characterised at both corners, routed in the showcase block |
-| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 17 sites (8.16 um, 30.845 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
+| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 24 sites (11.52 um, 43.546 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
 | C2R_X1 | C-element, Q cleared while RESET_B is low | 9 sites (4.32 um, 16.330 um2) | sized by the loop, characterised at both corners with a statetable, routed in the showcase block |
 
 `.ci/run` on a clean clone of 0d4326a with an empty HOME ran `signoff run signoff/vumaj.toml` on XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1 and ended `SIGNOFF PASS vumaj: 13 passed; not applicable: spec, goals`. Its `faults` check caught all three planted faults. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
@@ -25,17 +25,26 @@ Each input is driven by a sg13g2_inv_1 whose input sees a 96.6 ps ramp (20 to 80
 | sg13g2_xor2_1 | 8 | 187.7 ps (B rise to X rise) | 19.51 fJ | A 4.88 fF, B 4.58 fF |
 | MAJ3_X1 | 8 | 193.7 ps (B rise to Y rise) | 20.44 fJ | A 4.86 fF, B 4.71 fF, C 3.02 fF |
 | kit composite (2 sg13g2_nand2_1, sg13g2_o21ai_1) | 13 | 220.7 ps (A fall to Y fall) | 22.27 fJ | A 5.73 fF, B 5.91 fF, C 3.64 fF |
-| FA_X1 | 17 | 368.6 ps (A rise to S fall) | 32.10 fJ | A 8.80 fF, B 8.46 fF, CI 5.96 fF |
+| FA_X1 | 24 | 465.5 ps (B fall to S fall) | 32.43 fJ | A 8.22 fF, B 8.59 fF, CI 7.11 fF |
 | kit composite (2 sg13g2_xor2_1 and the MAJ3 composite) | 29 | 329.3 ps (B rise to S rise) | 38.59 fJ | A 10.46 fF, B 10.19 fF, CI 7.89 fF |
 
 An adder is also scored on the ripple path of a 16-bit ripple adder. Three instances are chained CO to CI, and the path adds the first CO through the driver, 14 times the middle one's CI to CO, and the third one's CI to S with its CI driven by the second CO, because the last bit's A and B settle at the start. Each term is the slowest over the input states of its own bit, the terms are added for each edge of the rippling carry, and the slower edge is taken. The carry stage below is the slowest over both edges.
 
 | Cell | Sites | Area | Corner | Carry stage (CI to CO) | Ripple path of 16 bits |
 |---|---|---|---|---|---|
-| FA_X1 | 17 | 30.845 um2 | typ_1p20V_25C | 141.3 ps | 2485.7 ps (225.5 + 14 x 141.3 + 281.6) |
+| FA_X1 | 24 | 43.546 um2 | typ_1p20V_25C | 111.4 ps | 1976.3 ps (189.6 + 14 x 111.4 + 226.6) |
 | kit composite | 29 | 52.618 um2 | typ_1p20V_25C | 119.7 ps | 2029.0 ps (225.8 + 14 x 119.7 + 127.7) |
-| FA_X1 | 17 | 30.845 um2 | slow_1p08V_125C | 230.7 ps | 4026.0 ps (342.9 + 14 x 230.7 + 454.0) |
+| FA_X1 | 24 | 43.546 um2 | slow_1p08V_125C | 178.3 ps | 3141.4 ps (280.5 + 14 x 177.8 + 371.8) |
 | kit composite | 29 | 52.618 um2 | slow_1p08V_125C | 192.4 ps | 3233.8 ps (334.6 + 14 x 192.4 + 205.5) |
+
+The same path on the same extracted netlists with every wiring capacitor removed, devices and junctions kept, gives the cost of each layout's wiring. The wiring of a composite is that inside its kit cells alone.
+
+| Cell | Corner | Ripple path without wiring | Wiring cost | Wiring on CI, carry node, CO |
+|---|---|---|---|---|
+| FA_X1 | typ_1p20V_25C | 1431.7 ps | 544.7 ps (38.0 %) | 3.17 fF, 1.19 fF (co_b), 0.42 fF |
+| kit composite | typ_1p20V_25C | 1647.3 ps | 381.8 ps (23.2 %) | 1.30 fF, 1.10 fF (abc_b), 0.80 fF |
+| FA_X1 | slow_1p08V_125C | 2240.7 ps | 900.7 ps (40.2 %) | |
+| kit composite | slow_1p08V_125C | 2606.6 ps | 627.3 ps (24.1 %) | |
 
 C2R_X1 is set beside the three C-elements of the Chisel Async Test tile (section C Elements), each built of kit cells with a reset gate added (`tests/cases/tiles/`). The delay of A or B to Q is taken with the other input already at the new level.
 
@@ -46,7 +55,7 @@ C2R_X1 is set beside the three C-elements of the Chisel Async Test tile (section
 | 2:1 mux with feedback, sg13g2_and2_1 reset | 25 | 348.3 ps | 343.7 ps | 155.2 ps, 135.4 ps | 46.89 fJ |
 | NOR SR latch, sg13g2_o21ai_1 reset | 18 | 272.1 ps | 273.7 ps | 187.3 ps, 141.2 ps | 31.91 fJ |
 
-All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 loses on speed: its slowest arc is 11.9 % slower than the composite's, and its ripple path 22.5 % slower at typ_1p20V_25C and 24.5 % at slow_1p08V_125C, although it takes 12 fewer sites and 16.8 % less energy. Its carry stage is 18.1 % slower, and its last CI to S takes 281.6 ps against the composite's 127.7 ps, because the sum passes the mirror sum gate and an inverter where the composite's passes one sg13g2_xor2_1. `tests/test_ripple.py` runs sixteen chained instances of each in one deck at both corners and holds the score to that within 3 %. `signoff/pending` holds the row until FA_X1 beats the composite. C2R_X1 is faster on its data arcs than every tile construction and takes less energy and area, but its reset is slower: RESET_B to Q takes 21 to 46 % longer than in the tile constructions, whose reset gate sits at their output.
+All figures come from `make compare`, which writes `reports/cells.md` with leakage beside them; the FA_X1 ripple path is also the delay score of its sizing run in `cells/fa/FA_X1.toml`. XOR2_X1 is 4.7 % faster than the kit's xor2_1 and draws 1.8 % less energy. MAJ3_X1 is 12 % faster than its composite, draws 8 % less energy and takes 5 fewer sites. FA_X1 builds a ripple adder 2.6 % faster than the composite at typ_1p20V_25C and 2.9 % faster at slow_1p08V_125C, in 5 fewer sites and with 16.0 % less energy. Its carry stage is 6.9 % faster, but its last CI to S takes 226.6 ps against the composite's 127.7 ps, because its AOI21 drives the load directly. Its devices alone would give a path 13.1 % faster than the composite's, and its wiring costs 544.7 ps, most of it on CI, which crosses the p stage to reach the S stage (`doc/fa.md`). Its slowest arc, B to S through four gates, is 41.4 % slower than the composite's, so FA_X1 suits a carry chain better than a tree of adders whose A and B arrive late. `tests/test_ripple.py` runs sixteen chained instances of each in one deck at both corners and holds the score to that within 3 %. `signoff/pending` holds the row until FA_X1 reaches 0.9 times the composite's ripple path. C2R_X1 is faster on its data arcs than every tile construction and takes less energy and area, but its reset is slower: RESET_B to Q takes 21 to 46 % longer than in the tile constructions, whose reset gate sits at their output.
 
 ### Sizes
 
@@ -62,16 +71,18 @@ A family may bound the energy by its kit composite (`ENERGY_BOUND = "composite"`
 | XOR2_X1 | wn_out, wp_out, nf_out | AOI21 NMOS and PMOS, fingers | 0.54 um, 1.24 um, 1 |
 | MAJ3_X1 | wn1, wp1 | mirror majority NMOS and PMOS | 0.52 um, 0.88 um |
 | MAJ3_X1 | wn2, wp2, nf_out | output inverter NMOS and PMOS, fingers | 0.56 um, 0.84 um, 1 |
-| FA_X1 | wn_c, wp_c, nf_c | carry stage NMOS and PMOS, fingers of its A, B and CI devices | 0.56 um, 0.99 um, 1 |
-| FA_X1 | wn_s, wp_s | sum stage NMOS and PMOS | 0.30 um, 0.40 um |
-| FA_X1 | wn_o, wp_o, nf_o | both output inverters, NMOS and PMOS, fingers of the CO inverter | 0.74 um, 0.99 um, 1 |
+| FA_X1 | wn_c, wp_c, nf_c | carry gate NMOS and PMOS, fingers (one only) | 0.61 um, 0.99 um, 1 |
+| FA_X1 | wn_o, wp_o, nf_o | CO inverter NMOS and PMOS, fingers | 0.74 um, 0.99 um, 1 |
+| FA_X1 | wn_x, wp_x | p = A ^ B, NOR2 and AOI21 NMOS and PMOS | 0.30 um, 0.40 um |
+| FA_X1 | wn_i, wp_i | NOR2 of the S stage, NMOS and PMOS | 0.30 um, 0.30 um |
+| FA_X1 | wn_s, wp_s | AOI21 of the S stage, NMOS and PMOS | 0.50 um, 0.60 um |
 | C2R_X1 | wn1, wp1 | majority stage NMOS and PMOS | 0.58 um, 0.84 um |
 | C2R_X1 | wn2, wp2, nf_out | output inverter NMOS and PMOS, fingers | 0.55 um, 0.74 um, 1 |
 | C2R_X1 | wn_r, wp_r | reset NMOS and PMOS | 0.96 um, 0.60 um |
 
-Every grid now holds two finger counts of the output stage (XOR2_X1, MAJ3_X1, C2R_X1) or of the carry stage (FA_X1), and each X1 cell keeps one finger. The X1 cells drive four inverter inputs, where a second finger buys less delay than it costs in energy and area.
+Every grid holds two finger counts of the output stage (XOR2_X1, MAJ3_X1, C2R_X1) or of the CO inverter (FA_X1), and each X1 cell keeps one finger. The X1 cells drive four inverter inputs, where a second finger buys less delay than it costs in energy and area.
 
-FA_X1 takes the front point with the least product of ripple path and energy, leaving area out, because it is already far smaller than the composite (17 sites against 29). In the run `make size CELL=FA_X1` recorded in `cells/fa/FA_X1.toml`, the fastest point of the grid is FA_X1__c021 (two carry fingers, 20 sites) at 2281.8 ps, but it draws 9 % more energy, and the choice FA_X1__c025 (one finger, 2485.7 ps) has a product 0.25 % smaller. The grid holds one CO inverter finger only, because it is Cartesian and two CO inverter fingers beside two carry fingers need 21 sites, more than the recipe then drew, and the loop of that run stopped on any grid point that it could not draw. No run has scored two CO inverter fingers. A second circuit, whose carry gate drives only the CO inverter while the sum is formed from A ^ B and CI, was drawn at commit d08c103 and reached 2000.9 ps, faster than the composite, but it takes 24 sites. `doc/fa.md` gives both circuits with the runs that scored them.
+FA_X1 forms its sum from p = A ^ B, so its carry gate drives the CO inverter alone. It is sized with `ENERGY_BOUND = "composite"` and a budget of 24 sites, five fewer than the composite's 29. In the run recorded in `cells/fa/FA_X1.toml` (`make size CELL=FA_X1` at 6dff3e2), the bound was 38.59 fJ and every scored point stayed under it (31.77 to 33.93 fJ). The fastest point, FA_X1__c044, takes 1976.3 ps on the ripple path. Two CO inverter fingers were slower at every size (2066.0 to 2212.2 ps against 1976.3 to 2111.4 ps with one), because they add more to co_b than they take from CO. Three fingers need 25 sites, so those 16 points were recorded as over the budget and never drawn. The carry gate keeps one finger, because a second one would put co_b at both ends of the carry strip. `doc/fa.md` gives the layout and every circuit that was scored, with the runs that scored them.
 
 ### Pins
 
@@ -126,7 +137,7 @@ Characterisation took 0.47 core-seconds a table point in that run.
 
 Every writer writes under `build/`. Signoff compares each committed view with the one just built (its `rebuilt` check), so after a change you run `make` and then `make accept`, and commit the views with the change. GDS, extraction output and logs are never committed.
 
-A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The last sizing runs, at d291b39 and 2105b38 (the same sizing code), ran two at a time on four cores each (`taskset -c 0-3` and `taskset -c 4-7`), XOR2_X1 beside C2R_X1 and then FA_X1 beside MAJ3_X1 and beside a CI run. As `make size` printed them, with signoff's DRC and LVS on each front member, they took 4.6 s a candidate for XOR2_X1 (220.7 s for 48 candidates), 5.6 s for MAJ3_X1 (302.5 s for 54), 54.8 s for FA_X1 (1753.3 s for 32, on the ripple path) and 13.9 s for C2R_X1 (667.7 s for 48). Each run works in its own folder under `build/size/CELL/`, extracts its driver there, and takes as many workers as the cores that it may use, so runs of different cells can go side by side. A second run of the same cell into the same folder stops at once. It never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
+A family lives in `cells/FAMILY/`: `FAMILY.py` holds the topology with size symbols, the function, the pins, the layout recipe, the sizing grid and the kit composite, `CELL.toml` the sizes, `CELL.front.csv` the last sizing run, and `CELL.spice` the schematic written from the sizes. The sizing runs of XOR2_X1, MAJ3_X1 and C2R_X1, at d291b39, ran two at a time on four cores each (`taskset -c 0-3` and `taskset -c 4-7`). As `make size` printed them, with signoff's DRC and LVS on each front member, they took 4.6 s a candidate for XOR2_X1 (220.7 s for 48 candidates), 5.6 s for MAJ3_X1 (302.5 s for 54) and 13.9 s for C2R_X1 (667.7 s for 48). The run of FA_X1 at 6dff3e2 took 1005.7 s for 48 candidates on eight cores beside a few minutes of unit tests, of which 16 were over the budget and never drawn, so the 32 scored on the ripple path took about 31 s each. Each run works in its own folder under `build/size/CELL/`, extracts its driver there, and takes as many workers as the cores that it may use, so runs of different cells can go side by side. A second run of the same cell into the same folder stops at once. It never runs in CI. The project has no DRC runner of its own: every DRC verdict comes from signoff. What each layout back end gave in the kit's DRC is recorded in `reports/backends.md`.
 
 ## Liberty and Verilog
 

@@ -17,6 +17,18 @@ The PMOS breaks four times (after the carry stage, inside each XOR2 and between 
 
 CI crosses the p stage because the row has no other order in which no Metal1 crosses another net. A, B and p join the p stage to the rest, CI joins the carry stage to the S stage, and CO and S each need a Metal1 column from the NMOS to the PMOS, which no input track can cross. With the S stage next to the carry stage, its S column would cut the A and B tracks on their way to the p stage, and every track level across the S stage is taken by its own nets. With the p stage first, the CO column would cut them. Placed as drawn, CI spans the carry stage, the p stage and half the S stage.
 
+## Wiring on the carry path
+
+`make compare` at eaa0ad0 gives the ripple path of the chosen sizes as 1976.3 ps extracted and 1431.7 ps with every wiring capacitor removed, against 2029.0 ps and 1647.3 ps for the composite. The devices of FA_X1 are faster, and its wiring costs 544.7 ps (38.0 %) against the composite's 381.8 ps (23.2 %).
+
+| Net | FA_X1 | Composite |
+|---|---|---|
+| CI | 3.17 fF | 1.30 fF |
+| carry node (co_b, abc_b) | 1.19 fF | 1.10 fF |
+| CO | 0.42 fF | 0.80 fF |
+
+CI carries most of it, because it runs on its track over the p stage to the CI gates of the S stage, beside the A track and the nor and p nodes. co_b runs from its contacts past the series pair of the carry gate to its riser and into the inverter gate, and it cannot be shorter while A and B reach the series pair on their tracks. CI is where a faster layout would start. In this row a shorter CI takes Metal2 over the p stage, which would block the router's vertical Metal2 tracks across the cell, or a sum circuit that loads CI less, and neither is drawn.
+
 ## Fingers
 
 nf_o fingers the CO inverter. The carry stage takes one finger only. A second finger puts co_b at both ends of the carry strip, and the two ends would have to be joined over the whole strip on the one strap over the NMOS, which already carries carry_n. `sites()` refuses nf_c other than 1 as a count that can never be wired, and that stops the sizing loop before it writes anything.

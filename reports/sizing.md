@@ -33,32 +33,37 @@ Over the 48 scored candidates the extracted delay score is on average -6.4 ps fr
 
 ## FA_X1
 
-Grid of 32 candidates of the run, from `cells/fa/fa.py`:
+Grid of 48 candidates of the run, from `cells/fa/fa.py`:
 
 | Symbol | Unit | Values |
 |---|---|---|
-| wn_c | um | 0.5, 0.56 |
+| wn_c | um | 0.56, 0.61 |
 | wp_c | um | 0.91, 0.99 |
-| nf_c | fingers | 1, 2 |
-| wn_s | um | 0.3 |
-| wp_s | um | 0.4, 0.65 |
-| wn_o | um | 0.74, 0.96 |
+| nf_c | fingers | 1 |
+| wn_o | um | 0.64, 0.74 |
 | wp_o | um | 0.99 |
-| nf_o | fingers | 1 |
+| nf_o | fingers | 1, 2, 3 |
+| wn_x | um | 0.3 |
+| wp_x | um | 0.4 |
+| wn_i | um | 0.3 |
+| wp_i | um | 0.3 |
+| wn_s | um | 0.4, 0.5 |
+| wp_s | um | 0.6 |
 
-The run `make size CELL=FA_X1` at commit 2105b38 scored 32 candidates. Of the others, 0 could not be drawn, extracted or simulated, and 0 were dropped by DRC or LVS. The choice took the least product of delay score and energy. The front:
+The run `make size CELL=FA_X1` at commit 6dff3e2 scored 32 candidates. Of the others, 0 could not be drawn, extracted or simulated, 16 needed more than the budget of 24 sites and were never drawn (16 at 25 sites), and 0 were dropped by DRC or LVS. The choice took the least delay score among the front points whose energy is at most 38.59 fJ, the energy of the kit composite from the same bench on its extracted kit cells, as `make compare` gives it. A tie in delay goes to the lesser energy. The front:
 
-| Candidate | wn_c | wp_c | nf_c | wn_s | wp_s | wn_o | wp_o | nf_o | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC and LVS |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| FA_X1__c001 | 0.5 | 0.91 | 1 | 0.3 | 0.4 | 0.74 | 0.99 | 1 | 2608.2 | 2273.9 | 31.82 | 30.845 | clean |
-| FA_X1__c005 | 0.5 | 0.91 | 2 | 0.3 | 0.4 | 0.74 | 0.99 | 1 | 2387.5 | 1893.2 | 34.83 | 36.288 | clean |
-| FA_X1__c017 | 0.56 | 0.91 | 1 | 0.3 | 0.4 | 0.74 | 0.99 | 1 | 2551.0 | 2241.1 | 31.97 | 30.845 | clean |
-| FA_X1__c021 | 0.56 | 0.91 | 2 | 0.3 | 0.4 | 0.74 | 0.99 | 1 | 2281.8 | 1821.5 | 35.06 | 36.288 | clean |
-| FA_X1__c025 (chosen) | 0.56 | 0.99 | 1 | 0.3 | 0.4 | 0.74 | 0.99 | 1 | 2485.7 | 2201.5 | 32.10 | 30.845 | clean |
+| Candidate | wn_c | wp_c | nf_c | wn_o | wp_o | nf_o | wn_x | wp_x | wn_i | wp_i | wn_s | wp_s | Sites | Delay score (ps) | Schematic (ps) | Energy (fJ) | Area (um2) | DRC and LVS |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| FA_X1__c001 | 0.56 | 0.91 | 1 | 0.64 | 0.99 | 1 | 0.3 | 0.4 | 0.3 | 0.3 | 0.4 | 0.6 | 24 | 2081.6 | 2045.5 | 31.77 | 43.546 | clean |
+| FA_X1__c007 | 0.56 | 0.91 | 1 | 0.74 | 0.99 | 1 | 0.3 | 0.4 | 0.3 | 0.3 | 0.4 | 0.6 | 24 | 2017.4 | 2005.9 | 31.86 | 43.546 | clean |
+| FA_X1__c013 | 0.56 | 0.99 | 1 | 0.64 | 0.99 | 1 | 0.3 | 0.4 | 0.3 | 0.3 | 0.4 | 0.6 | 24 | 2016.2 | 1983.4 | 31.91 | 43.546 | clean |
+| FA_X1__c019 | 0.56 | 0.99 | 1 | 0.74 | 0.99 | 1 | 0.3 | 0.4 | 0.3 | 0.3 | 0.4 | 0.6 | 24 | 2000.9 | 2000.8 | 32.01 | 43.546 | clean |
+| FA_X1__c043 | 0.61 | 0.99 | 1 | 0.74 | 0.99 | 1 | 0.3 | 0.4 | 0.3 | 0.3 | 0.4 | 0.6 | 24 | 1977.8 | 1981.1 | 32.13 | 43.546 | clean |
+| FA_X1__c044 (chosen) | 0.61 | 0.99 | 1 | 0.74 | 0.99 | 1 | 0.3 | 0.4 | 0.3 | 0.3 | 0.5 | 0.6 | 24 | 1976.3 | 1988.4 | 32.43 | 43.546 | clean |
 
-The chosen point lies on the edge of the grid (wn_c at its greatest grid value, wp_c at its greatest grid value, nf_c at its least grid value, wp_s at its least grid value, wn_o at its least grid value), so a wider grid might find a smaller product there, where the recipe can draw it.
+The chosen point lies on the edge of the grid (wn_c at its greatest grid value, wp_c at its greatest grid value, wn_o at its greatest grid value, nf_o at its least grid value, wn_s at its greatest grid value), so a wider grid might find a faster point under the bound there, where the recipe can draw it.
 
-Over the 32 scored candidates the extracted delay score is on average +348.2 ps from the schematic one (+199.1 to +494.3 ps).
+Over the 32 scored candidates the extracted delay score is on average +0.5 ps from the schematic one (-26.6 to +36.1 ps).
 
 ## MAJ3_X1
 
