@@ -13,7 +13,7 @@ The row template (site, rails, well edges, implants, well ties, routing tracks) 
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 24 sites (11.52 um, 43.546 um2) | sized by the loop on the ripple path, characterised at both corners, routed in the showcase block |
 | C2R_X1 | C-element, Q cleared while RESET_B is low | 9 sites (4.32 um, 16.330 um2) | sized by the loop, characterised at both corners with a statetable, routed in the showcase block |
 
-`.ci/run` on a clean clone of 0d4326a with an empty HOME ran `signoff run signoff/vumaj.toml` on XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1 and ended `SIGNOFF PASS vumaj: 13 passed; not applicable: spec, goals`. Its `faults` check caught all three planted faults. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
+`.ci/run` on a clean clone of eb341fc with an empty HOME ran `signoff run signoff/vumaj.toml` on XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1 and ended `SIGNOFF PASS vumaj: 13 passed; not applicable: spec, goals`, with 591 project tests passed, in 23 min 53 s on eight cores. Its `faults` check caught all three planted faults. The second and third releases (XNOR2_X1, XOR2_X2, MAJ3_X2, HA_X1, C2_X1, XOR3_X1, then the 4:2 compressor, X4 drives and asymmetric C-elements) are listed in `signoff/pending` until they are drawn.
 
 ### Against the kit
 
@@ -110,7 +110,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The `plan:`
 
 ### Time on two cores
 
-`.ci/run` on a clean clone of 0d4326a with an empty HOME, held to two cores of the build machine with `taskset -c 0,1`, took 44 min 23 s including the package installs. The other six cores were idle but for a few seconds of unit tests. The stages as `make` and `make test` printed them:
+`.ci/run` on a clean clone of 0d4326a with an empty HOME, held to two cores of the build machine with `taskset -c 0,1`, took 44 min 23 s including the package installs. That was before FA_X1 took 24 sites and before the tests of its budget and of the wiring, and no two-core run has been made since. The other six cores were idle but for a few seconds of unit tests. The stages as `make` and `make test` printed them:
 
 | Stage | Count | Time |
 |---|---|---|

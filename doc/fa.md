@@ -39,7 +39,7 @@ Three circuits were drawn and scored on the ripple path at typ_1p20V_25C, extrac
 
 | Circuit | Run | Sites | Ripple path |
 |---|---|---|---|
-| mirror adder, co_b into the sum gate, fingered carry stage | `make size CELL=FA_X1` at a714789 | 17 to 20 | 2281.8 ps at the fastest point of its grid (two carry fingers, 20 sites), 2485.7 ps at the point chosen then (one finger) |
+| mirror adder, co_b into the sum gate, fingered carry stage | `make size CELL=FA_X1` at 2105b38 | 17 to 20 | 2281.8 ps at the fastest point of its grid (two carry fingers, 20 sites), 2485.7 ps at the point chosen then (one finger) |
 | carry gate driving only the CO inverter, S = (A ^ B) ^ CI, four points | `python -m vumaj.sizing FA_X1 --grid GRID --out build/fa_sum_from_p` at d08c103 | 24 | 2000.9 ps at wn_c 0.56, wp_c 0.99, wn_o 0.74, wp_o 0.99, nf_o 1, wn_s 0.40, wp_s 0.60 um |
 | the same circuit on the grid of `cells/fa/fa.py`, 32 points drawn | `make size CELL=FA_X1` at 6dff3e2 | 24 | 1976.3 ps at the chosen point FA_X1__c044 (wn_c 0.61, wp_c 0.99, wn_o 0.74, wp_o 0.99, nf_o 1, wn_s 0.50, wp_s 0.60 um), 1976.3 to 2111.4 ps with one CO inverter finger and 2066.0 to 2212.2 ps with two |
 

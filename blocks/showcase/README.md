@@ -19,8 +19,8 @@ With XOR2_X1, MAJ3_X1, FA_X1 and C2R_X1 the block holds 128 ordered pairs in 136
 
 | Rows | Orientation | Instances | Sites used of 218 |
 |---|---|---|---|
-| 0, 8, 16, 24 | N (cells N and FN) | 68 | 182, 187, 175, 170 |
-| 1, 9, 17, 25 | FS (cells FS and S) | 68 | 182, 187, 175, 170 |
+| 0, 8, 16, 24 | N (cells N and FN) | 68 | 212, 205, 192, 209 |
+| 1, 9, 17, 25 | FS (cells FS and S) | 68 | 212, 205, 192, 209 |
 
 Along each run the cells are chained in segments of up to three: the outputs of one cell drive the first inputs of the next, and every output that no neighbour takes is captured in a register. Every other input reads a captured bit of the two segments before or a registered seed, so each instance lies on a timed path from register to register, and every captured bit also leaves the block on `junction_results`. The two generated files are written to `build/blocks/showcase/`:
 
@@ -54,9 +54,9 @@ The driver copies the ihp-sg13g2 platform from `$FLOW_HOME` to `build/blocks/pla
 
 The run fails when a view is missing, when the flow fails, when the flow's logs show a vumaj Liberty file other than the two named or miss one of them, and when a cell of the library has no instance in the routed netlist. It also reads `6_final.def` and fails when a junction instance is not fixed where the plan put it, or when any of the ordered pairs does not abut in a row of each orientation.
 
-`config.mk` sets PLACE_DENSITY to 0.88. The core holds 10680 um² of rows, of which the fixed junction rows take 2591 um² (1428 sites). In the run of `.ci/run` on a clean clone of 0d4326a under `taskset -c 0,1`, the cells took 8638 um² of the core (81 %) after global placement, and timing repair and the clock tree raised this to 9629 um² (90 %) after routing, in 456 cells besides 205 fill cells. Detailed routing left 313, 72 and 62 violations after its first three iterations and none after the fourth. These figures are read from that run's `3_3_place_gp.json`, `5_2_route.json` and `6_report.json` under `build/blocks/showcase/flow/logs/`.
+`config.mk` sets PLACE_DENSITY to 0.88. The core holds 10680 um² of rows, of which the fixed junction rows take 2968 um² (1636 sites, FA_X1 at 24 sites). In the run of `.ci/run` on a clean clone of eb341fc on eight cores, the cells took 8940 um² of the core (84 %) after global placement, and timing repair and the clock tree raised this to 9869 um² (92 %) after routing, in 454 cells besides 165 fill cells. Detailed routing left 308, 52 and 82 violations after its first three iterations and none after the fourth. These figures are read from that run's `3_3_place_gp.json`, `5_2_route.json` and `6_report.json` under `build/blocks/showcase/flow/logs/`, and the sites from its `junctions.tcl`.
 
-The block stage of that run took 420.3 s on its two cores. The router's pin access took 104 s of it in global routing and 130 s in detailed routing, as `5_1_grt.log` and `5_2_route.log` give them.
+The block stage of that run took 249.7 s on eight cores. The router's pin access took 27 s of it in global routing and 29 s in detailed routing, as `5_1_grt.log` and `5_2_route.log` give them. The run of `.ci/run` on a clean clone of 0d4326a under `taskset -c 0,1`, with FA_X1 at 17 sites, took 420.3 s for the block stage on its two cores.
 
 You check the result with:
 
