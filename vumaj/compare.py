@@ -158,11 +158,12 @@ def measure(target, sites, corner, driver, folder, carry=None):
         from vumaj import ripple
 
         # Run the ripple path at both corners, as extracted and without the wiring capacitors
+        # The chain alone is run, because the single-instance figures come from the scoring point above.
         bare = bare_target(target, folder / "bare")
         runs = (("", target, corner), ("_slow", target, sim.corner(SLOW)),
                 ("_bare", bare, corner), ("_bare_slow", bare, sim.corner(SLOW)))
         for suffix, scored, at in runs:
-            chain = ripple.score(scored, at, driver, folder / f"ripple{suffix}")
+            chain = ripple.chain(scored, at, driver, folder / f"ripple{suffix}")
             figures[f"carry{suffix}_ps"] = chain["slowest_carry_ps"]
             figures[f"ripple{suffix}_ps"] = chain["delay_ps"]
             figures[f"ripple{suffix}_terms"] = (chain["first_carry_ps"], chain["carry_ps"], chain["sum_ps"],

@@ -175,7 +175,7 @@ def path(jobs, results):
     return max(paths, key=lambda entry: entry["delay_ps"])
 
 
-def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", carry_out="CO", sum_output="S"):
+def chain(target, corner, driver_netlist, folder, workers=None, carry_in="CI", carry_out="CO", sum_output="S"):
     """First carry out through the driver, the inner carry stage 14 times and the last carry in to sum."""
     folder = Path(folder)
     jobs = chain_jobs(target, carry_in, carry_out, sum_output)
@@ -189,11 +189,16 @@ def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", c
 
     # The slowest stage over both edges and every propagating state, reported beside the path
     stage = max(delay for (kind, *_), result in zip(jobs, results) if kind == "carry" for delay in result["delays_ps"])
-
-    # Energy, capacitance and the slowest arc come from the single-instance bench
-    single = scoring.score(target, corner, driver_netlist, folder / "single", workers=workers)
-    chain = [{"kind": kind, "name": name, "carry_edges": list(carries), "delays_ps": result["delays_ps"]}
+    decks = [{"kind": kind, "name": name, "carry_edges": list(carries), "delays_ps": result["delays_ps"]}
              for (kind, name, _, _, carries), result in zip(jobs, results)]
-    return dict(single, first_carry_ps=slowest["first_carry_ps"], carry_ps=slowest["carry_ps"],
-                sum_ps=slowest["sum_ps"], carry_edge=slowest["carry_edge"], picked=slowest["picked"],
-                slowest_carry_ps=stage, slowest_arc_ps=single["delay_ps"], delay_ps=slowest["delay_ps"], chain=chain)
+    return dict(first_carry_ps=slowest["first_carry_ps"], carry_ps=slowest["carry_ps"], sum_ps=slowest["sum_ps"],
+                carry_edge=slowest["carry_edge"], picked=slowest["picked"], slowest_carry_ps=stage,
+                delay_ps=slowest["delay_ps"], chain=decks)
+
+
+def score(target, corner, driver_netlist, folder, workers=None, carry_in="CI", carry_out="CO", sum_output="S"):
+    """The ripple path as the delay score, with energy, capacitance and the slowest arc of one instance."""
+    folder = Path(folder)
+    path_figures = chain(target, corner, driver_netlist, folder, workers, carry_in, carry_out, sum_output)
+    single = scoring.score(target, corner, driver_netlist, folder / "single", workers=workers)
+    return dict(single, slowest_arc_ps=single["delay_ps"], **path_figures)

@@ -92,6 +92,11 @@ def positive(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
+def whole(value):
+    """A whole number of 1 or more, and not a truth value."""
+    return not isinstance(value, bool) and isinstance(value, int) and value >= 1
+
+
 def choose_under_bound(front, bound_fJ):
     """The front point with the least delay score among those whose energy is at most the bound.
 
@@ -186,7 +191,7 @@ def site_budget(family, source):
     if not hasattr(family, "SITE_BUDGET"):
         raise SizingError(f"{source}: family has no SITE_BUDGET")
     budget = family.SITE_BUDGET
-    if isinstance(budget, bool) or not isinstance(budget, int) or budget < 1:
+    if not whole(budget):
         raise SizingError(f"{source}: SITE_BUDGET = {budget!r} is not a whole number of sites")
     return budget
 
@@ -213,7 +218,7 @@ def check_budget(cell, candidates, budget):
             sites = cells.sites(cell.family, candidate.sizes)
         except kdb.LayoutError as error:
             raise SizingError(f"{candidate.name}: {source}: {error}") from None
-        if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+        if not whole(sites):
             raise SizingError(f"{candidate.name}: {source} gives {sites!r} sites, not a whole number")
         candidate.sites = sites
         if sites > budget:
@@ -622,7 +627,7 @@ def read_record(path):
     choice_words(chosen["choice"], path)
     if "site_budget" in chosen:
         budget = chosen["site_budget"]
-        if isinstance(budget, bool) or not isinstance(budget, int) or budget < 1:
+        if not whole(budget):
             raise SizingError(f"{path}: [chosen] site_budget = {budget!r} is not a whole number of sites")
     if "energy_bound_fJ" in chosen:
         bound = chosen["energy_bound_fJ"]
