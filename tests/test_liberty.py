@@ -244,3 +244,69 @@ def test_wrong_order_gives_a_wrong_arrival(tmp_path, libraries, order):
         # The main tables replace the early ones for the min analysis
         assert least == pytest.approx(expected_arrival(main, min), abs=2e-6)
         assert least > right[0] + 0.01
+
+
+# Internal power reader
+
+POWER_GROUP = '''      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( "1, 2", "3, 4" );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( "5, 6", "7, 8" );
+        }
+      }
+'''
+
+
+def power_file(tmp_path, group):
+    path = tmp_path / "power.lib"
+    path.write_text("library (case) {\n  cell (CASE_X1) {\n    pin (Y) {\n" + group + "    }\n  }\n}\n")
+    return path
+
+
+def test_power_reader_reads_both_tables(tmp_path):
+    print("\nliberty: internal power of one output from one pin")
+    found = liberty.powers(power_file(tmp_path, POWER_GROUP))
+    print(f"  {found}")
+    assert found == {("CASE_X1", "Y", "A", ""): {"rise_power": [[1.0, 2.0], [3.0, 4.0]],
+                                                 "fall_power": [[5.0, 6.0], [7.0, 8.0]]}}
+
+
+def test_power_reader_keeps_each_when(tmp_path):
+    print("\nliberty: internal power of one output from one pin in two side states")
+    first = POWER_GROUP.replace('"A";', '"A";\n        when : "B";')
+    second = POWER_GROUP.replace('"A";', '"A";\n        when : "!B";')
+    found = liberty.powers(power_file(tmp_path, first + second))
+    print(f"  {sorted(found)}")
+    assert sorted(found) == [("CASE_X1", "Y", "A", "!B"), ("CASE_X1", "Y", "A", "B")]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("missing", "not found"),
+    ("no_related_pin", "has no related_pin"),
+    ("no_fall_power", "lacks a rise_power or fall_power"),
+    ("twice", "two internal_power groups"),
+    ("bad_number", r"CASE_X1/Y from A: table fall_power has a value that is not a number"),
+    ("unclosed", "not closed"),
+])
+def test_power_reader_refuses(tmp_path, case, words):
+    print(f"\nliberty: internal power reader on the case {case}")
+    group = {"missing": POWER_GROUP,
+             "no_related_pin": POWER_GROUP.replace('        related_pin : "A";\n', ""),
+             "no_fall_power": POWER_GROUP.split("        fall_power")[0] + "      }\n",
+             "twice": POWER_GROUP * 2,
+             "bad_number": POWER_GROUP.replace('"5, 6"', '"5, six"'),
+             "unclosed": POWER_GROUP.rstrip("}\n") + "\n"}[case]
+    path = power_file(tmp_path, group)
+    if case == "missing":
+        path.unlink()
+    with pytest.raises(LibertyError, match=words) as caught:
+        liberty.powers(path)
+    print(f"  refused: {caught.value}")
+

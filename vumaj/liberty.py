@@ -323,7 +323,10 @@ def values_of(group):
     if not rows:
         raise LibertyError(f"table {group[0]} has no values")
     text = rows[0]
-    return [[float(number) for number in row.split(",")] for row in text.split('"')[1::2]]
+    try:
+        return [[float(number) for number in row.split(",")] for row in text.split('"')[1::2]]
+    except ValueError:
+        raise LibertyError(f"table {group[0]} has a value that is not a number: {text.strip()!r}") from None
 
 
 def delays(path):
@@ -348,6 +351,42 @@ def delays(path):
                     tables = {table[0]: values_of(table) for table in timing[3]
                               if table[0] in ("cell_rise", "cell_fall")}
                     found[(cell[1], pin[1], related, timing[2].get("when", ""))] = tables
+    return found
+
+
+def powers(path):
+    """Internal power tables of a Liberty file: {(cell, output, related pin, when): {"rise_power": table, ...}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: Liberty file not found")
+    found = {}
+    for library in parse(path.read_text(), path):
+        for cell in library[3]:
+            if cell[0] != "cell":
+                continue
+            for pin in cell[3]:
+                if pin[0] != "pin":
+                    continue
+                for group in pin[3]:
+                    if group[0] != "internal_power":
+                        continue
+                    related = group[2].get("related_pin")
+                    if related is None:
+                        raise LibertyError(f"{path}: an internal_power group of {cell[1]}/{pin[1]} has no "
+                                           "related_pin")
+                    key = (cell[1], pin[1], related, group[2].get("when", ""))
+                    if key in found:
+                        raise LibertyError(f"{path}: {cell[1]}/{pin[1]} has two internal_power groups from "
+                                           f"{related} when {key[3] or '(none)'}")
+                    try:
+                        tables = {table[0]: values_of(table) for table in group[3]
+                                  if table[0] in ("rise_power", "fall_power")}
+                    except LibertyError as error:
+                        raise LibertyError(f"{path}: {cell[1]}/{pin[1]} from {related}: {error}") from None
+                    if set(tables) != {"rise_power", "fall_power"}:
+                        raise LibertyError(f"{path}: the internal_power group of {cell[1]}/{pin[1]} from "
+                                           f"{related} lacks a rise_power or fall_power table")
+                    found[key] = tables
     return found
 
 
