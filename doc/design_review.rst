@@ -270,3 +270,19 @@ FA_X1 stayed slower than its composite on the ripple path, so the plan gave the 
      - low
      - The bound is the composite's extracted energy from the candidates' own bench, found in the run's folder. A front with no point under it stops the loop with the bound and the least energy found.
      - ``tests/test_sizing.py`` (``test_bound_excludes_a_point_just_over`` at 38.60 against 38.59 fJ in both orders, ``test_bound_accepts_a_point_at_the_bound``, ``test_bound_delay_tie``, ``test_bound_with_no_point_under``, ``test_no_point_under_the_bound_stops_the_loop``, ``test_composite_bound_from_the_run_folder``)
+
+Repair of FA_X1's internal power
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 28
+     - An edge moving S and CO left the whole cell's energy in both tables, so power tools read 1.74 to 1.80 times ngspice.
+     - Each moved output holds an equal share, with a ``when`` per side state on S.
+     - ``tests/test_power.py``

@@ -1,5 +1,6 @@
 """Characteriser tests."""
 
+import dataclasses
 import json
 import re
 import shutil
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from vumaj import cells, characterise, liberty, sim
+from vumaj import cells, characterise, liberty, logic, sim
 from vumaj.characterise import CharacteriseError
 
 CASES = Path(__file__).parent / "cases"
@@ -180,6 +181,72 @@ def test_run_arc_checks_every_point(xor2, tmp_path, monkeypatch, case, count, ch
     message = str(caught.value)
     print(f"  refused: {message}")
     assert message.startswith(f"{deck}: ") and words in message
+
+
+# Energy shared among the outputs that an edge moves
+
+@pytest.mark.parametrize("pin, state, moved", [
+    ("A", {"B": 0, "CI": 1}, ["S", "CO"]),
+    ("A", {"B": 1, "CI": 0}, ["S", "CO"]),
+    ("A", {"B": 0, "CI": 0}, ["S"]),
+    ("CI", {"A": 1, "B": 1}, ["S"]),
+])
+def test_outputs_that_an_edge_moves(pin, state, moved):
+    print(f"\ncharacterise: FA_X1 outputs that {pin} moves in {state}")
+    family = cells.cell("FA_X1").family
+    found = logic.switched({output: family.FUNCTIONS[output] for output in family.OUTPUTS}, pin, state)
+    print(f"  {found}")
+    assert found == moved
+
+
+def test_outputs_that_an_edge_moves_refuses_a_garbled_function():
+    print("\ncharacterise: outputs moved under a function that cannot be read")
+    with pytest.raises(logic.LogicError) as caught:
+        logic.switched({"Y": "A & (B"}, "A", {"B": 1})
+    print(f"  refused: {caught.value}")
+
+
+def fa_job(pin, output, state):
+    cell = cells.cell("FA_X1")
+    for job in characterise.arc_jobs(cell, TYPICAL, netlist("FA_X1")):
+        if job.kind == "arc" and (job.pin, job.output, dict(job.state)) == (pin, output, state):
+            return job
+    raise AssertionError(f"FA_X1 has no arc from {pin} to {output} in state {state}")
+
+
+def test_fa_jobs_name_the_outputs_each_edge_moves():
+    print("\ncharacterise: FA_X1 jobs from A and the outputs their edges move")
+    for output, state, moved in (("S", {"B": 0, "CI": 0}, ("S",)), ("S", {"B": 0, "CI": 1}, ("S", "CO")),
+                                 ("CO", {"B": 0, "CI": 1}, ("S", "CO")), ("CO", {"B": 1, "CI": 0}, ("S", "CO"))):
+        job = fa_job("A", output, state)
+        print(f"  {job.name}: {job.switched}")
+        assert job.switched == moved
+
+
+@pytest.mark.parametrize("moved, share", [(("S",), 1.0), (("S", "CO"), 0.5), (("CO",), None)])
+def test_run_arc_shares_the_energy(tmp_path, monkeypatch, moved, share):
+    print(f"\ncharacterise: FA_X1 A to S energy with the edge moving {moved}")
+    corner = sim.corner(TYPICAL)
+    job = dataclasses.replace(fa_job("A", "S", {"B": 0, "CI": 1}), switched=moved)
+    monkeypatch.setattr(characterise, "RUN_DIR", tmp_path / "run")
+    monkeypatch.setattr(sim, "run", lambda deck, folder: printed_lines(job, corner.vdd))
+    if share is None:
+        with pytest.raises(CharacteriseError, match="leave out S") as caught:
+            characterise.run_arc(job, corner, netlist("FA_X1"))
+        print(f"  refused: {caught.value}")
+        return
+    found = characterise.run_arc(job, corner, netlist("FA_X1"))
+
+    # By hand: the supply's charge less the leakage over the half window and the load's C V^2 on a rise
+    row, column = 3, 3
+    half = characterise.window(characterise.SLEWS_NS[row], characterise.LOADS_PF[column], job.settle_ns)[1]
+    for edge, charge in zip(found["edges"], (-2e-14, -1e-14)):
+        charged = characterise.LOADS_PF[column] * 1e-12 * corner.vdd ** 2 if edge["output"] == "rise" else 0.0
+        whole = (-charge * corner.vdd - 1e-10 * corner.vdd * half * 1e-9 - charged) * 1e12
+        print(f"  output {edge['output']}: {edge['energy_pJ'][row][column] * 1e3:.3f} fJ, whole cell "
+              f"{whole * 1e3:.3f} fJ")
+        assert edge["energy_pJ"][row][column] == pytest.approx(whole * share, rel=1e-9)
+    assert found["switched"] == list(moved)
 
 
 # Looped points against single runs

@@ -112,7 +112,7 @@ def drop(data, *keys):
     del data[keys[-1]]
 
 
-@pytest.mark.parametrize("case", ["garbled", "no_arcs", "no_delay_table", "no_corner_temperature"])
+@pytest.mark.parametrize("case", ["garbled", "no_arcs", "no_delay_table", "no_corner_temperature", "no_outputs_moved"])
 def test_bad_json_fails_with_its_path(tmp_path, case):
     print(f"\nliberty: characterisation JSON case {case}")
     source = built(CHAR_DIR / "XOR2_X1" / f"{TYPICAL}.json")
@@ -124,7 +124,8 @@ def test_bad_json_fails_with_its_path(tmp_path, case):
         data = json.loads(source.read_text())
         keys = {"no_arcs": ("arcs",),
                 "no_delay_table": ("arcs", 1, "edges", 0, "delay_ns"),
-                "no_corner_temperature": ("corner", "temp")}[case]
+                "no_corner_temperature": ("corner", "temp"),
+                "no_outputs_moved": ("arcs", 1, "switched")}[case]
         drop(data, *keys)
         path.write_text(json.dumps(data, indent=1))
 
@@ -309,4 +310,41 @@ def test_power_reader_refuses(tmp_path, case, words):
     with pytest.raises(LibertyError, match=words) as caught:
         liberty.powers(path)
     print(f"  refused: {caught.value}")
+
+
+# Internal power shared among outputs
+
+def share_arc(output, state, moved, rise, fall):
+    """An arc of S or CO in one side state, its energy a flat table in pJ."""
+    table = lambda value: [[value, value], [value, value]]
+    return {"pin": "A", "output": output, "state": state, "sense": "positive", "switched": moved,
+            "edges": [{"input": "rise", "output": "rise", "energy_pJ": table(rise)},
+                      {"input": "fall", "output": "fall", "energy_pJ": table(fall)}]}
+
+
+def written_powers(tmp_path, lines):
+    return liberty.powers(power_file(tmp_path, "\n".join(lines) + "\n"))
+
+
+def test_power_mean_where_every_state_moves_the_same_outputs(tmp_path):
+    print("\nliberty: CO from A, both side states moving S and CO")
+    arcs = [share_arc("CO", {"B": 0, "CI": 1}, ["S", "CO"], 0.010, 0.020),
+            share_arc("CO", {"B": 1, "CI": 0}, ["S", "CO"], 0.014, 0.030)]
+    found = written_powers(tmp_path, liberty.power_lines("A", arcs, [0.1, 0.2], [0.001, 0.002]))
+    print(f"  {found}")
+    assert list(found) == [("CASE_X1", "Y", "A", "")]
+    assert found[("CASE_X1", "Y", "A", "")]["rise_power"][0][0] == pytest.approx(0.012)
+    assert found[("CASE_X1", "Y", "A", "")]["fall_power"][1][1] == pytest.approx(0.025)
+
+
+def test_power_when_the_states_move_different_outputs(tmp_path):
+    print("\nliberty: S from A, one side state moving S alone and one moving S and CO")
+    arcs = [share_arc("S", {"B": 0, "CI": 0}, ["S"], 0.020, 0.040),
+            share_arc("S", {"B": 0, "CI": 1}, ["S", "CO"], 0.011, 0.013)]
+    found = written_powers(tmp_path, liberty.power_lines("A", arcs, [0.1, 0.2], [0.001, 0.002]))
+    for key, tables in sorted(found.items()):
+        print(f"  when {key[3]}: rise {tables['rise_power'][0][0]}, fall {tables['fall_power'][0][0]}")
+    assert sorted(found) == [("CASE_X1", "Y", "A", "!B&!CI"), ("CASE_X1", "Y", "A", "!B&CI")]
+    assert found[("CASE_X1", "Y", "A", "!B&!CI")]["rise_power"][0][0] == pytest.approx(0.020)
+    assert found[("CASE_X1", "Y", "A", "!B&CI")]["fall_power"][1][0] == pytest.approx(0.013)
 

@@ -275,7 +275,7 @@ def test_bad_liberty_fails_naming_the_arc(tmp_path, case, words):
         "no_B_arc": lambda: liberty_cases.without_arc(text, "B", cell="XOR2_X1"),
         "B_arc_with_when_only": lambda: liberty_cases.with_when(text, "B", "A", cell="XOR2_X1"),
         "cell_rise_6x6": lambda: liberty_cases.shrunk(text, "A", "cell_rise", 6, cell="XOR2_X1"),
-        "cut_in_a_table": lambda: text[:len(text) // 2],
+        "cut_in_a_table": lambda: text[:text.index("values (", len(text) // 2) + 20],
         "library_not_closed": lambda: text.rstrip().removesuffix("}"),
     }[case]()
     path = tmp_path / "case.lib"

@@ -56,6 +56,7 @@ class Job:
     sequence: tuple = ()                # state-holding cells: input vectors, the last one measured
     held: int = 0                       # state-holding cells: the output before the measured edge
     settle_ns: float = SETTLE_NS
+    switched: tuple = ()                # arc: every output that the edge moves, which share its energy
 
     @property
     def name(self):
@@ -96,12 +97,14 @@ def arc_jobs(cell, corner_name, netlist):
     if state:
         return held_jobs(cell, corner_name, order, state)
     settle = settle_time(family)
+    functions = {output: family.FUNCTIONS[output] for output in family.OUTPUTS}
     jobs = []
     for output in family.OUTPUTS:
         for pin in family.INPUTS:
             for state, sense in logic.sensitising_states(family.FUNCTIONS[output], pin, family.INPUTS):
+                moved = tuple(logic.switched(functions, pin, state))
                 jobs.append(Job(cell.name, corner_name, "arc", pin, output, tuple(state.items()), sense,
-                                order, tuple(family.INPUTS), settle_ns=settle))
+                                order, tuple(family.INPUTS), settle_ns=settle, switched=moved))
     jobs.append(Job(cell.name, corner_name, "leakage", ports=order, inputs=tuple(family.INPUTS),
                     states=tuple(tuple(vector.items()) for vector in logic.vectors(family.INPUTS))))
     return jobs
@@ -226,6 +229,9 @@ def run_arc(job, corner, netlist):
     if [(int(values[0]), int(values[1])) for values in rows] != expected:
         raise CharacteriseError(f"{path}: printed {len(rows)} of {len(expected)} table points")
     vdd = corner.vdd
+    if job.output not in job.switched:
+        raise CharacteriseError(f"{path}: the outputs that {job.pin} moves, {', '.join(job.switched) or 'none'}, "
+                                f"leave out {job.output}")
     shape = (len(SLEWS_NS), len(LOADS_PF))
     edges = []
     for tag, input_edge in ((0, "rise"), (1, "fall")):
@@ -252,12 +258,13 @@ def run_arc(job, corner, netlist):
                                         f"point {row} {column}")
             delay[row][column] = d * 1e9
             slew[row][column] = s * 1e9
-            energy[row][column] = (supplied - static - charged) * 1e12
+            # Give this output its share of the event, so a power tool adding the outputs counts it once
+            energy[row][column] = (supplied - static - charged) / len(job.switched) * 1e12
             capacitance[row][column] = pulled / vdd * 1e12
         edges.append({"input": input_edge, "output": output_edge, "delay_ns": delay, "slew_ns": slew,
                       "energy_pJ": energy, "input_capacitance_pF": capacitance})
     return {"pin": job.pin, "output": job.output, "state": dict(job.state), "sense": job.sense,
-            "deck": str(cells.shown(path)), "edges": edges}
+            "switched": list(job.switched), "deck": str(cells.shown(path)), "edges": edges}
 
 
 def grid(shape):
@@ -385,7 +392,7 @@ def run_sequence(job, corner, netlist):
     edge = {"input": input_edge, "output": output_edge, "delay_ns": delay, "slew_ns": slew, "energy_pJ": energy,
             "input_capacitance_pF": capacitance}
     return {"pin": job.pin, "output": job.output, "state": dict(job.state, **{job.output: job.held}),
-            "sense": job.sense, "deck": str(cells.shown(path)), "edges": [edge]}
+            "sense": job.sense, "switched": [job.output], "deck": str(cells.shown(path)), "edges": [edge]}
 
 
 def run_held(job, corner, netlist):

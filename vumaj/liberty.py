@@ -89,6 +89,30 @@ def edges_to(arcs, output_edge):
     return found
 
 
+def power_lines(pin, arcs, index_1, index_2):
+    """Internal power of one output from one pin: the mean over the side states, or one group per side state
+    where the edge moves a different set of outputs from state to state, so each share holds under its when."""
+    moved = {tuple(arc["switched"]) for arc in arcs}
+    if len(moved) == 1:
+        parts = [("", arcs)]
+    else:
+        states = {}
+        for arc in arcs:
+            states.setdefault(condition(arc["state"]), []).append(arc)
+        parts = sorted(states.items())
+    lines = []
+    for when, chosen in parts:
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        if when:
+            lines.append(f'        when : "{when}";')
+        for edge in ("rise", "fall"):
+            found = edges_to(chosen, edge)
+            lines += table_lines(f"{edge}_power", POWER, index_1, index_2,
+                                 pointwise([entry["energy_pJ"] for entry in found], statistics.fmean), 8)
+        lines.append("      }")
+    return lines
+
+
 def cell_lines(cell, data, area, pick):
     family = cell.family
     index_1, index_2 = data["index_1_ns"], data["index_2_pF"]
@@ -137,12 +161,7 @@ def cell_lines(cell, data, area, pick):
             arcs = [arc for arc in data["arcs"] if arc["pin"] == pin and arc["output"] == output]
             if not arcs:
                 continue
-            lines += ["      internal_power () {", f'        related_pin : "{pin}";']
-            for edge in ("rise", "fall"):
-                found = edges_to(arcs, edge)
-                lines += table_lines(f"{edge}_power", POWER, index_1, index_2,
-                                     pointwise([entry["energy_pJ"] for entry in found], statistics.fmean), 8)
-            lines.append("      }")
+            lines += power_lines(pin, arcs, index_1, index_2)
         lines.append("    }")
 
     # Inputs with their capacitance

@@ -98,6 +98,12 @@ def sensitising_states(function, pin, inputs):
     return found
 
 
+def switched(functions, pin, state):
+    """The outputs, in the order of functions, that an edge on pin moves in that state of the other inputs."""
+    return [output for output, function in functions.items()
+            if evaluate(function, {**state, pin: 0}) != evaluate(function, {**state, pin: 1})]
+
+
 def liberty_function(text):
     """The function in Liberty's syntax."""
     return "(" + " ".join(text.replace("~", "!").split()) + ")"

@@ -154,6 +154,8 @@ Read first, or with a plain `read_liberty`, an early file replaces the main file
 
 The Verilog models in `views/vumaj.v` carry a `specify` block whose delays are those of the typical main file at the middle input slew (0.3294 ns) and the middle load (0.0648 pF).
 
+Internal power is the energy that an input edge draws from VDD, less leakage and the C V^2 of the load. Where an edge moves both S and CO of FA_X1, each output's table holds half of that energy, so a power tool that adds the outputs counts it once. S's groups carry a `when` for each side state, because in two of the four states the edge moves S alone, and every other group holds the mean over its side states. OpenSTA applies no `when` to an output whose function depends on the related pin, so it takes the mean of S's groups, which is right on average over the side states but not in each one.
+
 C2R_X1 holds its state, so its Liberty cell carries a `statetable` on the internal node IQ, and Q follows IQ. Its arcs from A and B to Q are positive unate, each measured with the other input already at the new level. The arc from RESET_B to Q has both edges: the fall is the slowest of the three states that hold Q high, and the rise is the release of RESET_B with A and B high. Its Verilog model is a behavioural `always` block, which Yosys and Verilator read.
 
 | Corner | Process | VDD | Temperature |
