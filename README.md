@@ -156,7 +156,7 @@ The Verilog models in `views/vumaj.v` carry a `specify` block whose delays are t
 
 Internal power is the energy that an input edge draws from VDD, less leakage and the C V^2 of the load. Where an edge moves both S and CO of FA_X1, each output's table holds half of that energy, so a power tool that adds the outputs counts it once. S's groups carry a `when` for each side state, because in two of the four states the edge moves S alone, and every other group holds the mean over its side states. OpenSTA applies no `when` to an output whose function depends on the related pin, so it takes the mean of S's groups, which is right on average over the side states but not in each one.
 
-C2R_X1 holds its state, so its Liberty cell carries a `statetable` on the internal node IQ, and Q follows IQ. Its arcs from A and B to Q are positive unate, each measured with the other input already at the new level. The arc from RESET_B to Q has both edges: the fall is the slowest of the three states that hold Q high, and the rise is the release of RESET_B with A and B high. Its Verilog model is a behavioural `always` block, which Yosys and Verilator read.
+C2R_X1 holds its state, so its Liberty cell carries a `statetable` on the internal node IQ, and Q follows IQ. Its arcs from A and B to Q are positive unate, each measured with the other input already at the new level. The arc from RESET_B to Q has both edges: the fall is the slowest of the three states that hold Q high, and the rise is the release of RESET_B with A and B high. The shortest RESET_B low time that clears Q, taken below half VDD at the pin from A = 1, B = 0 and Q = 1 with RESET_B driven by a sg13g2_inv_1 whose input edges take 18.6 ps (20 to 80 %) and Q loaded by four sg13g2_inv_1 inputs, is 118.4 ps at typ_1p20V_25C and 186.6 ps at slow_1p08V_125C, from a sweep in 2 ps steps on the held-state deck of `vumaj/scoring.py` at bacadf5. Its Verilog model is a behavioural `always` block, which Yosys and Verilator read.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|
