@@ -347,4 +347,3 @@ def test_power_when_the_states_move_different_outputs(tmp_path):
     assert sorted(found) == [("CASE_X1", "Y", "A", "!B&!CI"), ("CASE_X1", "Y", "A", "!B&CI")]
     assert found[("CASE_X1", "Y", "A", "!B&!CI")]["rise_power"][0][0] == pytest.approx(0.020)
     assert found[("CASE_X1", "Y", "A", "!B&CI")]["fall_power"][1][0] == pytest.approx(0.013)
-

@@ -23,10 +23,7 @@ def built(path):
 
 
 def switched(family, pin, state):
-    """The outputs that an edge on pin moves in that state of the other inputs."""
-    return [output for output in family.OUTPUTS
-            if logic.evaluate(family.FUNCTIONS[output], {**state, pin: 0})
-            != logic.evaluate(family.FUNCTIONS[output], {**state, pin: 1})]
+    return logic.switched({output: family.FUNCTIONS[output] for output in family.OUTPUTS}, pin, state)
 
 
 def group_for(tables, cell, output, pin, state):

@@ -348,37 +348,11 @@ def values_of(group):
         raise LibertyError(f"table {group[0]} has a value that is not a number: {text.strip()!r}") from None
 
 
-def delays(path):
-    """Delay tables of a Liberty file: {(cell, output, related pin, when): {"cell_rise": table, ...}}."""
+def related_groups(path, kind):
+    """Every group of that kind under a pin of a Liberty file: (cell, pin, related pin, when, group)."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: Liberty file not found")
-    found = {}
-    for library in parse(path.read_text(), path):
-        for cell in library[3]:
-            if cell[0] != "cell":
-                continue
-            for pin in cell[3]:
-                if pin[0] != "pin":
-                    continue
-                for timing in pin[3]:
-                    if timing[0] != "timing":
-                        continue
-                    related = timing[2].get("related_pin")
-                    if related is None:
-                        raise LibertyError(f"{path}: a timing group of {cell[1]}/{pin[1]} has no related_pin")
-                    tables = {table[0]: values_of(table) for table in timing[3]
-                              if table[0] in ("cell_rise", "cell_fall")}
-                    found[(cell[1], pin[1], related, timing[2].get("when", ""))] = tables
-    return found
-
-
-def powers(path):
-    """Internal power tables of a Liberty file: {(cell, output, related pin, when): {"rise_power": table, ...}}."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: Liberty file not found")
-    found = {}
     for library in parse(path.read_text(), path):
         for cell in library[3]:
             if cell[0] != "cell":
@@ -387,25 +361,39 @@ def powers(path):
                 if pin[0] != "pin":
                     continue
                 for group in pin[3]:
-                    if group[0] != "internal_power":
+                    if group[0] != kind:
                         continue
                     related = group[2].get("related_pin")
                     if related is None:
-                        raise LibertyError(f"{path}: an internal_power group of {cell[1]}/{pin[1]} has no "
-                                           "related_pin")
-                    key = (cell[1], pin[1], related, group[2].get("when", ""))
-                    if key in found:
-                        raise LibertyError(f"{path}: {cell[1]}/{pin[1]} has two internal_power groups from "
-                                           f"{related} when {key[3] or '(none)'}")
-                    try:
-                        tables = {table[0]: values_of(table) for table in group[3]
-                                  if table[0] in ("rise_power", "fall_power")}
-                    except LibertyError as error:
-                        raise LibertyError(f"{path}: {cell[1]}/{pin[1]} from {related}: {error}") from None
-                    if set(tables) != {"rise_power", "fall_power"}:
-                        raise LibertyError(f"{path}: the internal_power group of {cell[1]}/{pin[1]} from "
-                                           f"{related} lacks a rise_power or fall_power table")
-                    found[key] = tables
+                        article = "an" if kind[0] in "aeiou" else "a"
+                        raise LibertyError(f"{path}: {article} {kind} group of {cell[1]}/{pin[1]} has no related_pin")
+                    yield cell[1], pin[1], related, group[2].get("when", ""), group
+
+
+def delays(path):
+    """Delay tables of a Liberty file: {(cell, output, related pin, when): {"cell_rise": table, ...}}."""
+    found = {}
+    for cell, pin, related, when, timing in related_groups(path, "timing"):
+        found[(cell, pin, related, when)] = {table[0]: values_of(table) for table in timing[3]
+                                             if table[0] in ("cell_rise", "cell_fall")}
+    return found
+
+
+def powers(path):
+    """Internal power tables of a Liberty file: {(cell, output, related pin, when): {"rise_power": table, ...}}."""
+    found = {}
+    for cell, pin, related, when, group in related_groups(path, "internal_power"):
+        if (cell, pin, related, when) in found:
+            raise LibertyError(f"{path}: {cell}/{pin} has two internal_power groups from {related} "
+                               f"when {when or '(none)'}")
+        try:
+            tables = {table[0]: values_of(table) for table in group[3] if table[0] in ("rise_power", "fall_power")}
+        except LibertyError as error:
+            raise LibertyError(f"{path}: {cell}/{pin} from {related}: {error}") from None
+        if set(tables) != {"rise_power", "fall_power"}:
+            raise LibertyError(f"{path}: the internal_power group of {cell}/{pin} from {related} lacks a "
+                               "rise_power or fall_power table")
+        found[(cell, pin, related, when)] = tables
     return found
 
 
