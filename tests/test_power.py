@@ -11,9 +11,17 @@ CELL = "FA_X1"
 POINT = (1, 1)
 FACTOR = 1.35
 
-# Each half of the bench window: at 2 ns the slow corner still draws settling current, which would pass for leakage
-HALF_NS = 4.0
-STEP_NS = 0.001
+# Large loads at the slow corner, where S still charges its load late in the characteriser's window
+SLOW = "slow_1p08V_125C"
+LARGE_POINTS = ((5, 5), (6, 6))
+
+# Each half of the bench window: the ramp, then 4 ns and 250 ns a pF of load for the output to settle
+SETTLE_NS = 4.0
+SETTLE_NS_PER_PF = 250.0
+STEPS = 10000
+
+# The supply current at each half's end, taken as leakage over the half, may be at most this share of the energy
+LEAKED_SHARE = 0.05
 
 
 def built(path):
@@ -57,8 +65,10 @@ def bench(corner, netlist, family, pin, state, point):
     slew, load = characterise.SLEWS_NS[point[0]], characterise.LOADS_PF[point[1]]
     vdd = corner.vdd
     ramp = slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
-    start, middle = 0.05, 0.05 + HALF_NS
-    end = middle + HALF_NS
+    half = ramp + SETTLE_NS + SETTLE_NS_PER_PF * load
+    step = half / STEPS
+    start, middle = 0.05, 0.05 + half
+    end = middle + half
     order = ports(netlist, CELL)
     nets = {port: port.lower() for port in order}
     nets.update(VDD="vdd", VSS="vss")
@@ -70,17 +80,18 @@ def bench(corner, netlist, family, pin, state, point):
     lines += [f"v{name.lower()} {nets[name]} 0 {vdd * level:g}" for name, level in state.items()]
     lines.append(f"xdut {' '.join(nets[port] for port in order)} {CELL}")
     lines += [f"c{output.lower()} {nets[output]} 0 {load:g}p" for output in family.OUTPUTS]
-    lines += [".control", f"tran {STEP_NS:g}n {end:g}n 0 {STEP_NS:g}n",
-              f"meas tran charge integ i(vdd) from=0 to={end:g}n",
-              f"meas tran raised find i(vdd) at={middle - STEP_NS:g}n",
-              f"meas tran lowered find i(vdd) at={end - STEP_NS:g}n"]
+    lines += [".control", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
+              f"meas tran charge integ i(vdd) from=0 to={end:.6g}n",
+              f"meas tran raised find i(vdd) at={middle - step:.6g}n",
+              f"meas tran lowered find i(vdd) at={end - step:.6g}n"]
     moved = switched(family, pin, state)
     for output in moved:
-        lines += [f"meas tran {output.lower()}_high find v({nets[output]}) at={middle - STEP_NS:g}n",
-                  f"meas tran {output.lower()}_low find v({nets[output]}) at={end - STEP_NS:g}n"]
+        lines += [f"meas tran {output.lower()}_high find v({nets[output]}) at={middle - step:.6g}n",
+                  f"meas tran {output.lower()}_low find v({nets[output]}) at={end - step:.6g}n"]
     levels = " ".join(f"$&{output.lower()}_high $&{output.lower()}_low" for output in moved)
     lines += [f"echo energy $&charge $&raised $&lowered {levels}", ".endc", ".end"]
-    folder = characterise.RUN_DIR.parent / "power" / corner.name / f"{pin}_{''.join(map(str, state.values()))}"
+    folder = (characterise.RUN_DIR.parent / "power" / corner.name / f"{point[0]}{point[1]}" /
+              f"{pin}_{''.join(map(str, state.values()))}")
     output_lines = sim.run("\n".join(lines) + "\n", folder)
     values = sim.one_row(output_lines, "energy", 3 + 2 * len(moved), folder / "deck.sp")
     charge, raised, lowered = values[:3]
@@ -95,27 +106,45 @@ def bench(corner, netlist, family, pin, state, point):
     supplied = -charge * vdd
     leaked = -(raised * middle + lowered * (end - middle)) * vdd * 1e-9
     charged = len(moved) * load * 1e-12 * vdd * vdd
-    return (supplied - leaked - charged) * 1e15, leaked * 1e15
+    energy = supplied - leaked - charged
+    assert abs(leaked) <= LEAKED_SHARE * energy, \
+        f"{leaked * 1e15:.3f} fJ taken as leakage against {energy * 1e15:.2f} fJ: the supply has not settled in " \
+        f"{folder / 'deck.sp'}"
+    return energy * 1e15, leaked * 1e15
 
 
-@pytest.mark.parametrize("corner_name", [corner.name for corner in sim.corners()])
-@pytest.mark.parametrize("pin", cells.cell(CELL).family.INPUTS)
-def test_energy_added_over_the_outputs_that_switch(corner_name, pin):
+def compare(corner_name, pin, point, alone=False):
+    """Ratios of the Liberty energy to ngspice over the side states of pin, or only those where S moves alone."""
     cell = cells.cell(CELL)
     family = cell.family
     corner = sim.corner(corner_name)
     netlist = built(characterise.EXTRACTED / f"{CELL}.spice")
     tables = liberty.powers(built(liberty.main_path(corner_name)))
-    print(f"\npower: {CELL} {pin} at table point {POINT}, {corner_name}, every output loaded, "
+    print(f"\npower: {CELL} {pin} at table point {point}, {corner_name}, every output loaded, "
           f"Liberty summed over the outputs that switch against ngspice")
-    states = list(logic.vectors([name for name in family.INPUTS if name != pin]))
-    simulated_all = sim.run_all(lambda state: bench(corner, netlist, family, pin, state, POINT), states)
+    states = [state for state in logic.vectors([name for name in family.INPUTS if name != pin])
+              if not alone or len(switched(family, pin, state)) == 1]
+    simulated_all = sim.run_all(lambda state: bench(corner, netlist, family, pin, state, point), states)
     ratios = []
     for state, (simulated, leaked) in zip(states, simulated_all):
         print(f"  {state}, {' and '.join(switched(family, pin, state))} switch")
-        table = table_energy(tables, CELL, family, pin, state, POINT)
+        table = table_energy(tables, CELL, family, pin, state, point)
         ratio = table / simulated
         print(f"    Liberty {table:.2f} fJ, ngspice {simulated:.2f} fJ after {leaked:.2f} fJ of leakage, "
               f"ratio {ratio:.3f}")
         ratios.append(ratio)
+    return ratios
+
+
+@pytest.mark.parametrize("corner_name", [corner.name for corner in sim.corners()])
+@pytest.mark.parametrize("pin", cells.cell(CELL).family.INPUTS)
+def test_energy_added_over_the_outputs_that_switch(corner_name, pin):
+    ratios = compare(corner_name, pin, POINT)
     assert all(1 / FACTOR <= ratio <= FACTOR for ratio in ratios), ratios
+
+
+@pytest.mark.parametrize("point", LARGE_POINTS)
+@pytest.mark.parametrize("pin", cells.cell(CELL).family.INPUTS)
+def test_energy_at_large_loads_where_s_moves_alone(pin, point):
+    ratios = compare(SLOW, pin, point, alone=True)
+    assert len(ratios) == 2 and all(1 / FACTOR <= ratio <= FACTOR for ratio in ratios), ratios
