@@ -20,7 +20,9 @@ SETTLE_NS = 4.0
 SETTLE_NS_PER_PF = 250.0
 STEPS = 10000
 
-# The supply current at each half's end, taken as leakage over the half, may be at most this share of the energy
+# Leakage is the mean supply current over the last quarter of each half, taken over the whole half; a mean, since
+# the trapezoidal rule leaves the current alternating from step to step on a settled load. It may be at most this
+# share of the energy, or the supply has not settled
 LEAKED_SHARE = 0.05
 
 
@@ -82,8 +84,8 @@ def bench(corner, netlist, family, pin, state, point):
     lines += [f"c{output.lower()} {nets[output]} 0 {load:g}p" for output in family.OUTPUTS]
     lines += [".control", f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
               f"meas tran charge integ i(vdd) from=0 to={end:.6g}n",
-              f"meas tran raised find i(vdd) at={middle - step:.6g}n",
-              f"meas tran lowered find i(vdd) at={end - step:.6g}n"]
+              f"meas tran raised avg i(vdd) from={middle - half / 4:.6g}n to={middle:.6g}n",
+              f"meas tran lowered avg i(vdd) from={end - half / 4:.6g}n to={end:.6g}n"]
     moved = switched(family, pin, state)
     for output in moved:
         lines += [f"meas tran {output.lower()}_high find v({nets[output]}) at={middle - step:.6g}n",
