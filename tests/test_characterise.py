@@ -58,10 +58,10 @@ def single_point(job, corner, point, folder):
     deck = characterise.arc_deck(job, corner, netlist(), [point])
     print(f"  running {job.name} at point {point} in {folder}")
     lines = sim.run(deck, folder)
-    rows = sim.numbers(lines, "point", 14, folder / "deck.sp")
+    rows = sim.numbers(lines, "point", 12, folder / "deck.sp")
     assert [tuple(int(value) for value in row[:2]) for row in rows] == [point]
     values = rows[0]
-    return [{"delay_ns": values[2 + 6 * tag] * 1e9, "slew_ns": values[3 + 6 * tag] * 1e9} for tag in (0, 1)]
+    return [{"delay_ns": values[2 + 5 * tag] * 1e9, "slew_ns": values[3 + 5 * tag] * 1e9} for tag in (0, 1)]
 
 
 # Table points of a deck
@@ -126,18 +126,24 @@ def test_garbled_settling_time_refused(xor2, value):
 
 # Reading a deck's printed points
 
-def printed_lines(job, vdd, count=49, change=None):
+# Static supply currents of a printed deck, in A: the input high, then low
+STATIC_HIGH, STATIC_LOW = -1e-10, -3e-10
+
+
+def printed_lines(job, vdd, count=49, change=None, statics=None):
     """Lines as an arc deck prints them, every measure plausible unless change edits one point."""
-    rise = {"d": 1e-10, "s": 1e-10, "q": -2e-14, "c": -5e-15, "v": vdd, "l": -1e-10}
-    fall = {"d": 1e-10, "s": 1e-10, "q": -1e-14, "c": 5e-15, "v": 0.0, "l": -1e-10}
+    rise = {"d": 1e-10, "s": 1e-10, "q": -2e-14, "c": -5e-15, "v": vdd}
+    fall = {"d": 1e-10, "s": 1e-10, "q": -1e-14, "c": 5e-15, "v": 0.0}
     if job.sense == "negative":
         rise["v"], fall["v"] = fall["v"], rise["v"]
-    lines = []
+    if statics is None:
+        statics = [f"static 1 {STATIC_HIGH:g} {rise['v']:g}", f"static 0 {STATIC_LOW:g} {fall['v']:g}"]
+    lines = list(statics)
     for row, column in characterise.POINTS[:count]:
         edges = [dict(rise), dict(fall)]
         if change and (row, column) == (3, 3):
             change(edges)
-        values = [edge[key] for edge in edges for key in "dsqcvl"]
+        values = [edge[key] for edge in edges for key in "dsqcv"]
         lines.append(f"point {row} {column} " + " ".join(f"{value:g}" for value in values))
     return lines
 
@@ -181,6 +187,52 @@ def test_run_arc_checks_every_point(xor2, tmp_path, monkeypatch, case, count, ch
     message = str(caught.value)
     print(f"  refused: {message}")
     assert message.startswith(f"{deck}: ") and words in message
+
+
+# Static current of the state that each half window ends in
+
+@pytest.mark.parametrize("case, statics, words", [
+    ("both", ["static 1 -1e-10 1.2", "static 0 -3e-10 0"], None),
+    ("output_inside_limit", ["static 1 -1e-10 1.17612", "static 0 -3e-10 0.02388"], None),
+    ("output_high_outside_limit", ["static 1 -1e-10 1.17588", "static 0 -3e-10 0"], "rests at 1.176 V, not 1.2 V"),
+    ("output_low_outside_limit", ["static 1 -1e-10 1.2", "static 0 -3e-10 0.02412"], "rests at 0.024 V, not 0 V"),
+    ("low_missing", ["static 1 -1e-10 1.2"], "input at [1], not [1, 0]"),
+    ("swapped_order", ["static 0 -3e-10 0", "static 1 -1e-10 1.2"], "input at [0, 1], not [1, 0]"),
+    ("into_vdd", ["static 1 -1e-10 1.2", "static 0 3e-10 0"], "does not flow from VDD"),
+    ("garbled", ["static 1 -1e-10 high", "static 0 -3e-10 0"], "cannot read the line"),
+])
+def test_run_arc_reads_the_static_states(xor2, tmp_path, monkeypatch, case, statics, words):
+    print(f"\ncharacterise: run_arc on printed static states, case {case}")
+    corner = sim.corner(TYPICAL)
+    job = job_for(xor2, TYPICAL, "A", {"B": 0})
+    assert job.sense == "positive"
+    monkeypatch.setattr(characterise, "RUN_DIR", tmp_path / "run")
+    monkeypatch.setattr(sim, "run", lambda deck, folder: printed_lines(job, corner.vdd, statics=statics))
+    if words is None:
+        found = characterise.run_arc(job, corner, netlist())
+        print(f"  rise energy at (3, 3) {found['edges'][0]['energy_pJ'][3][3] * 1e3:.4f} fJ")
+        return
+    with pytest.raises((CharacteriseError, sim.SimError)) as caught:
+        characterise.run_arc(job, corner, netlist())
+    print(f"  refused: {caught.value}")
+    assert words in str(caught.value)
+
+
+def test_static_states_of_an_arc_deck_against_the_leakage_run(xor2, tmp_path):
+    print("\ncharacterise: static supply current of XOR2_X1 A with B = 1, from its arc deck and from the leakage run")
+    corner = sim.corner(TYPICAL)
+    job = job_for(xor2, TYPICAL, "A", {"B": 1})
+    deck = characterise.arc_deck(job, corner, netlist(), [(0, 0)])
+    lines = sim.run(deck, tmp_path)
+    statics = sim.numbers(lines, "static", 3, tmp_path / "deck.sp")
+    leakage = {tuple(sorted(entry["state"].items())): entry["power_pW"] for entry in result(xor2, TYPICAL)["leakage"]}
+    assert [int(values[0]) for values in statics] == [1, 0]
+    for level, current, held in statics:
+        power = -current * corner.vdd * 1e12
+        expected = leakage[(("A", int(level)), ("B", 1))]
+        print(f"  A = {int(level)}: {power:.3f} pW from the arc deck, {expected:.3f} pW from the leakage run, "
+              f"Y at {held:.4f} V")
+        assert power == pytest.approx(expected, rel=1e-3)
 
 
 # Energy shared among the outputs that an edge moves
@@ -237,12 +289,13 @@ def test_run_arc_shares_the_energy(tmp_path, monkeypatch, moved, share):
         return
     found = characterise.run_arc(job, corner, netlist("FA_X1"))
 
-    # By hand: the supply's charge less the leakage over the half window and the load's C V^2 on a rise
+    # By hand: the supply's charge less the static current of the state each half ends in over the half window,
+    # and the load's C V^2 on a rise
     row, column = 3, 3
     half = characterise.window(characterise.SLEWS_NS[row], characterise.LOADS_PF[column], job.settle_ns)[1]
-    for edge, charge in zip(found["edges"], (-2e-14, -1e-14)):
+    for edge, charge, static in zip(found["edges"], (-2e-14, -1e-14), (-STATIC_HIGH, -STATIC_LOW)):
         charged = characterise.LOADS_PF[column] * 1e-12 * corner.vdd ** 2 if edge["output"] == "rise" else 0.0
-        whole = (-charge * corner.vdd - 1e-10 * corner.vdd * half * 1e-9 - charged) * 1e12
+        whole = (-charge * corner.vdd - static * corner.vdd * half * 1e-9 - charged) * 1e12
         print(f"  output {edge['output']}: {edge['energy_pJ'][row][column] * 1e3:.3f} fJ, whole cell "
               f"{whole * 1e3:.3f} fJ")
         assert edge["energy_pJ"][row][column] == pytest.approx(whole * share, rel=1e-9)

@@ -55,10 +55,51 @@ def test_reset_rise_point_against_own_run(built, tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "RUN_DIR", tmp_path)
     deck = characterise.sequence_deck(job, corner, netlist, points=[(row, column)])
     output = sim.run(deck, tmp_path / "single")
-    values = sim.numbers(output, "point", 9, tmp_path / "single" / "deck.sp")
+    values = sim.numbers(output, "point", 8, tmp_path / "single" / "deck.sp")
     assert len(values) == 1
     single = values[0][2] * 1e9
     looped = next(arc["edges"][0]["delay_ns"][row][column] for arc in data["arcs"]
                   if arc["pin"] == "RESET_B" and arc["edges"][0]["output"] == "rise")
     print(f"  single run {single * 1000:.2f} ps, table {looped * 1000:.2f} ps")
     assert abs(single - looped) <= 0.01 * looped
+
+
+def sequence_lines(vdd, static):
+    """Lines as a sequence deck prints them for an edge that raises Q from 0, every point alike."""
+    lines = list(static)
+    for row, column in characterise.POINTS:
+        lines.append(f"point {row} {column} 1e-10 1e-10 -2e-14 -5e-15 {vdd:g} 0")
+    return lines
+
+
+@pytest.mark.parametrize("case, static, words", [
+    ("settled", ["static -4e-10 1.2"], None),
+    ("output_outside_limit", ["static -4e-10 1.17588"], "rests at 1.176 V, not 1.2 V"),
+    ("missing", [], "printed 0 static states, not 1"),
+    ("twice", ["static -4e-10 1.2", "static -4e-10 1.2"], "printed 2 static states, not 1"),
+    ("into_vdd", ["static 4e-10 1.2"], "does not flow from VDD"),
+])
+def test_run_sequence_takes_the_static_current_of_the_last_vector(built, tmp_path, monkeypatch, case, static, words):
+    cell, netlist, _ = built
+    corner = sim.corner(CORNER)
+    print(f"\nc2: run_sequence on printed lines, case {case}")
+    job = next(job for job in characterise.arc_jobs(cell, CORNER, netlist)
+               if job.kind == "sequence" and job.name == "A_Q_B1_RESET_B1_q0")
+    monkeypatch.setattr(characterise, "RUN_DIR", tmp_path)
+    monkeypatch.setattr(sim, "run", lambda deck, folder: sequence_lines(corner.vdd, static))
+    if words is not None:
+        with pytest.raises(characterise.CharacteriseError) as caught:
+            characterise.run_sequence(job, corner, netlist)
+        print(f"  refused: {caught.value}")
+        assert words in str(caught.value)
+        return
+    found = characterise.run_sequence(job, corner, netlist)
+
+    # By hand: the supply's charge less 0.4 nA over the measured window and the load's C V^2
+    row, column = 4, 2
+    half = characterise.window(characterise.SLEWS_NS[row], characterise.LOADS_PF[column])[1]
+    load = characterise.LOADS_PF[column] * 1e-12
+    hand = (2e-14 * corner.vdd - 4e-10 * corner.vdd * half * 1e-9 - load * corner.vdd ** 2) * 1e12
+    energy = found["edges"][0]["energy_pJ"][row][column]
+    print(f"  point {row} {column}: {energy * 1e3:.4f} fJ, by hand {hand * 1e3:.4f} fJ")
+    assert energy == pytest.approx(hand, rel=1e-9)

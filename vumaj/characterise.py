@@ -153,10 +153,11 @@ def arc_deck(job, corner, netlist, points=POINTS):
     lines = [f"* {job.cell} {job.pin} to {job.output}, {job.name}, {corner.name}"]
     lines += sim.header(corner, [netlist])
     lines += [
-        f".param vdd={vdd:g} ramp=0.1n t0={START_NS}n t1=1n cload=1f",
+        f".param vdd={vdd:g} ramp=0.1n t0={START_NS}n t1=1n cload=1f level=0",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vin {pin} 0 pwl(0 0 {{t0}} 0 {{t0+ramp}} {{vdd}} {{t1}} {{vdd}} {{t1+ramp}} 0)",
+        # The operating points take the DC level, the transient takes the ramps
+        f"vin {pin} 0 dc {{level*vdd}} pwl(0 0 {{t0}} 0 {{t0+ramp}} {{vdd}} {{t1}} {{vdd}} {{t1+ramp}} 0)",
     ]
     for name, level in job.state:
         lines.append(f"v{nets[name]} {nets[name]} 0 {vdd * level:g}")
@@ -178,8 +179,12 @@ def arc_deck(job, corner, netlist, points=POINTS):
             f"meas tran q{tag} integ i(vdd) from={start:.6g}n to={end:.6g}n",
             f"meas tran c{tag} integ i(vin) from={start:.6g}n to={end:.6g}n",
             f"meas tran v{tag} find v({out}) at={settled:.6g}n",
-            f"meas tran l{tag} find i(vdd) at={settled:.6g}n",
         ]
+
+    # Static supply current and output level of the state that each half window ends in: the input high, then low
+    for level in (1, 0):
+        lines += [f"alterparam level={level}", "reset", "op", "let current = vdd#branch", f"let held = v({out})",
+                  f"echo static {level} $&current $&held"]
 
     for row, column in points:
         load_pf = LOADS_PF[column]
@@ -195,8 +200,7 @@ def arc_deck(job, corner, netlist, points=POINTS):
         # Read the settled levels one step before each window ends, inside the run
         lines += edge(1, "rise", first, 0, t1, t1 - step)
         lines += edge(2, "fall", second, t1, end, end - step)
-        lines.append(f"echo point {row} {column} $&d1 $&s1 $&q1 $&c1 $&v1 $&l1 "
-                     "$&d2 $&s2 $&q2 $&c2 $&v2 $&l2")
+        lines.append(f"echo point {row} {column} $&d1 $&s1 $&q1 $&c1 $&v1 $&d2 $&s2 $&q2 $&c2 $&v2")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -224,11 +228,15 @@ def run_arc(job, corner, netlist):
     deck = arc_deck(job, corner, netlist)
     lines = sim.run(deck, job.folder)
     path = job.folder / "deck.sp"
-    rows = sim.numbers(lines, "point", 14, path)
+    rows = sim.numbers(lines, "point", 12, path)
     expected = list(POINTS)
     if [(int(values[0]), int(values[1])) for values in rows] != expected:
         raise CharacteriseError(f"{path}: printed {len(rows)} of {len(expected)} table points")
     vdd = corner.vdd
+    statics = sim.numbers(lines, "static", 3, path)
+    levels = [int(values[0]) for values in statics]
+    if levels != [1, 0]:
+        raise CharacteriseError(f"{path}: printed the static states of the input at {levels}, not [1, 0]")
     if job.output not in job.switched:
         raise CharacteriseError(f"{path}: the outputs that {job.pin} moves, {', '.join(job.switched) or 'none'}, "
                                 f"leave out {job.output}")
@@ -236,13 +244,14 @@ def run_arc(job, corner, netlist):
     edges = []
     for tag, input_edge in ((0, "rise"), (1, "fall")):
         output_edge = input_edge if job.sense == "positive" else ("fall" if input_edge == "rise" else "rise")
+        final = vdd if output_edge == "rise" else 0.0
+        leak = static_current(path, *statics[tag][1:], final, vdd, f"the input {'high' if tag == 0 else 'low'}")
         delay, slew, energy, capacitance = (grid(shape) for _ in range(4))
         for values in rows:
             row, column = int(values[0]), int(values[1])
-            d, s, q, c, v, leak = values[2 + 6 * tag: 8 + 6 * tag]
+            d, s, q, c, v = values[2 + 5 * tag: 7 + 5 * tag]
             load = LOADS_PF[column] * 1e-12
             ramp, half = window(SLEWS_NS[row], LOADS_PF[column], job.settle_ns)
-            final = vdd if output_edge == "rise" else 0.0
             if abs(v - final) > SETTLED * vdd:
                 raise CharacteriseError(f"{path}: {job.output} ends at {v:.3f} V, not {final:g} V, after the "
                                         f"{input_edge} edge at point {row} {column}: the window is too short")
@@ -267,6 +276,15 @@ def run_arc(job, corner, netlist):
             "switched": list(job.switched), "deck": str(cells.shown(path)), "edges": edges}
 
 
+def static_current(path, current, held, final, vdd, where):
+    """Supply current of the operating point that a half window ends in, refused unless the output sits at final."""
+    if abs(held - final) > SETTLED * vdd:
+        raise CharacteriseError(f"{path}: the output rests at {held:.3f} V, not {final:g} V, with {where}")
+    if current >= 0:
+        raise CharacteriseError(f"{path}: supply current {current:g} A with {where} does not flow from VDD")
+    return current
+
+
 def grid(shape):
     return [[None] * shape[1] for _ in range(shape[0])]
 
@@ -289,7 +307,9 @@ def run_leakage(job, corner, netlist):
 
 
 def sequence_sources(job, nets, vdd, measured_ramp="ramp"):
-    """A PWL source on each input that steps through the job's vectors at the times t1, t2 and so on."""
+    """A PWL source on each input that steps through the job's vectors at the times t1, t2 and so on.
+
+    Its DC level, which an operating point takes and the transient does not, is that of the last vector."""
     vectors = [dict(vector) for vector in job.sequence]
     lines = []
     for name in job.inputs:
@@ -299,7 +319,7 @@ def sequence_sources(job, nets, vdd, measured_ramp="ramp"):
                 ramp = measured_ramp if (index == len(vectors) - 1 and job.kind == "sequence") else "fast"
                 points += [f"{{t{index}}} {vdd * vectors[index - 1][name]:g}",
                            f"{{t{index}+{ramp}}} {vdd * vectors[index][name]:g}"]
-        lines.append(f"v{nets[name]} {nets[name]} 0 pwl({' '.join(points)})")
+        lines.append(f"v{nets[name]} {nets[name]} 0 dc {vdd * vectors[-1][name]:g} pwl({' '.join(points)})")
     return lines
 
 
@@ -328,6 +348,8 @@ def sequence_deck(job, corner, netlist, points=POINTS):
               "vdd vdd 0 {vdd}", "vss vss 0 0"]
     lines += sequence_sources(job, nets, vdd)
     lines += [dut_line(job, nets), f"cload {out} 0 {{cload}}", ".control"]
+    # Static supply current and output level of the last vector, which the measured edge leaves the cell in
+    lines += ["op", "let current = vdd#branch", f"let held = v({out})", "echo static $&current $&held"]
     mid, low, high = DELAY_LEVEL * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     pin_edge = "rise" if vectors[-1][job.pin] else "fall"
     output_edge = pin_edge if job.sense == "positive" else ("fall" if pin_edge == "rise" else "rise")
@@ -347,9 +369,8 @@ def sequence_deck(job, corner, netlist, points=POINTS):
                   f"meas tran supplied integ i(vdd) from={measured:.6g}n to={end:.6g}n",
                   f"meas tran pulled integ i(v{pin}) from={measured:.6g}n to={end:.6g}n",
                   f"meas tran settled find v({out}) at={end - step:.6g}n",
-                  f"meas tran static find i(vdd) at={end - step:.6g}n",
                   f"meas tran before find v({out}) at={measured - step:.6g}n",
-                  f"echo point {row} {column} $&delay $&slew $&supplied $&pulled $&settled $&static $&before"]
+                  f"echo point {row} {column} $&delay $&slew $&supplied $&pulled $&settled $&before"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -358,23 +379,27 @@ def run_sequence(job, corner, netlist):
     deck = sequence_deck(job, corner, netlist)
     lines = sim.run(deck, job.folder)
     path = job.folder / "deck.sp"
-    rows = sim.numbers(lines, "point", 9, path)
+    rows = sim.numbers(lines, "point", 8, path)
     if [(int(values[0]), int(values[1])) for values in rows] != list(POINTS):
         raise CharacteriseError(f"{path}: printed {len(rows)} of {len(POINTS)} table points")
     vdd = corner.vdd
     vectors = [dict(vector) for vector in job.sequence]
     input_edge = "rise" if vectors[-1][job.pin] else "fall"
     output_edge = input_edge if job.sense == "positive" else ("fall" if input_edge == "rise" else "rise")
+    final = vdd if output_edge == "rise" else 0.0
+    statics = sim.numbers(lines, "static", 2, path)
+    if len(statics) != 1:
+        raise CharacteriseError(f"{path}: printed {len(statics)} static states, not 1")
+    leak = static_current(path, *statics[0], final, vdd, f"the inputs at {vectors[-1]}")
     shape = (len(SLEWS_NS), len(LOADS_PF))
     delay, slew, energy, capacitance = (grid(shape) for _ in range(4))
     for values in rows:
         row, column = int(values[0]), int(values[1])
-        d, s, q, c, v, leak, before = values[2:]
+        d, s, q, c, v, before = values[2:]
         where = f"point {row} {column} of {sequential.describe(dict(job.state), job.held)}"
         if abs(before - vdd * job.held) > SETTLED * vdd:
             raise CharacteriseError(f"{path}: {job.output} is at {before:.3f} V before the edge, not "
                                     f"{vdd * job.held:g} V, at {where}")
-        final = vdd if output_edge == "rise" else 0.0
         if abs(v - final) > SETTLED * vdd:
             raise CharacteriseError(f"{path}: {job.output} ends at {v:.3f} V, not {final:g} V, at {where}")
         if d <= 0 or s <= 0:
