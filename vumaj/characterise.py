@@ -135,6 +135,11 @@ def dut_line(job, nets):
     return f"xdut {' '.join(nets[port] for port in job.ports)} {job.cell}"
 
 
+def static_lines(out, key=""):
+    """Control lines that print an operating point's supply current and output level, after the key if any."""
+    return ["op", "let current = vdd#branch", f"let held = v({out})", f"echo static {key}$&current $&held"]
+
+
 def arc_deck(job, corner, netlist, points=POINTS):
     """One arc in one side state: the input rises, then falls, at every table point or at the chosen ones."""
     points = list(points)
@@ -183,8 +188,7 @@ def arc_deck(job, corner, netlist, points=POINTS):
 
     # Static supply current and output level of the state that each half window ends in: the input high, then low
     for level in (1, 0):
-        lines += [f"alterparam level={level}", "reset", "op", "let current = vdd#branch", f"let held = v({out})",
-                  f"echo static {level} $&current $&held"]
+        lines += [f"alterparam level={level}", "reset", *static_lines(out, f"{level} ")]
 
     for row, column in points:
         load_pf = LOADS_PF[column]
@@ -349,7 +353,7 @@ def sequence_deck(job, corner, netlist, points=POINTS):
     lines += sequence_sources(job, nets, vdd)
     lines += [dut_line(job, nets), f"cload {out} 0 {{cload}}", ".control"]
     # Static supply current and output level of the last vector, which the measured edge leaves the cell in
-    lines += ["op", "let current = vdd#branch", f"let held = v({out})", "echo static $&current $&held"]
+    lines += static_lines(out)
     mid, low, high = DELAY_LEVEL * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     pin_edge = "rise" if vectors[-1][job.pin] else "fall"
     output_edge = pin_edge if job.sense == "positive" else ("fall" if pin_edge == "rise" else "rise")
