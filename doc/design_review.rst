@@ -287,6 +287,6 @@ Repair of FA_X1's internal power
      - Each moved output holds an equal share, with a ``when`` per side state on S.
      - ``tests/test_power.py``
    * - 29
-     - At slow_1p08V_125C, current still charging S's load at a window's end was taken as leakage: FA_X1 read 0.34 to 0.66 times ngspice at (5, 5), below zero at (6, 6).
+     - At slow_1p08V_125C, current still charging S's load at a window's end was taken as leakage: FA_X1 read 0.34 to 0.66 times ngspice at (5, 5), -0.09 to 0.46 at (6, 6).
      - Leakage is each end state's operating point.
      - ``tests/test_power.py``
